@@ -1,0 +1,127 @@
+deltae chain at code 8
+.include benches/chain_tb.sp
+
+.control
+tran 2p 64n 0 2p
+* measure begin
+set tranplot = $curplot
+
+* switch threshold from the replica
+dc Vrep_g 0.2 1.2 1m
+let irep = -i(Vrep_d)
+meas dc vth when irep=1.111u
+set vth_sw = "$&vth"
+setplot $tranplot
+
+* windows: the last ten periods, and the ten before them for settling
+let t_end = 64n
+let t_mid = 64n - 10/2.44e9
+let t_beg = 64n - 20/2.44e9
+let ph = 2*pi*2.44e9*time
+let vcos = v(rf_out)*cos(ph)
+let vsin = v(rf_out)*sin(ph)
+let pvdd_t = -v(vdd_src)*i(Vdd)
+let pvdrv_t = -v(vdrv_src)*i(Vdrv)
+let det_t = v(det_p) - v(det_n)
+let vdg_t = v(xdut.drain) - v(xdut.sw_gate)
+let vgd_drv_t = v(xdut.drv_drain) - v(xdut.drv_gate)
+
+* output and supply power
+meas tran a1 integ vcos from=$&t_mid to=$&t_end
+meas tran b1 integ vsin from=$&t_mid to=$&t_end
+meas tran pvdd avg pvdd_t from=$&t_mid to=$&t_end
+meas tran pvdd_early avg pvdd_t from=$&t_beg to=$&t_mid
+meas tran pvdrv avg pvdrv_t from=$&t_mid to=$&t_end
+meas tran det_v avg det_t from=$&t_mid to=$&t_end
+let amp_a = 2*a1/(t_end - t_mid)
+let amp_b = 2*b1/(t_end - t_mid)
+let pout_mw = 1000*(amp_a^2 + amp_b^2)/100
+let pout_dbm = 10*log10(pout_mw)
+let pvdd_mw = 1000*pvdd
+let pdc_mw = 1000*(pvdd + pvdrv)
+let ivdd_ma = pvdd_mw/v(vdd_src)[0]
+let de_pct = 100*pout_mw/pvdd_mw
+let pae_pct = 100*(pout_mw - 0.1259)/pdc_mw
+let settle_pct = 100*abs(pvdd - pvdd_early)/pvdd
+
+* turn-on drain voltage at the threshold crossing
+meas tran t_on when v(xdut.sw_gate)=$vth_sw rise=last
+meas tran von_signed find v(xdut.drain) at=t_on
+let von = abs(von_signed)
+meas tran vpeak max v(xdut.drain) from=$&t_mid to=$&t_end
+
+* bank loss, from the current in the drain strap to the bank
+let r_strap = @r.xdut.xcore.xrdrain_bank.r1[resistance]
+let pbank_t = v(xdut.xcore.drain_bank)*(v(xdut.drain) - v(xdut.xcore.drain_bank))/r_strap
+meas tran pbank avg pbank_t from=$&t_mid to=$&t_end
+let bank_loss_pct = 100*pbank/pvdd
+* measure end
+
+* device voltages
+meas tran vdg_sw max vdg_t from=$&t_mid to=$&t_end
+meas tran vg_sw_max max v(xdut.sw_gate) from=$&t_mid to=$&t_end
+meas tran vg_sw_min min v(xdut.sw_gate) from=$&t_mid to=$&t_end
+meas tran vg_sw_bias avg v(xdut.sw_gate) from=$&t_mid to=$&t_end
+meas tran vbank0 max v(xdut.xcore.xbank.n0) from=$&t_mid to=$&t_end
+meas tran vbank1 max v(xdut.xcore.xbank.n1) from=$&t_mid to=$&t_end
+meas tran vbank2 max v(xdut.xcore.xbank.n2) from=$&t_mid to=$&t_end
+meas tran vds_drv max v(xdut.drv_drain) from=$&t_mid to=$&t_end
+meas tran vds_drv_min min v(xdut.drv_drain) from=$&t_mid to=$&t_end
+meas tran vgd_drv max vgd_drv_t from=$&t_mid to=$&t_end
+meas tran vg_drv_bias avg v(xdut.drv_gate) from=$&t_mid to=$&t_end
+meas tran vg_drv_max max v(xdut.drv_gate) from=$&t_mid to=$&t_end
+let vg_sw_swing = (vg_sw_max - vg_sw_min)/2
+let vgs_sw = max(vg_sw_max, -vg_sw_min)
+let vds_bank_off = max(vbank0, max(vbank1, vbank2))
+let drv_swing = (vds_drv - vds_drv_min)/2
+
+* losses in the coils, from the voltage across each coil's resistor
+let r_lf = @r.xdut.xlf.r1[resistance]
+let r_lo = @r.xdut.xlo.r1[resistance]
+let r_ld = @r.xdut.xld.r1[resistance]
+let vr_lf = v(xdut.xlf.mid) - v(xdut.drain)
+let vr_lo = v(xdut.xlo.mid) - v(xdut.load_mid)
+let vr_ld = v(xdut.xld.mid) - v(xdut.drv_drain)
+let plf_t = vr_lf^2
+let plo_t = vr_lo^2
+let pload_t = v(rf_out)^2
+meas tran plf avg plf_t from=$&t_mid to=$&t_end
+meas tran plo avg plo_t from=$&t_mid to=$&t_end
+meas tran pload avg pload_t from=$&t_mid to=$&t_end
+meas tran vr_ld_avg avg vr_ld from=$&t_mid to=$&t_end
+let idrv_ma = 1000*vr_ld_avg/r_ld
+let loss_lf_pct = 100*plf/r_lf/pvdd
+let loss_lo_pct = 100*plo/r_lo/pvdd
+let harmonics_pct = 100*(pload/50 - pout_mw/1000)/pvdd
+let loss_rest_pct = 100 - de_pct - loss_lf_pct - loss_lo_pct - harmonics_pct - bank_loss_pct
+
+echo "pout_dbm = $&pout_dbm"
+echo "de_pct = $&de_pct"
+echo "pdc_mw = $&pdc_mw"
+echo "pvdd_mw = $&pvdd_mw"
+echo "pae_pct = $&pae_pct"
+echo "von = $&von"
+echo "von_signed = $&von_signed"
+echo "vth_switch = $vth_sw"
+echo "vpeak = $&vpeak"
+echo "det_v = $&det_v"
+echo "settle_pct = $&settle_pct"
+echo "vdg_switch = $&vdg_sw"
+echo "vg_switch_max = $&vg_sw_max"
+echo "vg_switch_swing = $&vg_sw_swing"
+echo "vgs_switch = $&vgs_sw"
+echo "vg_switch_bias = $&vg_sw_bias"
+echo "vds_bank_off = $&vds_bank_off"
+echo "vds_driver = $&vds_drv"
+echo "vgd_driver = $&vgd_drv"
+echo "driver_swing = $&drv_swing"
+echo "driver_gate_bias = $&vg_drv_bias"
+echo "driver_gate_max = $&vg_drv_max"
+echo "driver_ma = $&idrv_ma"
+echo "loss_lf_pct = $&loss_lf_pct"
+echo "loss_lo_pct = $&loss_lo_pct"
+echo "harmonics_pct = $&harmonics_pct"
+echo "bank_loss_pct = $&bank_loss_pct"
+echo "loss_switch_pct = $&loss_rest_pct"
+.endc
+.end

@@ -1,0 +1,479 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from deltae import detector_law, trim  # noqa: E402
+from deltae.trim import TrimError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+CODES = np.arange(16)
+
+
+def case_text(name):
+    return (CASES / name).read_text()
+
+
+def good_sweep():
+    return trim.parse_readings(case_text("sweep_good.txt"), "sweep", trim.SWEEP_NAMES)
+
+
+# Parabola pick
+
+def test_vertex_of_known_parabola():
+    assert trim.fit_vertex(40 - (CODES - 6.3) ** 2) == pytest.approx(6.3, abs=1e-9)
+    assert trim.fit_vertex(40 - 0.5 * (CODES - 9.8) ** 2) == pytest.approx(9.8, abs=1e-9)
+    assert trim.pick_code(40 - (CODES - 6.3) ** 2) == 6
+    assert trim.pick_code(40 - (CODES - 6.7) ** 2) == 7
+
+
+def test_vertex_beats_argmax_on_close_neighbours():
+    # Hundredths of a point apart, with code 7 a hair above code 6
+    values = 45 - 0.02 * (CODES - 6.3) ** 2
+    values[7] += 0.01
+    assert int(np.argmax(values)) == 7
+    assert trim.pick_code(values) == 6
+
+
+def test_vertex_off_the_window_clamps():
+    assert trim.fit_vertex(-(CODES - 17.2) ** 2) == pytest.approx(17.2, abs=1e-9)
+    assert trim.pick_code(-(CODES - 17.2) ** 2) == 15
+    assert trim.fit_vertex(-(CODES + 1.6) ** 2) == pytest.approx(-1.6, abs=1e-9)
+    assert trim.pick_code(-(CODES + 1.6) ** 2) == 0
+
+
+def test_fit_uses_five_codes_around_the_peak():
+    values = 40 - (CODES - 6.3) ** 2
+    values[[3, 9]] -= 30
+    assert trim.fit_vertex(values) == pytest.approx(6.3, abs=1e-9)
+
+
+def test_window_slides_at_the_edges():
+    # Codes outside the window are spoiled, so a window that wraps or runs off the end shows
+    low = -(CODES - 0.8) ** 2
+    low[5:] = -100
+    assert trim.fit_vertex(low) == pytest.approx(0.8, abs=1e-9)
+    assert trim.pick_code(low) == 1
+
+    high = -(CODES - 14.4) ** 2
+    high[:11] = -100
+    assert trim.fit_vertex(high) == pytest.approx(14.4, abs=1e-9)
+    assert trim.pick_code(high) == 14
+
+
+def test_rising_and_falling_sequences():
+    rising = np.sqrt(CODES + 1.0)
+    assert trim.pick_code(rising) == 15
+    assert trim.pick_code(rising[::-1]) == 0
+
+    # Opens upward: no maximum, so the largest value wins
+    convex = (CODES + 2.0) ** 2
+    assert trim.fit_vertex(convex) is None
+    assert trim.pick_code(convex) == 15
+    assert trim.pick_code(convex[::-1]) == 0
+
+
+def test_pick_refuses_nan_and_short_input():
+    values = 40 - (CODES - 6.3) ** 2
+    values[3] = math.nan
+    with pytest.raises(TrimError, match="not finite"):
+        trim.pick_code(values)
+    with pytest.raises(TrimError, match="at least 5"):
+        trim.pick_code([1.0, 2.0, 3.0])
+
+
+# Estimate and detector law
+
+def test_efficiency_estimate():
+    # 2 mW out of 0.8 V x 5 mA
+    assert trim.estimated_efficiency(2.0, 0.8, 5.0) == pytest.approx(50.0, rel=1e-12)
+    assert trim.estimated_efficiency(2.0, 0.9, 4.0) == pytest.approx(55.5555556, rel=1e-7)
+
+
+@pytest.mark.parametrize("current", [0.0, -1.2, math.nan])
+def test_estimate_refuses_non_positive_current(current):
+    with pytest.raises(TrimError, match="not positive"):
+        trim.estimated_efficiency(2.0, 0.8, current)
+
+
+def test_law_interpolation():
+    law = trim.load_law(CASES / "law_kinked.csv")
+    assert trim.law_power(law, 0.3) == pytest.approx(3.5, abs=1e-12)
+    assert trim.law_power(law, 0.15) == pytest.approx(2.0, abs=1e-12)
+    assert trim.law_power(law, 0.2) == pytest.approx(3.0, abs=1e-12)
+    assert trim.law_power(law, 0.4) == pytest.approx(4.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("det_v", [0.05, 0.41, math.nan, math.inf])
+def test_law_refuses_readings_outside_the_table(det_v):
+    law = trim.load_law(CASES / "law_kinked.csv")
+    with pytest.raises(TrimError, match="outside the detector table"):
+        trim.law_power(law, det_v)
+
+
+def test_law_refuses_missing_or_bad_tables(tmp_path):
+    with pytest.raises(TrimError, match="does not exist"):
+        trim.load_law(tmp_path / "none.csv")
+
+    falling = tmp_path / "falling.csv"
+    falling.write_text("det_v,pout_mw\n0.1,2\n0.2,1\n")
+    with pytest.raises(TrimError, match="rise strictly"):
+        trim.load_law(falling)
+
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text("det_v,pout_mw\n0.1,2\n0.2,x\n")
+    with pytest.raises(TrimError, match="unreadable row"):
+        trim.load_law(garbled)
+
+
+# Readings
+
+def test_parse_good_sweep():
+    readings = good_sweep()
+    assert sorted(readings) == list(range(16))
+    assert readings[7] == {"det_v": 0.170571, "ivdd_ma": 5.35, "de_pct": 37.96, "von": 0.016}
+
+
+@pytest.mark.parametrize("line, message", [
+    ("sweep code=3 det_v=0.15 ivdd_ma de_pct=30 von=0.1", "garbled field"),
+    ("sweep code=3 det_v=0.15 ivdd_ma=5 de_pct=3O.1 von=0.1", "de_pct is not a number"),
+    ("sweep code=3 det_v=nan ivdd_ma=5 de_pct=30 von=0.1", "det_v is nan"),
+    ("sweep code=3 det_v=0.15 ivdd_ma=-inf de_pct=30 von=0.1", "ivdd_ma is -inf"),
+    ("sweep code=3 det_v=0.15 ivdd_ma=5 von=0.1", "fields missing \\['de_pct'\\]"),
+    ("sweep code=3 det_v=0.15 ivdd_ma=5 de_pct=30 von=0.1 vpeak=2", "unexpected \\['vpeak'\\]"),
+    ("sweep code=16 det_v=0.15 ivdd_ma=5 de_pct=30 von=0.1", "outside 0..15"),
+    ("sweep code=x det_v=0.15 ivdd_ma=5 de_pct=30 von=0.1", "no code number"),
+    ("sweep det_v=0.15 ivdd_ma=5 de_pct=30 von=0.1", "no code number"),
+])
+def test_parse_refuses_bad_lines(line, message):
+    with pytest.raises(TrimError, match=message):
+        trim.parse_readings(line, "sweep", trim.SWEEP_NAMES)
+
+
+def test_parse_refuses_duplicate_code():
+    with pytest.raises(TrimError, match="code 5 is read twice"):
+        trim.parse_readings(case_text("sweep_duplicate.txt"), "sweep", trim.SWEEP_NAMES)
+
+
+def test_missing_code_and_failed_measure_stop_the_procedure():
+    law = trim.load_law(CASES / "law_linear.csv")
+    missing = trim.parse_readings(case_text("sweep_missing_code.txt"), "sweep", trim.SWEEP_NAMES)
+    with pytest.raises(TrimError, match="15 of 16 codes, missing \\[11\\]"):
+        trim.trim_figures(missing, law, 0.8)
+
+    failed = trim.parse_readings(case_text("sweep_failed_measure.txt"), "sweep", trim.SWEEP_NAMES)
+    with pytest.raises(TrimError, match="code 7: de_pct is empty"):
+        trim.trim_figures(failed, law, 0.8)
+
+
+def test_trim_figures_of_the_good_case():
+    figures = trim.trim_figures(good_sweep(), trim.load_law(CASES / "law_linear.csv"), 0.8)
+    assert figures["code_chosen"] == 6
+    assert figures["code_best"] == 7
+    assert figures["code_error"] == 1
+    assert figures["von"] == pytest.approx(0.016)
+    assert figures["de_spread_pp"] == pytest.approx(37.96 - 37.51, abs=1e-9)
+
+
+def test_estimates_follow_the_law_and_current():
+    estimates = trim.sweep_estimates(good_sweep(), trim.load_law(CASES / "law_linear.csv"), 0.8)
+    expected = 40 - 0.3 * (CODES - 6.3) ** 2
+    assert np.allclose(estimates, expected, atol=1e-3)
+
+
+# Decks
+
+CHAIN_DECK = """chain at code 8
+.include benches/chain_tb.sp
+.control
+save v(rf_out) v(det_p) v(det_n)
+tran 2p 44n 0 2p
+* measure begin
+dc Vrep_g 0.2 1.2 1m
+let irep = -i(Vrep_d)
+meas dc vth when irep=1.111u
+let det_t = v(det_p) - v(det_n)
+meas tran det_v avg det_t from=40n to=44n
+* measure end
+echo "det_v = $&det_v"
+.endc
+.end
+"""
+
+
+def chain_deck(tmp_path, text=CHAIN_DECK):
+    path = tmp_path / "chain.sp"
+    path.write_text(text)
+    return path
+
+
+def bench(tmp_path):
+    return trim.Bench(header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice",
+                      testbench=tmp_path / "chain_tb.sp", chain_deck=chain_deck(tmp_path))
+
+
+def test_measure_block_is_read_from_the_chain_deck(tmp_path):
+    setup, tran, block = trim.read_measure_block(chain_deck(tmp_path))
+    assert setup == ["save v(rf_out) v(det_p) v(det_n)"]
+    assert tran == "tran 2p 44n 0 2p"
+    assert block == ["dc Vrep_g 0.2 1.2 1m", "let irep = -i(Vrep_d)", "meas dc vth when irep=1.111u",
+                     "let det_t = v(det_p) - v(det_n)",
+                     "meas tran det_v avg det_t from=40n to=44n"]
+    assert trim.analyses_per_code((setup, tran, block)) == 2
+
+
+def test_measure_block_must_define_the_readings(tmp_path):
+    path = chain_deck(tmp_path)
+    measure = trim.read_measure_block(path)
+    trim.check_defined(measure, ["det_v", "det_t"], path)
+    with pytest.raises(TrimError, match="defines no ivdd_ma, de_pct, von"):
+        trim.check_defined(measure, trim.SWEEP_NAMES, path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("* measure end\n", "", "one '\\* measure begin' line"),
+    ("tran 2p 44n 0 2p\n", "let x = 1\n", "not a tran command"),
+    ("dc Vrep_g", "reset\ndc Vrep_g", "holds 'reset'"),
+    ("dc Vrep_g", "alter Vt3 dc=0\ndc Vrep_g", "holds 'alter Vt3 dc=0'"),
+])
+def test_bad_chain_decks_are_refused(tmp_path, old, new, message):
+    with pytest.raises(TrimError, match=message):
+        trim.read_measure_block(chain_deck(tmp_path, CHAIN_DECK.replace(old, new)))
+
+
+def test_code_alters_put_the_msb_on_vt3():
+    assert trim.code_alters(5, 1.2) == ["alter Vt3 dc=0.0", "alter Vt2 dc=1.2",
+                                        "alter Vt1 dc=0.0", "alter Vt0 dc=1.2"]
+    assert trim.code_alters(8, 1.08) == ["alter Vt3 dc=1.08", "alter Vt2 dc=0.0",
+                                         "alter Vt1 dc=0.0", "alter Vt0 dc=0.0"]
+
+
+def test_sweep_deck_steps_sixteen_codes_without_reset(tmp_path):
+    production = bench(tmp_path)
+    measure = trim.read_measure_block(production.chain_deck)
+    deck = trim.sweep_deck(production, trim.PRODUCTION, measure)
+    lines = deck.splitlines()
+
+    assert lines[:4] == ["* deltae trim", f".include {tmp_path / 'header.spice'}",
+                         f".include {tmp_path / 'cells.spice'}", f".include {tmp_path / 'chain_tb.sp'}"]
+    assert lines.count("tran 2p 44n 0 2p") == 16
+    assert ["option temp=27.0", "alter Vdd dc=0.8", "alter Vdrv dc=1.2"] == lines[6:9]
+    assert not any(line.split()[0] in ("reset", "alterparam") for line in lines if line.split())
+    assert 'echo "sweep code=15 det_v=$&det_v ivdd_ma=$&ivdd_ma de_pct=$&de_pct von=$&von"' in lines
+    assert lines[-3:] == [f'echo "{trim.END_MARK}"', ".endc", ".end"]
+
+
+def test_row_deck_has_the_production_circuit(tmp_path):
+    production = bench(tmp_path)
+    measure = trim.read_measure_block(production.chain_deck)
+    sweep = trim.sweep_deck(production, trim.PRODUCTION, measure)
+    row = trim.point_deck(production, trim.Point(0.7, 1.08, 85.0), [6, 8], measure)
+    assert sweep.split(".control")[0] == row.split(".control")[0]
+    assert "option temp=85.0" in row and "alter Vdd dc=0.7" in row
+    assert row.count("tran 2p 44n 0 2p") == 2
+
+
+# ngspice log and start-up file
+
+GOOD_LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+Error: measure  t_on  when(WHEN) : out of interval
+Error: &von: no such variable.
+Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+deltae run complete
+"""
+
+
+def test_log_check_passes_a_complete_run():
+    trim.check_log(GOOD_LOG, "run.log", 2, 27.0)
+
+
+@pytest.mark.parametrize("text, message", [
+    (GOOD_LOG + "doAnalyses: TRAN:  Timestep too small; time = 1e-08\n", "Timestep too small"),
+    (GOOD_LOG + "Error: no such device or model name vt3\n", "no such device"),
+    (GOOD_LOG.replace("deltae run complete", ""), "stopped before the end"),
+    (GOOD_LOG.replace("TEMP = 27.000000", "TEMP = 85.000000", 1), "ran at 85 C"),
+    (GOOD_LOG + "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n", "3 analyses, expected 2"),
+])
+def test_log_check_refuses_broken_runs(text, message):
+    with pytest.raises(TrimError, match=message):
+        trim.check_log(text, "run.log", 2, 27.0)
+
+
+def test_spiceinit_forces_one_thread(tmp_path):
+    source = tmp_path / "init"
+    source.write_text("set num_threads=4\nosdi /kit/osdi/psp103.osdi\n")
+    text = trim.spiceinit_text(source)
+    assert text.splitlines()[0] == "set num_threads=1"
+    assert "num_threads=4" not in text
+    assert f"setcs sourcepath = ( $sourcepath '{ROOT}' )" in text
+
+    source.write_text("set num_threads=1\n")
+    with pytest.raises(TrimError, match="psp103"):
+        trim.spiceinit_text(source)
+
+
+# Detector law generator
+
+def test_law_is_written_sorted_and_read_back(tmp_path):
+    path = tmp_path / "law.csv"
+    detector_law.write_law(path, [(0.3, 6.0), (0.1, 2.0), (0.2, 4.1)], "synthetic pairs")
+    lines = path.read_text().splitlines()
+    assert lines[0].startswith("# Generated by deltae/detector_law.py from synthetic pairs")
+    assert lines[1:] == ["det_v,pout_mw", "0.1,2", "0.2,4.1", "0.3,6"]
+    law = trim.load_law(path)
+    assert trim.law_power(law, 0.25) == pytest.approx(5.05, abs=1e-12)
+
+
+def test_law_generator_refuses_non_monotonic_pairs(tmp_path):
+    with pytest.raises(TrimError, match="not monotonic: det_v 0.2 V gives 4.1 mW and det_v 0.3 V gives 4"):
+        detector_law.write_law(tmp_path / "law.csv", [(0.1, 2.0), (0.3, 4.0), (0.2, 4.1)], "x")
+    with pytest.raises(TrimError, match="read twice"):
+        detector_law.write_law(tmp_path / "law.csv", [(0.1, 2.0), (0.1, 2.5)], "x")
+    with pytest.raises(TrimError, match="not positive"):
+        detector_law.write_law(tmp_path / "law.csv", [(0.1, 0.0), (0.2, 2.5)], "x")
+    assert not (tmp_path / "law.csv").exists()
+
+
+def test_law_readings_are_counted():
+    pairs = detector_law.parse_pairs(case_text("law_readings.txt"), 4)
+    assert sorted(pairs) == [(0.1, 2.0), (0.2, 4.1), (0.3, 6.0), (0.4, 8.5)]
+    with pytest.raises(TrimError, match="read 4 law points, expected 6"):
+        detector_law.parse_pairs(case_text("law_readings.txt"), 6)
+
+
+def test_tt_header_names_the_typical_models(tmp_path):
+    (tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models").mkdir(parents=True)
+    header = detector_law.tt_header(tmp_path, "method=gear")
+    assert "cornerMOShv.lib mos_tt" in header and "cornerCAP.lib cap_typ" in header
+    assert ".option seed=1 method=gear" in header.splitlines()
+    assert ".temp 27.0" in header and ".param vdd=0.8" in header and ".param vdrv=1.2" in header
+    with pytest.raises(TrimError, match="PDK_ROOT"):
+        detector_law.tt_header(tmp_path / "nokit")
+
+
+# Command line
+
+def run_cli(module, *arguments):
+    environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+    return subprocess.run([sys.executable, "-m", module, *arguments], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+
+
+def trim_cli(command, case, *extra):
+    return run_cli("deltae.trim", command, "--readings", str(CASES / case),
+                   "--law", str(CASES / "law_linear.csv"), "--vdd", "0.8", "--vdrv", "1.2",
+                   "--temp", "27", *extra)
+
+
+def figures(output):
+    return dict(line.split(" = ") for line in output.splitlines())
+
+
+def test_cli_trim_prints_the_figures():
+    result = trim_cli("trim", "sweep_good.txt")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == {"code_chosen": "6", "code_best": "7", "code_error": "1",
+                                      "von": "0.016", "de_spread_pp": "0.45"}
+
+
+def test_cli_trimmed_prints_the_row_figures():
+    result = trim_cli("trimmed", "sweep_good.txt")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == {
+        "code_chosen": "6", "pout_dbm": "4.1", "de_pct": "41.2", "von": "0.031",
+        "von_signed": "-0.031", "vpeak": "2.95", "pdc_mw": "9.8", "pae_pct": "33",
+        "von_untrimmed": "0.072", "die_shift_mv": "0"}
+
+
+def test_cli_trimmed_reports_a_changed_die(tmp_path):
+    good = (CASES / "sweep_good.txt").read_text()
+    last = good.rindex("die vth=0.61051")
+    case = tmp_path / "shifted.txt"
+    case.write_text(good[:last] + "die vth=0.61121" + good[last + len("die vth=0.61051"):])
+    result = trim_cli("trimmed", case)
+    assert result.returncode == 0, result.stderr
+    assert abs(float(figures(result.stdout)["die_shift_mv"]) - 0.7) < 1e-6
+
+
+def test_cli_trimmed_needs_both_die_checks(tmp_path):
+    case = tmp_path / "one_die.txt"
+    case.write_text((CASES / "sweep_good.txt").read_text().replace("die vth=0.61051\n", "", 1))
+    result = trim_cli("trimmed", case)
+    assert result.returncode != 0
+    assert "expected 2 'die vth=' line(s), found 1" in result.stderr
+
+
+BAD_CASES = [
+    ("sweep_missing_code.txt", "missing \\[11\\]"),
+    ("sweep_nan.txt", "det_v is nan"),
+    ("sweep_out_of_table.txt", "code 9: det_v = 1.5 V is outside the detector table"),
+    ("sweep_garbled.txt", "garbled field 'ivdd_ma'"),
+    ("sweep_zero_current.txt", "code 2: vdd current 0 mA is not positive"),
+    ("sweep_duplicate.txt", "code 5 is read twice"),
+]
+
+
+@pytest.mark.parametrize("command, case, message", [
+    *[("trim", case, message) for case, message in BAD_CASES],
+    *[("trimmed", case, message) for case, message in BAD_CASES],
+    ("trim", "sweep_failed_measure.txt", "code 7: de_pct is empty"),
+])
+def test_cli_stops_on_bad_readings(command, case, message):
+    result = trim_cli(command, case)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert re.search(f"^deltae.trim {command}: error: .*{message}", result.stderr), result.stderr
+
+
+def test_cli_trimmed_refuses_unexpected_row_codes():
+    result = trim_cli("trimmed", "sweep_wrong_point.txt")
+    assert result.returncode != 0
+    assert "row readings hold codes [9], expected only [6, 8]" in result.stderr
+
+
+def test_cli_needs_the_corner_point():
+    result = run_cli("deltae.trim", "trim", "--readings", str(CASES / "sweep_good.txt"),
+                     "--law", str(CASES / "law_linear.csv"))
+    assert result.returncode != 0
+    assert "SIGNOFF_VDD is not set" in result.stderr
+
+
+def test_cli_without_a_spiceinit_fails_before_ngspice(tmp_path):
+    for name in ("header.spice", "cells.spice", "chain_tb.sp"):
+        (tmp_path / name).write_text("* empty\n")
+    result = run_cli("deltae.trim", "trim", "--workdir", str(tmp_path / "run"),
+                     "--header", str(tmp_path / "header.spice"),
+                     "--netlist", str(tmp_path / "cells.spice"),
+                     "--testbench", str(tmp_path / "chain_tb.sp"),
+                     "--deck", str(chain_deck(tmp_path)),
+                     "--spiceinit", str(tmp_path / "none"),
+                     "--law", str(CASES / "law_linear.csv"), "--vdd", "0.8", "--vdrv", "1.2",
+                     "--temp", "27")
+    assert result.returncode != 0
+    assert "none does not exist" in result.stderr
+
+
+def test_law_cli_writes_a_table(tmp_path):
+    output = tmp_path / "law.csv"
+    result = run_cli("deltae.detector_law", "--readings", str(CASES / "law_readings.txt"),
+                     "--output", str(output), "--supplies", "0.7,0.9", "--codes", "0,15")
+    assert result.returncode == 0, result.stderr
+    law = trim.load_law(output)
+    assert list(law[0]) == [0.1, 0.2, 0.3, 0.4]
+
+
+def test_law_cli_refuses_a_short_run(tmp_path):
+    result = run_cli("deltae.detector_law", "--readings", str(CASES / "law_readings.txt"),
+                     "--output", str(tmp_path / "law.csv"), "--supplies", "0.7,0.8,0.9",
+                     "--codes", "0,15")
+    assert result.returncode != 0
+    assert "read 4 law points, expected 6" in result.stderr
+    assert not (tmp_path / "law.csv").exists()
