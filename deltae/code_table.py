@@ -33,10 +33,10 @@ def run(workdir):
                             *trim.run_temps(trim.PRODUCTION, analyses))
 
 
-def table(text):
+def table(text, law_path=trim.LAW_PATH):
     readings = trim.parse_readings(text, "table", NAMES)
     trim.check_sweep(readings)
-    law = trim.load_law()
+    law = trim.load_law(law_path)
     estimates = trim.sweep_estimates(readings, law, trim.PRODUCTION.vdd)
     chosen = trim.pick_code(estimates)
     best = trim.pick_code(trim.true_efficiencies(readings))

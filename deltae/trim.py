@@ -512,15 +512,21 @@ def prepare(arguments, names):
     return workdir, bench, init, measure
 
 
+def search(arguments, point, names, name):
+    """Log of the 16-code search at point, and the setup for later runs on the same die."""
+    if arguments.readings:
+        return Path(arguments.readings).read_text(), None
+    setup = prepare(arguments, names)
+    workdir, bench, init, measure = setup
+    text = run_ngspice(sweep_deck(bench, point, measure), workdir, name, init,
+                       *run_temps(point, len(CODES) * analyses_per_code(measure)))
+    return text, setup
+
+
 def command_trim(arguments):
     point = corner_point(arguments)
     law = load_law(arguments.law)
-    if arguments.readings:
-        text = Path(arguments.readings).read_text()
-    else:
-        workdir, bench, init, measure = prepare(arguments, SWEEP_NAMES)
-        text = run_ngspice(sweep_deck(bench, point, measure), workdir, "trim", init,
-                           *run_temps(point, len(CODES) * analyses_per_code(measure)))
+    text, _ = search(arguments, point, SWEEP_NAMES, "trim")
     return trim_figures(parse_readings(text, "sweep", SWEEP_NAMES), law, point.vdd)
 
 
@@ -528,19 +534,15 @@ def command_trimmed(arguments):
     row = corner_point(arguments)
     law = load_law(arguments.law)
 
-    if arguments.readings:
-        text = Path(arguments.readings).read_text()
-    else:
-        workdir, bench, init, measure = prepare(arguments, SWEEP_NAMES + POINT_NAMES)
-        text = run_ngspice(sweep_deck(bench, PRODUCTION, measure), workdir, "production", init,
-                           *run_temps(PRODUCTION, len(CODES) * analyses_per_code(measure)))
+    text, setup = search(arguments, PRODUCTION, SWEEP_NAMES + POINT_NAMES, "production")
     sweep = parse_readings(text, "sweep", SWEEP_NAMES)
     production_text = text
     chosen = pick_code(sweep_estimates(sweep, law, PRODUCTION.vdd))
 
     # Same circuit text and seed as the production run, so the same die
     codes = sorted({chosen, UNTRIMMED_CODE})
-    if not arguments.readings:
+    if setup:
+        workdir, bench, init, measure = setup
         text = run_ngspice(point_deck(bench, row, codes, measure), workdir, "row", init,
                            *run_temps(row, len(codes) * analyses_per_code(measure)))
     points = parse_readings(text, "point", POINT_NAMES)
@@ -550,11 +552,11 @@ def command_trimmed(arguments):
     figures = trimmed_figures(chosen, points)
 
     # Both runs must see one die: the replica's threshold at 27 C is its fingerprint.
-    if arguments.readings:
-        production_die, row_die = die_thresholds(text, 2)
-    else:
+    if setup:
         production_die, = die_thresholds(production_text, 1)
         row_die, = die_thresholds(text, 1)
+    else:
+        production_die, row_die = die_thresholds(text, 2)
     figures["die_shift_mv"] = 1000 * abs(row_die - production_die)
     return figures
 

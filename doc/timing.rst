@@ -16,7 +16,7 @@ times and include loading the kit's models.
    * - ``signoff run signoff/deltae.toml``, whole (spec check 792 s of it)
      - 13 min 13 s
    * - ``.ci/run`` on a clean clone, with an empty HOME
-     - CI_TIME
+     - 14 min 0 s (``make check`` 830 s of it)
 
 A trim search is one ngspice process of 16 chain transients and takes about 4 minutes, so the
 whole run is dominated by the 22 trim searches of the ``trim`` and ``trimmed`` benches. The chain

@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from deltae import detector_law, trim  # noqa: E402
+from deltae import code_table, detector_law, trim  # noqa: E402
 from deltae.trim import TrimError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -477,3 +477,31 @@ def test_law_cli_refuses_a_short_run(tmp_path):
     assert result.returncode != 0
     assert "read 4 law points, expected 6" in result.stderr
     assert not (tmp_path / "law.csv").exists()
+
+
+# 16-code table
+
+def table_text(peak_von):
+    lines = []
+    for line in case_text("sweep_good.txt").splitlines():
+        if line.startswith("sweep code="):
+            code = int(line.split()[1].split("=")[1])
+            von = peak_von + 0.3 * abs(code - 7)
+            lines.append(line.replace("sweep ", "table ").replace(f" von={line.split('von=')[1]}",
+                         f" von_signed={von:+.3f} bank_loss_pct=1.0 pout_dbm=4.0"))
+    return "\n".join(lines) + "\n"
+
+
+def test_code_table_says_whether_the_peak_is_at_zvs():
+    off = code_table.table(table_text(1.2), CASES / "law_linear.csv")
+    assert "does not sit at ZVS: v_on at code 7 is +1.200 V" in off
+    assert "the smallest over all codes is +1.200 V at code 7" in off
+    at = code_table.table(table_text(0.05), CASES / "law_linear.csv")
+    assert "sits at ZVS: v_on at code 7 is +0.050 V" in at
+    assert at.count("\n   7  ") == 1
+
+
+def test_code_table_refuses_a_missing_code():
+    text = "\n".join(line for line in table_text(1.2).splitlines() if "code=4 " not in line)
+    with pytest.raises(TrimError, match="missing"):
+        code_table.table(text, CASES / "law_linear.csv")
