@@ -534,18 +534,18 @@ def command_trimmed(arguments):
     row = corner_point(arguments)
     law = load_law(arguments.law)
 
-    text, setup = search(arguments, PRODUCTION, SWEEP_NAMES + POINT_NAMES, "production")
-    sweep = parse_readings(text, "sweep", SWEEP_NAMES)
-    production_text = text
+    production_text, setup = search(arguments, PRODUCTION, SWEEP_NAMES + POINT_NAMES, "production")
+    sweep = parse_readings(production_text, "sweep", SWEEP_NAMES)
     chosen = pick_code(sweep_estimates(sweep, law, PRODUCTION.vdd))
 
     # Same circuit text and seed as the production run, so the same die
     codes = sorted({chosen, UNTRIMMED_CODE})
+    row_text = production_text
     if setup:
         workdir, bench, init, measure = setup
-        text = run_ngspice(point_deck(bench, row, codes, measure), workdir, "row", init,
-                           *run_temps(row, len(codes) * analyses_per_code(measure)))
-    points = parse_readings(text, "point", POINT_NAMES)
+        row_text = run_ngspice(point_deck(bench, row, codes, measure), workdir, "row", init,
+                               *run_temps(row, len(codes) * analyses_per_code(measure)))
+    points = parse_readings(row_text, "point", POINT_NAMES)
     unexpected = sorted(set(points) - set(codes))
     if unexpected:
         raise TrimError(f"row readings hold codes {unexpected}, expected only {codes}")
@@ -554,9 +554,9 @@ def command_trimmed(arguments):
     # Both runs must see one die: the replica's threshold at 27 C is its fingerprint.
     if setup:
         production_die, = die_thresholds(production_text, 1)
-        row_die, = die_thresholds(text, 1)
+        row_die, = die_thresholds(row_text, 1)
     else:
-        production_die, row_die = die_thresholds(text, 2)
+        production_die, row_die = die_thresholds(row_text, 2)
     figures["die_shift_mv"] = 1000 * abs(row_die - production_die)
     return figures
 
