@@ -4,15 +4,15 @@ SHELL := /bin/bash
 CONFIG := signoff/deltae.toml
 PYTHON ?= python3
 
-.PHONY: all chain trim check test signoff pending table detector-law timing clean
+.PHONY: all chain trim check test signoff pending table detector-law crossings timing clean
 
 all: chain trim
 
 chain:
-	signoff sim $(CONFIG) chain --corner tt
+	signoff sim $(CONFIG) chain --corner tt --samples 0
 
 trim:
-	signoff sim $(CONFIG) trim --corner tt
+	signoff sim $(CONFIG) trim --corner tt --samples 0
 
 # the project's tests and the whole sign-off run; only SIGNOFF PASS is signed off
 check: test pending signoff
@@ -32,6 +32,10 @@ table:
 
 detector-law:
 	$(PYTHON) -m deltae.detector_law
+
+# every deck bench at the corner crossings, outside CI
+crossings:
+	$(PYTHON) -m deltae.crossings
 
 clean:
 	rm -rf build

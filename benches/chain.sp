@@ -24,7 +24,10 @@ let pvdd_t = -v(vdd_src)*i(Vdd)
 let pvdrv_t = -v(vdrv_src)*i(Vdrv)
 let det_t = v(det_p) - v(det_n)
 let vdg_t = v(xdut.drain) - v(xdut.sw_gate)
-let vgd_drv_t = v(xdut.drv_drain) - v(xdut.drv_gate)
+let vmid_t = v(xdut.xcore.xdriver.mid)
+let vgd_drv_t = vmid_t - v(xdut.drv_gate)
+let vds_cas_t = v(xdut.drv_drain) - vmid_t
+let vgd_cas_t = v(xdut.drv_drain) - v(vdrv)
 
 * output and supply power
 meas tran a1 integ vcos from=$&t_mid to=$&t_end
@@ -65,22 +68,28 @@ meas tran vg_sw_bias avg v(xdut.sw_gate) from=$&t_mid to=$&t_end
 meas tran vbank0 max v(xdut.xcore.xbank.n0) from=$&t_mid to=$&t_end
 meas tran vbank1 max v(xdut.xcore.xbank.n1) from=$&t_mid to=$&t_end
 meas tran vbank2 max v(xdut.xcore.xbank.n2) from=$&t_mid to=$&t_end
-meas tran vds_drv max v(xdut.drv_drain) from=$&t_mid to=$&t_end
-meas tran vds_drv_min min v(xdut.drv_drain) from=$&t_mid to=$&t_end
+* the stack: lower device from the middle node, cascode above it
+meas tran vds_drv max vmid_t from=$&t_mid to=$&t_end
+meas tran vmid_min min vmid_t from=$&t_mid to=$&t_end
 meas tran vgd_drv max vgd_drv_t from=$&t_mid to=$&t_end
+meas tran vds_cas max vds_cas_t from=$&t_mid to=$&t_end
+meas tran vgd_cas max vgd_cas_t from=$&t_mid to=$&t_end
+meas tran vdrain_drv_max max v(xdut.drv_drain) from=$&t_mid to=$&t_end
+meas tran vstack_min min v(xdut.drv_drain) from=$&t_mid to=$&t_end
 meas tran vg_drv_bias avg v(xdut.drv_gate) from=$&t_mid to=$&t_end
 meas tran vg_drv_max max v(xdut.drv_gate) from=$&t_mid to=$&t_end
 let vg_sw_swing = (vg_sw_max - vg_sw_min)/2
 let vgs_sw = max(vg_sw_max, -vg_sw_min)
 let vds_bank_off = max(vbank0, max(vbank1, vbank2))
-let drv_swing = (vds_drv - vds_drv_min)/2
+let drv_swing = (vdrain_drv_max - vstack_min)/2
+let pvdrv_mw = 1000*pvdrv
 
 * losses in the coils, from the voltage across each coil's resistor
 let r_lf = @r.xdut.xlf.r1[resistance]
-let r_lo = @r.xdut.xlo.r1[resistance]
+let r_lo = @r.xdut.xload.xlo.r1[resistance]
 let r_ld = @r.xdut.xld.r1[resistance]
 let vr_lf = v(xdut.xlf.mid) - v(xdut.drain)
-let vr_lo = v(xdut.xlo.mid) - v(xdut.load_mid)
+let vr_lo = v(xdut.xload.xlo.mid) - v(xdut.xload.load_mid)
 let vr_ld = v(xdut.xld.mid) - v(xdut.drv_drain)
 let plf_t = vr_lf^2
 let plo_t = vr_lo^2
@@ -106,15 +115,20 @@ echo "vth_switch = $vth_sw"
 echo "vpeak = $&vpeak"
 echo "det_v = $&det_v"
 echo "settle_pct = $&settle_pct"
-echo "vdg_switch = $&vdg_sw"
+echo "vdg_switch_code8 = $&vdg_sw"
 echo "vg_switch_max = $&vg_sw_max"
 echo "vg_switch_swing = $&vg_sw_swing"
 echo "vgs_switch = $&vgs_sw"
 echo "vg_switch_bias = $&vg_sw_bias"
-echo "vds_bank_off = $&vds_bank_off"
+echo "vds_bank_off_code8 = $&vds_bank_off"
 echo "vds_driver = $&vds_drv"
 echo "vgd_driver = $&vgd_drv"
+echo "vds_cascode = $&vds_cas"
+echo "vgd_cascode = $&vgd_cas"
+echo "mid_min = $&vmid_min"
+echo "stack_min = $&vstack_min"
 echo "driver_swing = $&drv_swing"
+echo "pvdrv_mw = $&pvdrv_mw"
 echo "driver_gate_bias = $&vg_drv_bias"
 echo "driver_gate_max = $&vg_drv_max"
 echo "driver_ma = $&idrv_ma"
@@ -123,5 +137,49 @@ echo "loss_lo_pct = $&loss_lo_pct"
 echo "harmonics_pct = $&harmonics_pct"
 echo "bank_loss_pct = $&bank_loss_pct"
 echo "loss_switch_pct = $&loss_rest_pct"
+
+* the end codes: least shunt capacitance gives the highest drain peak, and
+* code 0 leaves every bank switch off
+alter Vt3 dc=0
+tran 2p 64n 0 2p
+let t_end = 64n
+let t_mid = 64n - 10/2.44e9
+let vdrv_level = v(vdrv_src)[0]
+let vdg_t = v(xdut.drain) - v(xdut.sw_gate)
+meas tran vdg_c0 max vdg_t from=$&t_mid to=$&t_end
+meas tran vpeak_c0 max v(xdut.drain) from=$&t_mid to=$&t_end
+meas tran vb0_c0 max v(xdut.xcore.xbank.n0) from=$&t_mid to=$&t_end
+meas tran vb1_c0 max v(xdut.xcore.xbank.n1) from=$&t_mid to=$&t_end
+meas tran vb2_c0 max v(xdut.xcore.xbank.n2) from=$&t_mid to=$&t_end
+meas tran vb3_c0 max v(xdut.xcore.xbank.n3) from=$&t_mid to=$&t_end
+meas tran vg_min_c0 min v(xdut.sw_gate) from=$&t_mid to=$&t_end
+set code0plot = $curplot
+
+alter Vt3 dc=$&vdrv_level
+alter Vt2 dc=$&vdrv_level
+alter Vt1 dc=$&vdrv_level
+alter Vt0 dc=$&vdrv_level
+tran 2p 64n 0 2p
+let t_end = 64n
+let t_mid = 64n - 10/2.44e9
+let vdg_t = v(xdut.drain) - v(xdut.sw_gate)
+meas tran vdg_c15 max vdg_t from=$&t_mid to=$&t_end
+meas tran vpeak_c15 max v(xdut.drain) from=$&t_mid to=$&t_end
+meas tran vg_min_c15 min v(xdut.sw_gate) from=$&t_mid to=$&t_end
+
+let vdg_all = max({$tranplot}.vdg_sw, max({$code0plot}.vdg_c0, vdg_c15))
+let vbank_c0 = max(max({$code0plot}.vb0_c0, {$code0plot}.vb1_c0), max({$code0plot}.vb2_c0, {$code0plot}.vb3_c0))
+let vbank_all = max({$tranplot}.vds_bank_off, vbank_c0)
+let vpeak_c0_v = {$code0plot}.vpeak_c0
+let vg_min_c0_v = {$code0plot}.vg_min_c0
+let vdg_c0_v = {$code0plot}.vdg_c0
+echo "vdg_switch_code0 = $&vdg_c0_v"
+echo "vdg_switch_code15 = $&vdg_c15"
+echo "vpeak_code0 = $&vpeak_c0_v"
+echo "vpeak_code15 = $&vpeak_c15"
+echo "vg_switch_min_code0 = $&vg_min_c0_v"
+echo "vg_switch_min_code15 = $&vg_min_c15"
+echo "vdg_switch = $&vdg_all"
+echo "vds_bank_off = $&vbank_all"
 .endc
 .end

@@ -3,7 +3,7 @@ gate_bias_check: switch gate bias against its threshold, driver current, RF dist
 Vb vdrv 0 {vdrv}
 Vdd2 dd 0 {vdrv}
 X1 vdrv sw_gate drv_gate 0 gate_bias
-XMD dd drv_gate 0 0 sg13_lv_nmos w=45u l=0.13u ng=22
+XMD dd drv_gate 0 0 sg13_lv_nmos w=200u l=0.13u ng=100
 * threshold: one switch finger at 100 nA x W/L, held at Vds = 0.1 V by a servo on its gate
 It 0 dt {100n*5/0.45}
 XMT dt vgth 0 0 sg13_hv_nmos w=5u l=0.45u ng=1

@@ -1,6 +1,6 @@
 * core: driver, switch and trim bank, the drawn part of the macro
 .subckt core drv_gate drv_drain drv_out sw_gate drain trim3 trim2 trim1 trim0 vdrv vss
-Xdriver drv_gate drv_drain drv_out vss driver
+Xdriver drv_gate drv_drain drv_out vdrv vss driver
 Xswitch drain_sw sw_gate vss switch
 Xbank drain_bank trim3 trim2 trim1 trim0 vdrv vss trim_bank
 

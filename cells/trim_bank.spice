@@ -1,23 +1,24 @@
 * trim_bank: drain shunt capacitance, fixed part plus four binary groups
 .subckt trim_bank d trim3 trim2 trim1 trim0 vdrv vss
-* fixed part: the switch already gives most of the shunt capacitance, so
-* this only centres the efficiency peak near code 8 at tt
-XCfix d vss cap_cmim w=3u l=3u
+* fixed part: 74 fF, with the off units' floor it puts the efficiency
+* peak near code 8 at tt
+XCfix d vss cap_cmim w=7u l=7u
 
-* unit: 48 fF MIM, so that a code step moves the efficiency by more than
-* the detector's error; its 56 um switch keeps the Q near 16 when on and
-* leaves about 15 fF when off. 50 kohm to vdrv holds an off node above
-* ground, so its junction never conducts on the drain swing.
+* unit: 48 fF MIM on an 80 um switch, Q near 20 at tt when on and about
+* 20 fF when off, so a code step is about 28 fF. Wider switches cut the on
+* loss but raise the off floor and shrink the step, and the efficiency span
+* over the codes fell to 3 points at 120 um. 50 kohm to vdrv holds an off
+* node above ground, so its junction never conducts on the drain swing.
 * bit 0: 1 unit
 XC0_0 d n0 cap_cmim w=5.6u l=5.6u
-XM0_0 n0 trim0 vss vss sg13_hv_nmos w=56u l=0.45u ng=14
+XM0_0 n0 trim0 vss vss sg13_hv_nmos w=80u l=0.45u ng=20
 XR0 n0 vdrv vss rppd w=0.5u l=100u b=0
 
 * bit 1: 2 units
 XC1_0 d n1 cap_cmim w=5.6u l=5.6u
 XC1_1 d n1 cap_cmim w=5.6u l=5.6u
-XM1_0 n1 trim1 vss vss sg13_hv_nmos w=56u l=0.45u ng=14
-XM1_1 n1 trim1 vss vss sg13_hv_nmos w=56u l=0.45u ng=14
+XM1_0 n1 trim1 vss vss sg13_hv_nmos w=80u l=0.45u ng=20
+XM1_1 n1 trim1 vss vss sg13_hv_nmos w=80u l=0.45u ng=20
 XR1 n1 vdrv vss rppd w=0.5u l=100u b=0
 
 * bit 2: 4 units
@@ -25,10 +26,10 @@ XC2_0 d n2 cap_cmim w=5.6u l=5.6u
 XC2_1 d n2 cap_cmim w=5.6u l=5.6u
 XC2_2 d n2 cap_cmim w=5.6u l=5.6u
 XC2_3 d n2 cap_cmim w=5.6u l=5.6u
-XM2_0 n2 trim2 vss vss sg13_hv_nmos w=56u l=0.45u ng=14
-XM2_1 n2 trim2 vss vss sg13_hv_nmos w=56u l=0.45u ng=14
-XM2_2 n2 trim2 vss vss sg13_hv_nmos w=56u l=0.45u ng=14
-XM2_3 n2 trim2 vss vss sg13_hv_nmos w=56u l=0.45u ng=14
+XM2_0 n2 trim2 vss vss sg13_hv_nmos w=80u l=0.45u ng=20
+XM2_1 n2 trim2 vss vss sg13_hv_nmos w=80u l=0.45u ng=20
+XM2_2 n2 trim2 vss vss sg13_hv_nmos w=80u l=0.45u ng=20
+XM2_3 n2 trim2 vss vss sg13_hv_nmos w=80u l=0.45u ng=20
 XR2 n2 vdrv vss rppd w=0.5u l=100u b=0
 
 * bit 3: 8 units
@@ -40,14 +41,22 @@ XC3_4 d n3 cap_cmim w=5.6u l=5.6u
 XC3_5 d n3 cap_cmim w=5.6u l=5.6u
 XC3_6 d n3 cap_cmim w=5.6u l=5.6u
 XC3_7 d n3 cap_cmim w=5.6u l=5.6u
-XM3_0 n3 trim3 vss vss sg13_hv_nmos w=56u l=0.45u ng=14
-XM3_1 n3 trim3 vss vss sg13_hv_nmos w=56u l=0.45u ng=14
-XM3_2 n3 trim3 vss vss sg13_hv_nmos w=56u l=0.45u ng=14
-XM3_3 n3 trim3 vss vss sg13_hv_nmos w=56u l=0.45u ng=14
-XM3_4 n3 trim3 vss vss sg13_hv_nmos w=56u l=0.45u ng=14
-XM3_5 n3 trim3 vss vss sg13_hv_nmos w=56u l=0.45u ng=14
-XM3_6 n3 trim3 vss vss sg13_hv_nmos w=56u l=0.45u ng=14
-XM3_7 n3 trim3 vss vss sg13_hv_nmos w=56u l=0.45u ng=14
+XM3_0 n3 trim3 vss vss sg13_hv_nmos w=80u l=0.45u ng=20
+XM3_1 n3 trim3 vss vss sg13_hv_nmos w=80u l=0.45u ng=20
+XM3_2 n3 trim3 vss vss sg13_hv_nmos w=80u l=0.45u ng=20
+XM3_3 n3 trim3 vss vss sg13_hv_nmos w=80u l=0.45u ng=20
+XM3_4 n3 trim3 vss vss sg13_hv_nmos w=80u l=0.45u ng=20
+XM3_5 n3 trim3 vss vss sg13_hv_nmos w=80u l=0.45u ng=20
+XM3_6 n3 trim3 vss vss sg13_hv_nmos w=80u l=0.45u ng=20
+XM3_7 n3 trim3 vss vss sg13_hv_nmos w=80u l=0.45u ng=20
 XR3 n3 vdrv vss rppd w=0.5u l=100u b=0
+
+* RF bypass on each bit's gate line, about ten times the bit's Cgd: an off
+* gate left on its 1 kohm pin feed follows the drain through Cgd and burned
+* 2 % of the supply power in the pin resistance
+XCG0 trim0 vss cap_cmim w=13u l=13u
+XCG1 trim1 vss cap_cmim w=18.2u l=18.2u
+XCG2 trim2 vss cap_cmim w=25.8u l=25.8u
+XCG3 trim3 vss cap_cmim w=36.5u l=36.5u
 
 .ends trim_bank

@@ -233,12 +233,15 @@ def trim_figures(readings, law, vdd):
     efficiencies = true_efficiencies(readings)
     best = pick_code(efficiencies)
     around = efficiencies[max(best - 1, 0):min(best + 1, CODES[-1]) + 1]
+    worse_end = min(efficiencies[0], efficiencies[-1])
     return {
         "code_chosen": chosen,
         "code_best": best,
         "code_error": abs(chosen - best),
         "von": abs(reading(readings, best, "von")),
         "de_spread_pp": max(around) - min(around),
+        "code_best_inside": int(1 <= best <= 14),
+        "de_span_pp": max(efficiencies) - worse_end,
     }
 
 
@@ -248,6 +251,7 @@ def trimmed_figures(chosen, point_readings):
         figures[name] = reading(point_readings, chosen, name)
     figures["von"] = abs(figures["von"])
     figures["von_untrimmed"] = abs(reading(point_readings, UNTRIMMED_CODE, "von"))
+    figures["trim_gain_pp"] = figures["de_pct"] - reading(point_readings, UNTRIMMED_CODE, "de_pct")
     return figures
 
 

@@ -1,52 +1,126 @@
 Design notes
 ============
 
-These notes explain how the first cut of deltae was sized, and keep every design failure met on
-the way with its cause and fix. All figures are from ngspice 45 on the schematic (IHP SG13G2 PSP
-models, kit rppd and cap_cmim, estimated wire loads). The numbers of the signed-off run are in the
-README. Exploration runs were made with scratch copies of the cells and are named here by what
-they swept. They are not part of CI.
+These notes explain how deltae was sized, first in the first cut and then again in the second cut
+that made the output stage a class-E stage, and keep every design failure met on the way with its
+cause and fix. All figures are from ngspice 45 on the schematic (IHP SG13G2 PSP models, kit rppd
+and cap_cmim, estimated wire loads). The numbers of the signed-off run are in the README.
+Exploration runs were made with scratch copies of the cells, most with ideal resistors in the
+bias replicas or an ideal gate source, and are named here by what they swept. They are not part
+of CI, and their figures are at code 8 unless a code is named.
 
 Operating point
 ---------------
 
-The class-E stage runs from vdd = 0.8 V. A stage that draws about 0.58 V\ :sup:`2`/R from its
-supply needs R near 50 ohm to draw the 6 to 9 mW that 3 dBm at 35 to 45 % drain efficiency costs,
-so the drain sees the 50 ohm load directly through a series resonator (Lo = 2.2 nH and
-C1 = 2.17 pF, whose excess reactance is only +3.7 ohm at 2.44 GHz). With the Q = 10 coil the
-series resistance is 3.4 ohm, so the drain load is 53 ohm. The DC feed is finite
-(Lf = 5.8 nH, 89 ohm at f0, 8.9 ohm of series resistance) and carries the supply ripple current
-that a large choke would have to carry at DC.
+The class-E stage runs from vdd = 0.8 V. The Q = 10 coils leave only 35 to 45 % of the supply
+power in the load, so 3 dBm at slow_hot needs 6 to 8 mW from vdd, and the drain load stays near
+50 ohm: the drain sees the 50 ohm load through a series coil Lo = 3.6 nH and a 10 pF DC block Cb.
+The ``load_network`` bench reads 55.5 + j46.2 ohm at the drain at tt, so the Q = 10 coil adds
+5.5 ohm to the load and the excess reactance is 0.83 times the load (see "Output network" for why
+it is not 1 to 1.5). The DC feed is finite, Lf = 7.5 nH. With this network the drain waveform is
+class-E-like: it peaks at 1.67 V (2.1 times vdd) at code 8 and 1.89 V at code 0, where the first
+cut's network gave a flat top near 1.3 V, and the efficiency moves with the shunt capacitance
+(3.7 points over the 16 codes at tt, ``doc/code_table.rst``).
 
-The switch is 300 um of sg13_hv_nmos at L = 0.45 um (60 fingers of 5 um). Its in-circuit
-capacitance, with the gate driven in antiphase at the chain's amplitude, is several times its
-grounded-gate output capacitance (the ``switch`` bench prints it), because Cgd sees the sum of the
-drain and gate swings and the channel charge moves with the gate. The switch therefore supplies
-most of the drain shunt capacitance itself. The trim bank adds a 14 fF fixed MIM and four binary
-groups of 48 fF units, each unit switched to ground by a 56 um sg13_hv_nmos.
+The switch is 400 um of sg13_hv_nmos at L = 0.45 um (80 fingers of 5 um). Its gate is biased from
+a replica 0.34 V above the switch threshold (0.945 V at tt) and swings 0.95 V at tt, from
+-0.22 V to 1.69 V at code 8. The gate's capacitance collapses below threshold, so the waveform
+dips further below the bias than it rises above it. The high bias buys the on-state overdrive
+that the driver cannot give in swing, and it keeps the gate's lowest point near -0.3 V, so the
+drain-to-gate voltage stays at 2.1 V at tt and 2.6 V at fast_cold against 3.3 V.
 
-A sine on the gate turns the hv device on and off slowly. Its resistance falls steeply with gate
-voltage (``switch`` prints the conductance at 0.8 to 1.4 V), so the stage wants a large gate
-swing. We bias the gate from a replica about 0.14 V above the switch threshold and swing it by
-about 1.4 V at tt. The higher bias lowers the swing needed for the same conduction, and since the
-gate is lowest when the drain peaks, it lowers the drain-to-gate stress by twice the bias step.
+The driver is a 200 um sg13_lv_nmos common-source stage under a 300 um sg13_lv_nmos cascode
+whose gate sits on vdrv. Its load is Ld = 18 nH with a 0.5 pF MIM on the cascode drain, and the
+interstage is Cc (5.4 pF) and Ls (11.2 nH) in series with the switch gate, which step the drain
+swing up about 1.1 times onto the gate. The driver's replica holds its gate near 0.52 V, just
+above threshold, so it idles near 2.5 mA and runs close to class C, its current rising with the
+drive to 4.5 mA at tt. The input is Cin and Lin = 5.5 nH in series into the driver gate; the
+200 um gate with its Miller part needs no shunt MIM.
 
-The driver is a 45 um sg13_lv_nmos common-source stage with a 10.8 nH load coil. The interstage
-series Cc (5.8 pF) and Ls (5.7 nH) resonate with the switch gate. The driver idles at a low
-current from its replica and runs class AB, so its current rises with the drive. The input is a
-series Cin and Lin (12.3 nH) resonating with a shunt MIM Ct (205 fF) at the driver gate. That
-gives the driver gate a step-up from the -9 dBm source.
+The trim bank has a 74 fF fixed MIM and four binary groups of 48 fF units, each unit switched to
+ground by an 80 um sg13_hv_nmos, and an RF bypass MIM on each bit's gate line (see "Trim bank").
+
+Output network
+--------------
+
+Ideal-drive runs (an ideal sine on the switch gate, Q = 10 coils) swept the switch width, Lo,
+Lf and the fixed MIM. At 400 um, a 0.92 V bias and a 1.1 V swing, Lo of 3.6, 4.1 and 4.6 nH gave
+5.22, 4.90 and 4.53 dBm with Lf = 6.5 nH; at 300 um the same Lo gave 4.64, 4.38 and 4.07 dBm.
+Efficiency rose with Lf (44 to 50 % from 5 to 8 nH at 400 um and Lo = 3.6 nH) while the
+output fell. With the
+cascode driver and its replicas, the chain at tt gave 4.14, 3.98 and 3.80 dBm for Lo = 3.6, 3.9
+and 4.2 nH at one driver point, and at another point Lo = 3.3 and 3.6 nH gave 3.37 and 3.24 dBm at
+slow_hot and 0.8 V. Those three recorded sweeps show that each step of Lo toward the plan's
+excess reactance of 1 to 1.5 times the load costs 0.1 to 0.4 dB. The pout row at slow_hot has
+0.27 dB at Lo = 3.6 nH, and the supply_power row at tt 0.63 mW, so the excess reactance stays at
+0.83 and the ``load_reactance`` row is open. The trim still matters at this point: the efficiency
+spans 3.7 points over the codes at tt, and the peak lies at code 7 or 8.
+
+Drive
+-----
+
+The drive sets most of the design. With an ideal sine, the hv gate alone takes real power:
+0.66, 0.97 and 1.33 mW at 0.7, 0.85 and 1.0 V of swing for 300 um, and 1.18, 1.68 and 2.27 mW for
+400 um (bias 0.92 V), before the interstage coil's loss, omega Cg Vg\ :sup:`2`/(2 Q). A driver held
+to the plan's 0.45 V amplitude from 1.2 V is at most pi/4 x 0.45/1.2 = 29 % efficient in class B,
+so it needs 6 to 8 mW of vdrv for such a gate. The switch bias cannot be raised much to cut the
+swing: the replica is fed from vdrv, which is 1.08 V at the slow corners, so 0.9 to 0.95 V is
+the highest bias that still leaves its resistor a useful drop.
+
+Three attempts held the driver amplitude near the plan's figure, each recorded with its best
+point:
+
+1. A random search of 128 points at tt with ideal bias sources (driver 80 to 140 um, cascode 1.25
+   and 1.5 times wider, Lin, Ld 9 to 18 nH, a drain MIM of 0.2 to 1 pF, Ls 5.5 to 10 nH, switch
+   300 to 400 um, switch bias 0.88 to 0.96 V), and 64 points around its best: with the amplitude
+   at 0.46 V or less and 13 mW or less, the best was 3.82 dBm at 37.7 % at tt. That point with
+   Lo = 3.6 nH and the replicas in place of the ideal sources gave 4.24 dBm at tt from 13.9 mW
+   and 1.65 dBm at slow_hot and 0.8 V, where the driver swung only 0.30 V.
+2. 48 replica-biased points, each run at tt and at slow_hot and 0.8 V: the best slow_hot figure
+   was 1.84 dBm (4.37 dBm and 13.4 mW at tt), with an amplitude of 0.54 V at tt.
+3. 48 points with a wider driver (200 and 300 um) biased nearer class C: the best was 2.53 dBm at
+   slow_hot (4.59 dBm and 14.2 mW at tt), with an amplitude of 0.58 V at tt.
+
+Every point that kept the amplitude near 0.45 V left the locked pout row at slow_hot 0.5 to
+1.4 dB short, or cost more than 14 mW at tt. Letting the cascode drain swing further, 64 and 32
+more points with Ls of 9.3 to 11.2 nH, reached 3.0 to 3.5 dBm at slow_hot from 13.3 to 15 mW at
+tt, and the chosen point swings 0.85 V at tt and 0.70 V at slow_cold. The cascode drain then
+falls to 0.29 V at slow_cold, below the 0.55 V of design review case 19, so the cascode leaves
+saturation near the current peak and the stage compresses there. The rating rows of both sg13_lv
+devices are met at every corner (largest 1.48 V, the cascode's drain to source at fast_cold), and
+``stack_headroom`` is open with these records.
+
+Trim bank
+---------
+
+Each unit is a 48 fF MIM (5.6 um square) on an 80 um sg13_hv_nmos. The switched part's Q at
+2.44 GHz is 20.8 at tt and 8.9 at slow_hot, where the bank's gates see only 1.08 V (``switch``
+bench, ``bank_q``). A Q of 30 at slow_hot would need a switch so wide that its off capacitance is
+0.66 to 0.73 times the unit, so the step shrinks and the efficiency span over the codes
+collapses; 120 um switches left only 3.1 points of span at tt against the 3-point row. The
+``bank_q`` row is open, and the bank costs 1.9 % of the vdd power at tt and 3.3 % at slow_hot at
+code 8.
+
+An off unit's gate is held only by the 1 kohm trim-pin feed of the bench. It followed the drain
+through Cgd and burned 2 % of the supply power in that resistance, so each bit's gate line has an
+RF bypass MIM of about ten times the bit's Cgd; the bank's loss at code 0 fell from 3.5 % to
+1.3 % with it (ideal-drive run at the first W = 400 um point).
+
+The fixed MIM carries the optimum at tt. With 182 fF the best code was 3 to 5 at every corner; at
+74 fF it is 8 at tt and fast_cold and 7 at slow_hot (``trim`` bench). The optimum barely moves
+over the corners (the ``trimmed`` bench's gain over code 8, ``trim_gain_pp``, is -0.14 to
++0.07 points), so the bank's range is wider than the corners need.
 
 Why the efficiency peak is not at ZVS
 -------------------------------------
 
 The procedure trims for best drain efficiency, and the specification asks for a turn-on drain
 voltage of 0.1 V or less after that trim. The review warned that the two may not coincide. In
-this design they do not: at tt the turn-on voltage is smallest, about 1.2 V, close to the
-efficiency peak, and no code of the bank brings it near zero (``doc/code_table.rst``). Operating
-points that do reach ZVS lose much of their efficiency. Three attempts were recorded, each with
-an ideal 50 ohm sine on the switch gate in place of the driver, so that only the output network
-and switch were judged:
+this design they do not, in either cut: no code of the bank brings the turn-on voltage near zero
+(``doc/code_table.rst``). Operating points that do reach ZVS lose much of their efficiency. The
+first three attempts were recorded on the first cut, each with an ideal 50 ohm sine on the
+switch gate in place of the driver, so that only the output network and switch were judged; the
+fourth is the second cut's own table:
 
 1. MIM-only load network (series C1 into 50 ohm, no series coil; Lf 1.5 to 4 nH, C1 0.6 to
    1.3 pF, extra shunt 100 to 800 fF, 300 um switch, 0.85 V swing, 100 points). The harmonics
@@ -60,6 +134,12 @@ and switch were judged:
 3. Efficiency against shunt capacitance for 250 of those networks, each swept over seven
    capacitances from 0 to 800 fF at a 1.0 V swing. In only 2 of 250 did the efficiency peak fall
    within one step of the ZVS capacitance, at 20 % and 31 % efficiency.
+4. The second cut's network (excess reactance 0.83 times the load, 400 um switch, the cascode
+   driver), from ``make table`` at tt: the smallest turn-on voltage inside the bank's range is
+   +0.947 V at code 0, where the drain efficiency is 37.8 % against 41.5 % at codes 7 and 8 at
+   the peak. At the best code, 8 (the vertex of the parabola over five codes), it is +1.381 V. The turn-on voltage rises with the code throughout, so a
+   smaller fixed MIM would reach lower values only further from the peak. No wider search was
+   made.
 
 The cause is the slow turn-off of the sine-driven switch. The channel current falls over about
 40 degrees of the cycle, and more shunt capacitance slows the drain's rise through that interval.
@@ -71,6 +151,9 @@ for example a gate network that adds the third harmonic.
 
 Design failures
 ---------------
+
+The rows down to the detector law's range are from the first cut; where the second cut changed
+their fix, the row says so. The rows after it are from the second cut.
 
 .. list-table::
    :header-rows: 1
@@ -89,12 +172,13 @@ Design failures
      - Gate bias 0.14 V above threshold and a 1.4 V swing at tt.
    * - Driver current fell to 2.1 mA with an sg13_hv cascode on vdrv.
      - The cascode gate at vdrv left the sg13_lv device about 0.4 V.
-     - Cascode removed. The driver rating is met another way or stays open (below).
+     - First cut: cascode removed. Second cut: an sg13_lv cascode with its gate on vdrv, which
+       meets both devices' ratings.
    * - With the driver drain swing held to 0.33 V the switch gate reached only 0.54 V and the
        output -4.5 dBm (240-point search).
      - The Q = 10 interstage cannot step the voltage up enough at the driver current available.
-     - The driver swings about 0.8 V at tt. Rows ``driver_drain`` and ``driver_gate_drain`` are
-       open at the fast corners, where the drain reaches 2.1 V.
+     - First cut: the driver swung about 0.8 V at tt and its drain reached 2.1 V at the fast
+       corners. Second cut: the cascode takes that swing (see "Drive").
    * - Efficiency fell monotonically with the code, 0.9 points from code 0 to 15.
      - 8 um bank switches on 14 fF units: the bank's own loss grew faster than the network
        gained.
@@ -139,3 +223,36 @@ Design failures
    * - The trim search stopped with an out-of-table detector reading at slow_hot.
      - The detector law covered vdd 0.4 to 1.1 V at tt only, and the slow corner read lower.
      - The law is generated over vdd 0.3 to 1.3 V.
+   * - The first cut's drain had a flat top near 1.3 V, and its efficiency moved 1.2 points over
+       all 16 codes at tt (design review).
+     - Its series resonator left only +3.7 ohm of excess reactance, so the drain saw almost a
+       pure resistance.
+     - Series Lo and a 10 pF block, with 46 ohm of excess reactance (0.83 times the load).
+   * - A 300 um switch gave 3.9 dBm at tt with an ideal 1.0 V gate sine (Lo 4.6 nH).
+     - Too little output for the slow corners, which lose about 1 dB with the same gate drive.
+     - 400 um, and Lo = 3.6 nH.
+   * - 1.3 to 1.4 dBm at slow_hot and slow_cold at 0.8 V in exploration, against 4.1 dBm at tt.
+     - Ideal bias sources at fixed voltages, which do not follow the slow devices' thresholds.
+     - The exploration used the replicas from then on.
+   * - 11 to 14 mW of vdrv at tt.
+     - The driver replica on 3 to 6 kohm set the driver gate at 0.68 to 0.75 V, so the driver ran
+       in class A.
+     - About 40 kohm, which idles the driver near class C.
+   * - The best code was 3 to 5 at every corner.
+     - 182 fF of fixed MIM, chosen for the first 400 um point, was too much for the final drive.
+     - 74 fF, which puts the best code at 7 or 8.
+   * - The bank burned 2 % of the vdd power in the trim-pin feeds.
+     - Off units' gates followed the drain through Cgd.
+     - An RF bypass MIM on each bit's gate line.
+   * - The procedure's estimates read about 11 points below the true efficiency.
+     - The detector law was still the first cut's.
+     - Law regenerated from the second cut's chain (``make detector-law``).
+   * - ``stack_headroom`` read two values at one corner, and the crossings run stopped on it.
+     - The chain's measure of the stack's lowest point had the same name as the printed figure,
+       so signoff read ngspice's own measure line as well.
+     - The measure is named ``vstack_min``.
+   * - The driver could not be held to 0.45 V of amplitude with the locked rows met.
+     - At 0.45 V from 1.2 V the driver is at most 29 % efficient, and the 400 um gate needs about
+       2 mW of RF.
+     - Not fixed: the driver swings 0.85 V at tt, its devices stay within their ratings, and
+       ``stack_headroom`` is open (see "Drive").

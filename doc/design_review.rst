@@ -2,9 +2,13 @@ Design review
 =============
 
 The plan was reviewed before any design work by reviewers who had no part in it. They worked
-concrete cases through it by hand calculation and reported only faults they could show. The table
-keeps each fault, what was done about it and the run or test that now covers it. Runs named here
-are benches of ``signoff/deltae.toml`` unless a file is given.
+concrete cases through it by hand calculation and reported only faults they could show. The
+first cut was then reviewed in its turn (its netlists, the chain's waveforms at tt, the 16-code
+table and the pending list), and the revised plan read again. Cases 1 to 12 are from the first
+review, 13 from the second reading of the plan, 14 to 17 from the review of the first cut and 18
+to 22 from the reading of the revised plan. The table keeps each fault, what was done about it
+and the run or test that now covers it. Runs named here are benches of ``signoff/deltae.toml``
+unless a file is given; figures are from the schematic run of the second cut (README).
 
 .. list-table::
    :header-rows: 1
@@ -92,18 +96,93 @@ are benches of ``signoff/deltae.toml`` unless a file is given.
      - ``chain`` (row ``settling``)
    * - 13
      - The yield figure trims each modelled die at the corner instead of at the production
-       point, so supply and temperature drift are trimmed away.
+       point, so supply and temperature drift are trimmed away. The other case of the same
+       reading: stepping the code with ``alterparam`` and a reset could redraw the mismatch, so
+       each code would be tried on another die.
      - high
-     - The model is not built yet. Its pending entry says to characterise the blocks at the
-       production point and at the corner, trim with the first, hold the code and count with
-       the second.
-     - row ``trim_yield`` (pending)
+     - Yield: not fixed yet, the model is not built. Its pending entry says to characterise the
+       blocks at the production point and at the corner, trim with the first, hold the code and
+       count with the second. Redrawn die: fixed in the first cut. The procedure steps the
+       trim-pin sources with ``alter`` and never resets, the final run uses the same netlist text
+       and seed, and a check compares the replica threshold at 27 C in both runs.
+     - row ``trim_yield`` (pending); ``trimmed`` (row ``same_die``, also over the mismatch
+       samples)
    * - 14
-     - Stepping the code with ``alterparam`` and a reset could redraw the mismatch, so each code
-       would be tried on another die.
+     - The first cut is not a class-E stage: +3.7 ohm of excess reactance, a flat-topped drain
+       at 1.6 times vdd, and 1.2 points of efficiency over all 16 codes at tt.
      - high
-     - The procedure steps the trim-pin sources with ``alter`` and never resets. The final run
-       uses the same netlist text and seed, and a check compares the replica threshold at
-       27 C in both runs. In ngspice 45 a reset with a fixed seed was seen not to redraw, so
-       the check guards against a later change.
-     - ``trimmed`` (row ``same_die``, also over the mismatch samples)
+     - Fixed in part. Series Lo = 3.6 nH and a 10 pF block; the drain peaks at 2.1 times vdd at
+       code 8, and the efficiency spans 3.7 points over the codes at tt with its peak at code 8.
+       The fixed MIM (74 fF) carries the tt optimum and the best code is 7 or 8 at every corner.
+       The excess reactance is 0.83 times the load, not 1 to 1.5, because each step toward 1.0
+       costs output that the pout row at slow_hot does not have (design notes, "Output
+       network").
+     - ``trim`` (rows ``code_best_inside``, ``de_span``); ``load_network`` (row
+       ``load_reactance``, open); ``doc/code_table.rst``
+   * - 15
+     - The sg13_lv driver drain reaches 1.93 V at tt and 2.09 V at fast_cold against 1.65 V.
+     - high
+     - Fixed: an sg13_lv cascode with its gate on vdrv. The lower device's drain reaches at most
+       1.03 V and the cascode's drain-to-source 1.48 V (fast_cold).
+     - ``chain`` (rows ``driver_drain``, ``driver_gate_drain``, ``cascode_drain``,
+       ``cascode_gate_drain``)
+   * - 16
+     - ``switch.c_incircuit_ff`` counts the fundamental of a conducting channel's current as
+       capacitance (1247 fF for a 300 um switch).
+     - medium
+     - Fixed: the ``switch`` bench takes the drain charge from 0 V to the code-0 drain peak with
+       the gate at its off level, over the peak, plus Cgd times the gate-to-drain swing ratio,
+       and divides by the switch plus the bank at code 1, the fewest units the best code has.
+       The share is 0.40 at every corner.
+     - ``switch`` (row ``switch_share``)
+   * - 17
+     - Margins that extraction and the crossings will eat: 0.09 dB on ``pout`` at slow_hot and
+       0.4 mW on ``supply_power`` at tt.
+     - high
+     - Not fixed. The second cut has 0.27 dB on ``pout`` at slow_hot (3.27 dBm, against the
+       4.0 dBm target) and 0.63 mW on ``supply_power`` (13.37 mW, against 12.5 mW). The drive
+       costs the supply power that more output would need (design notes, "Drive"). Both targets
+       are listed in ``signoff/pending``.
+     - ``trimmed`` at slow_hot and tt; ``doc/crossings.rst`` (``make crossings``)
+   * - 18
+     - With a class-E drain the switch's drain-to-gate voltage exceeds 3.3 V, because the gate
+       dips below its bias when its capacitance collapses.
+     - high
+     - Fixed: a higher bias (0.34 V above threshold) with a 0.95 V swing on a 400 um switch. The
+       gate's lowest point is -0.30 V at code 0 at tt, and the drain-to-gate voltage is at most
+       2.62 V (fast_cold) over codes 0, 8 and 15.
+     - ``chain`` at every corner at codes 0, 8 and 15 (row ``switch_gate_drain``)
+   * - 19
+     - A cascode with its gate on vdrv cannot carry the first cut's 0.8 V driver swing: it needs
+       0.45 V or less and its drain above 0.55 V at slow_cold.
+     - high
+     - Not fixed. Three recorded attempts that held the swing at 0.45 to 0.58 V left ``pout`` at
+       slow_hot 0.5 to 1.4 dB short of 3 dBm. The driver swings 0.85 V at tt and 0.70 V at
+       slow_cold, where the cascode drain falls to 0.29 V and the stage compresses near the
+       current peak; the chain prints the middle node (0.22 V at slow_cold), the driver current
+       (3.7 mA) and the gate swing (0.87 V).
+     - ``chain`` at slow_cold (row ``stack_headroom``, open)
+   * - 20
+     - The bank's loss grows with the drain swing, to about 10 % at slow_hot where its gates see
+       1.08 V and the unit Q falls near 9.
+     - high
+     - Fixed in part. The fixed MIM carries the tt optimum and the bank's loss is 1.9 % at tt and
+       3.3 % at slow_hot at code 8. The unit's Q is 8.9 at slow_hot, not 30: a switch wide
+       enough for that adds so much off capacitance that the efficiency span over the codes
+       collapses (design notes, "Trim bank").
+     - ``chain`` (``bank_loss_pct``); ``switch`` (row ``bank_q``, open)
+   * - 21
+     - +64 ohm of excess reactance needs Lo of at least 4.17 nH, whose resistance adds to the
+       drain load, and a 2.17 pF block would need much more.
+     - medium
+     - Fixed: a 10 pF block (6.5 ohm), and Lo's resistance counted in the drain load: 55.5 ohm
+       at tt.
+     - ``load_network`` (``r_drain_ohm``, ``x_drain_ohm``); ``chain`` (``loss_lo_pct``)
+   * - 22
+     - The 3 mW driver-and-bias budget is below the class-B limit of the gate tank's loss.
+     - medium
+     - Budget taken from the gate's loss over the driver's efficiency. The 400 um gate alone
+       takes 1.7 to 2.3 mW of RF at 0.85 to 1.0 V of swing, and the driver draws 5.9 mW of
+       vdrv at tt, above the plan's 3 to 4.5 mW; the total is 13.37 mW against 12.5 mW. Listed
+       in ``signoff/pending``.
+     - ``chain`` at tt (``pvdrv_mw``)

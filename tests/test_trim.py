@@ -189,6 +189,66 @@ def test_estimates_follow_the_law_and_current():
     assert np.allclose(estimates, expected, atol=1e-3)
 
 
+# Range of the bank and gain of the trim
+
+def case_figures(name):
+    return trim.trim_figures(trim.parse_readings(case_text(name), "sweep", trim.SWEEP_NAMES),
+                             trim.load_law(CASES / "law_linear.csv"), 0.8)
+
+
+def case_points(name):
+    return trim.parse_readings(case_text(name), "point", trim.POINT_NAMES)
+
+
+@pytest.mark.parametrize("case, best, inside", [
+    ("sweep_good.txt", 7, 1),
+    ("sweep_mirrored.txt", 8, 1),
+    ("sweep_best_low.txt", 0, 0),
+    ("sweep_best_one.txt", 1, 1),
+    ("sweep_best_fourteen.txt", 14, 1),
+    ("sweep_best_high.txt", 15, 0),
+])
+def test_best_code_inside_the_bank(case, best, inside):
+    figures = case_figures(case)
+    assert figures["code_best"] == best
+    assert figures["code_best_inside"] == inside
+
+
+@pytest.mark.parametrize("case, span", [
+    ("sweep_good.txt", 37.96 - 23.56),
+    ("sweep_mirrored.txt", 37.96 - 23.56),
+    ("sweep_best_low.txt", 39.96 - 15.66),
+    ("sweep_best_high.txt", 39.96 - 15.66),
+    # The largest value sits next to the best code, not on it
+    ("sweep_best_one.txt", 40.02 - 20.96),
+    ("sweep_best_fourteen.txt", 40.02 - 20.96),
+])
+def test_span_from_the_peak_to_the_worse_end(case, span):
+    assert case_figures(case)["de_span_pp"] == pytest.approx(span, abs=1e-9)
+
+
+def test_span_needs_both_end_codes():
+    with pytest.raises(TrimError, match="code 15: de_pct is empty"):
+        case_figures("sweep_failed_end.txt")
+    with pytest.raises(TrimError, match="missing \\[11\\]"):
+        case_figures("sweep_missing_code.txt")
+
+
+def test_trim_gain_at_the_row_point():
+    assert trim.trimmed_figures(6, case_points("sweep_good.txt"))["trim_gain_pp"] == \
+        pytest.approx(41.2 - 40.7, abs=1e-9)
+    assert trim.trimmed_figures(6, case_points("sweep_trim_loss.txt"))["trim_gain_pp"] == \
+        pytest.approx(39.9 - 40.7, abs=1e-9)
+    assert trim.trimmed_figures(8, case_points("sweep_good.txt"))["trim_gain_pp"] == 0
+
+
+def test_trim_gain_needs_the_untrimmed_efficiency():
+    with pytest.raises(TrimError, match="code 8: de_pct is empty"):
+        trim.trimmed_figures(6, case_points("sweep_untrimmed_failed.txt"))
+    with pytest.raises(TrimError, match="de_pct is not a number"):
+        trim.trimmed_figures(6, case_points("sweep_untrimmed_garbled.txt"))
+
+
 # Decks
 
 CHAIN_DECK = """chain at code 8
@@ -381,7 +441,8 @@ def test_cli_trim_prints_the_figures():
     result = trim_cli("trim", "sweep_good.txt")
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout) == {"code_chosen": "6", "code_best": "7", "code_error": "1",
-                                      "von": "0.016", "de_spread_pp": "0.45"}
+                                      "von": "0.016", "de_spread_pp": "0.45",
+                                      "code_best_inside": "1", "de_span_pp": "14.4"}
 
 
 def test_cli_trimmed_prints_the_row_figures():
@@ -390,7 +451,7 @@ def test_cli_trimmed_prints_the_row_figures():
     assert figures(result.stdout) == {
         "code_chosen": "6", "pout_dbm": "4.1", "de_pct": "41.2", "von": "0.031",
         "von_signed": "-0.031", "vpeak": "2.95", "pdc_mw": "9.8", "pae_pct": "33",
-        "von_untrimmed": "0.072", "die_shift_mv": "0"}
+        "von_untrimmed": "0.072", "trim_gain_pp": "0.5", "die_shift_mv": "0"}
 
 
 def test_cli_trimmed_reports_a_changed_die(tmp_path):
@@ -425,6 +486,9 @@ BAD_CASES = [
     *[("trim", case, message) for case, message in BAD_CASES],
     *[("trimmed", case, message) for case, message in BAD_CASES],
     ("trim", "sweep_failed_measure.txt", "code 7: de_pct is empty"),
+    ("trim", "sweep_failed_end.txt", "code 15: de_pct is empty"),
+    ("trimmed", "sweep_untrimmed_failed.txt", "code 8: de_pct is empty"),
+    ("trimmed", "sweep_untrimmed_garbled.txt", "de_pct is not a number"),
 ])
 def test_cli_stops_on_bad_readings(command, case, message):
     result = trim_cli(command, case)

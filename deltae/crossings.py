@@ -1,0 +1,381 @@
+"""Runs the deck benches at the corner crossings with signoff sim and writes doc/crossings.rst."""
+
+import argparse
+import csv
+import dataclasses
+import hashlib
+import math
+import re
+import subprocess
+import sys
+import textwrap
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "crossings/deltae.toml"
+OUTPUT = "doc/crossings.rst"
+WORKDIR = "build/crossings"
+PARALLEL = 3
+
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+TABLE_COLUMNS = 8
+STATUS_WORDS = ("met", "missed", "measured")
+PASSIVES = {"typ": "typical", "bcs": "bcs", "wcs": "wcs"}
+DESIGN_FILES = ("cells/*", "benches/*", "signoff/*.toml", "crossings/*.toml")
+CHANGED = "cells/, benches/ or a configuration changed during the runs, so they may mix two designs; run again"
+
+
+class CrossingError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Reading:
+    row: str
+    limit: str
+    unit: str
+    value: float
+    status: str
+    netlist: str
+
+
+@dataclasses.dataclass(frozen=True)
+class Crossing:
+    name: str
+    process: str
+    vdd: float
+    vdrv: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+    hbt: str = "typ"
+
+
+# Configuration
+
+def load_settings(path, root=ROOT):
+    """The configuration with its includes, lists of tables joined as signoff adds them up."""
+    path = Path(path)
+    full = path if path.is_absolute() else root / path
+    if not full.is_file():
+        raise CrossingError(f"{path} does not exist")
+    own = tomllib.loads(full.read_text())
+    merged = {}
+    for include in listed(own.get("include")):
+        merge(merged, load_settings(include, root))
+    merge(merged, {key: value for key, value in own.items() if key != "include"})
+    return merged
+
+
+def listed(value):
+    if value is None:
+        return []
+    return [value] if isinstance(value, str) else list(value)
+
+
+def merge(into, settings):
+    for key, value in settings.items():
+        if isinstance(value, list) and isinstance(into.get(key), list):
+            into[key] = into[key] + value
+        elif isinstance(value, dict) and isinstance(into.get(key), dict):
+            merge(into[key], value)
+        else:
+            into[key] = value
+
+
+def own_crossings(path, root=ROOT):
+    """The corners that the crossings file adds, not the sign-off corners that it includes."""
+    path = Path(path)
+    full = path if path.is_absolute() else root / path
+    if not full.is_file():
+        raise CrossingError(f"{path} does not exist")
+    found = []
+    for entry in tomllib.loads(full.read_text()).get("corner", []):
+        try:
+            found.append(Crossing(name=entry["name"], process=entry["process"], vdd=float(entry["vdd"]),
+                                  vdrv=float(entry["params"]["vdrv"]), temp=float(entry["temp"]),
+                                  res=entry.get("res", "typ"), cap=entry.get("cap", "typ"),
+                                  hbt=entry.get("hbt", "typ")))
+        except (KeyError, TypeError, ValueError) as error:
+            raise CrossingError(f"{path}: corner {entry.get('name', '?')} lacks a usable {error}") from None
+    if not found:
+        raise CrossingError(f"{path} adds no [[corner]]")
+    return found
+
+
+def deck_benches(settings):
+    benches = [entry["name"] for entry in settings.get("bench", []) if "deck" in entry]
+    if not benches:
+        raise CrossingError("the configuration has no deck benches")
+    return benches
+
+
+def one_corner_rows(settings, benches):
+    """Rows that the specification holds at named corners, which signoff sim judges at the crossing too."""
+    return [entry["name"] for entry in settings.get("spec", [])
+            if entry.get("corners") and entry.get("figure", "").rpartition(".")[0] in benches]
+
+
+# What signoff sim leaves
+
+def read_values(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CrossingError(f"{path} does not exist")
+    with open(path, newline="") as stream:
+        lines = list(csv.reader(stream))
+    if not lines or lines[0] != VALUES_HEADER:
+        raise CrossingError(f"{path}: the header is not {','.join(VALUES_HEADER)}")
+
+    values = []
+    for number, line in enumerate(lines[1:], start=2):
+        if len(line) != len(VALUES_HEADER):
+            raise CrossingError(f"{path}:{number}: {len(line)} fields, expected {len(VALUES_HEADER)}")
+        row, where, text, unit, netlist = line
+        try:
+            value = float(text)
+        except ValueError:
+            raise CrossingError(f"{path}:{number}: '{text}' is not a number") from None
+        if not math.isfinite(value):
+            raise CrossingError(f"{path}:{number}: {row} is {text}")
+        values.append((row, where, value, unit, netlist))
+    return values
+
+
+def read_table(path):
+    """Rows of table.md as (about, limit, worst, unit, where, status)."""
+    path = Path(path)
+    if not path.is_file():
+        raise CrossingError(f"{path} does not exist")
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2 or not lines[0].startswith("| Row | Limit | Worst |") or not lines[1].startswith("|---"):
+        raise CrossingError(f"{path}: no table header")
+
+    rows = []
+    for number, line in enumerate(lines[2:], start=3):
+        # the row's words may hold an escaped bar
+        cells = [cell.strip().replace(r"\|", "|") for cell in re.split(r"(?<!\\)\|", line)]
+        if len(cells) != TABLE_COLUMNS + 2 or cells[0] or cells[-1]:
+            raise CrossingError(f"{path}:{number}: expected {TABLE_COLUMNS} cells")
+        about, limit, worst, unit, where, _, _, status = cells[1:-1]
+        rows.append((about, limit, worst, unit, where, status))
+    return rows
+
+
+def read_run(folder, crossing):
+    """Pairs each row of values.csv with its line in table.md, in the order signoff writes both."""
+    folder = Path(folder)
+    values = read_values(folder / "spec" / "values.csv")
+    table = read_table(folder / "spec" / "table.md")
+
+    unmeasured = [row[0] for row in table if not row[2]]
+    if unmeasured:
+        raise CrossingError(f"{folder}: no value for '{unmeasured[0]}' at {crossing}")
+    if not table:
+        raise CrossingError(f"{folder}: signoff judged no row")
+    if len(values) != len(table):
+        raise CrossingError(f"{folder}: values.csv has {len(values)} values for {len(table)} rows in table.md")
+
+    readings = []
+    for (row, where, value, unit, netlist), (about, limit, worst, table_unit, table_where, status) \
+            in zip(values, table):
+        if where != crossing or table_where != crossing:
+            raise CrossingError(f"{folder}: {row} was judged at {where}, not {crossing}")
+        if unit != table_unit or worst != f"{value:.5g}":
+            raise CrossingError(f"{folder}: {row} reads {value:g} {unit} in values.csv "
+                                f"and {worst} {table_unit} in table.md")
+        word = status.split(" ")[0]
+        if word not in STATUS_WORDS:
+            raise CrossingError(f"{folder}: {row} is '{status}' at {crossing}")
+        readings.append(Reading(row, limit, unit, value,
+                                word + " (stretch)" * status.endswith("(stretch)"), netlist))
+    return readings
+
+
+# Runs
+
+def run_folder(workdir, crossing, bench):
+    return Path(workdir) / crossing / bench
+
+
+def simulate(config, bench, crossing, workdir):
+    folder = run_folder(workdir, crossing, bench)
+    folder.parent.mkdir(parents=True, exist_ok=True)
+    log = folder.parent / f"{bench}.log"
+    command = ["signoff", "sim", str(config), bench, "--corner", crossing, "-j", "1", "--out", str(folder)]
+    try:
+        with open(log, "w") as stream:
+            done = subprocess.run(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
+    except FileNotFoundError:
+        raise CrossingError("signoff is not on PATH") from None
+
+    # signoff sim exits 1 for a missed row as well as for a failed run, so read_run tells them apart
+    if done.returncode not in (0, 1):
+        last = [line for line in log.read_text().splitlines() if line.strip()][-1:] or ["no output"]
+        raise CrossingError(f"signoff sim {bench} --corner {crossing} exited with {done.returncode} "
+                            f"({last[0].strip()}); see {log}")
+    try:
+        return read_run(folder, crossing)
+    except CrossingError as error:
+        raise CrossingError(f"{error}; see {log}") from None
+
+
+def run_all(config, benches, crossings, workdir, parallel):
+    jobs = [(bench, crossing.name) for crossing in crossings for bench in benches]
+    with ThreadPoolExecutor(max_workers=parallel) as pool:
+        futures = {job: pool.submit(simulate, config, *job, workdir) for job in jobs}
+
+    results, failures = {}, []
+    for (bench, crossing), future in futures.items():
+        try:
+            results[bench, crossing] = future.result()
+        except CrossingError as error:
+            failures.append(str(error))
+    if failures:
+        raise CrossingError(f"{len(failures)} of {len(jobs)} runs failed:\n  " + "\n  ".join(failures))
+    return results
+
+
+def design_digest(root=ROOT):
+    digest = hashlib.sha256()
+    for pattern in DESIGN_FILES:
+        for path in sorted(Path(root).glob(pattern)):
+            if path.is_file():
+                digest.update(str(path.relative_to(root)).encode() + b"\0" + path.read_bytes())
+    return digest.hexdigest()
+
+
+# Document
+
+def simple_table(header, rows):
+    widths = [max(len(line[column]) for line in [header, *rows]) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(cells):
+        return "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
+
+    return [rule, line(header), rule, *[line(row) for row in rows], rule]
+
+
+def passives(crossing):
+    parts = (crossing.res, crossing.cap, crossing.hbt)
+    if len(set(parts)) == 1:
+        return PASSIVES.get(parts[0], parts[0])
+    return ", ".join(f"{name} {PASSIVES.get(part, part)}" for name, part in zip(("res", "cap", "hbt"), parts))
+
+
+def figure(value):
+    return f"{value:.4g}"
+
+
+def merged_rows(benches, crossings, results):
+    """One line per row: (row, limit, unit, {crossing: reading}), benches in order."""
+    rows = []
+    for bench in benches:
+        names = None
+        for crossing in crossings:
+            readings = results[bench, crossing.name]
+            found = [(reading.row, reading.limit, reading.unit) for reading in readings]
+            if names is None:
+                names = found
+                rows += [(row, limit, unit, {}) for row, limit, unit in found]
+            elif found != names:
+                raise CrossingError(f"bench {bench} judged other rows at {crossing.name} "
+                                    f"than at {crossings[0].name}")
+            for reading in readings:
+                next(line for line in rows if line[0] == reading.row)[3][crossing.name] = reading
+    return rows
+
+
+def paragraph(text):
+    return [*textwrap.wrap(text, width=100), ""]
+
+
+def document(config, benches, crossings, results, one_corner=()):
+    rows = merged_rows(benches, crossings, results)
+    netlists = sorted({reading.netlist for readings in results.values() for reading in readings})
+    count = len(rows) * len(crossings)
+    missed = [row for row, _, _, readings in rows for reading in readings.values()
+              if reading.status.startswith("missed")]
+
+    lines = ["Corner crossings", "================", ""]
+    lines += paragraph(f"Generated by ``make crossings`` (deltae/crossings.py) from ``signoff sim {config}``, "
+                       f"on the {' and '.join(netlists)} netlists. Do not edit.")
+    lines += paragraph("The sign-off corners pair slow transistors with the low supplies and worst-case "
+                       "passives, and fast transistors with the high supplies and best-case passives. "
+                       "The crossings below combine the ranges the other ways. Every deck bench "
+                       f"({', '.join(benches)}) is run once at each of them, outside CI.")
+    lines += simple_table(["Crossing", "MOS", "Passives", "vdd V", "vdrv V", "Temp. C"],
+                          [[crossing.name, crossing.process, passives(crossing), f"{crossing.vdd:g}",
+                            f"{crossing.vdrv:g}", f"{crossing.temp:g}"] for crossing in crossings])
+    lines.append("")
+    lines += paragraph("Each cell of the next table holds the figure and the verdict that signoff "
+                       "printed for the row at that crossing.")
+
+    header = ["Row", "Limit", *[crossing.name for crossing in crossings]]
+    body = [[row, f"{limit} {unit}".strip(),
+             *[f"{figure(readings[crossing.name].value)} {readings[crossing.name].status}"
+               for crossing in crossings]]
+            for row, limit, unit, readings in rows]
+    lines += simple_table(header, body)
+    lines.append("")
+
+    if missed:
+        lines += paragraph(f"{len(missed)} of {count} figures miss their limit, in "
+                           f"{', '.join(dict.fromkeys(missed))}.")
+    else:
+        lines += paragraph(f"All {count} figures meet their limits.")
+    if one_corner:
+        verb, pronoun = ("is", "it") if len(one_corner) == 1 else ("are", "them")
+        lines += paragraph("Note that signoff sim judges every row of a bench at the corner it is given, "
+                           f"so {', '.join(one_corner)} {verb} judged here although the specification "
+                           f"names fewer corners for {pronoun}.")
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def parser():
+    parser = argparse.ArgumentParser(prog="python3 -m deltae.crossings",
+                                     description="Runs the deck benches at the corner crossings and "
+                                                 "writes their table.")
+    parser.add_argument("--config", default=CONFIG)
+    parser.add_argument("--output", default=OUTPUT)
+    parser.add_argument("--workdir", default=WORKDIR, help="folder for the runs")
+    parser.add_argument("--parallel", type=int, default=PARALLEL, help="signoff sim runs at a time")
+    return parser
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    try:
+        if arguments.parallel < 1:
+            raise CrossingError("--parallel must be 1 or more")
+        settings = load_settings(arguments.config)
+        benches = deck_benches(settings)
+        crossings = own_crossings(arguments.config)
+        print(f"{len(benches)} benches at {len(crossings)} crossings, {arguments.parallel} at a time")
+
+        workdir = Path(arguments.workdir).resolve()
+        # The runs take minutes, and a table that mixes two versions of a deck or cell would pass unseen.
+        before = design_digest()
+        try:
+            results = run_all(arguments.config, benches, crossings, workdir, arguments.parallel)
+        except CrossingError as error:
+            if design_digest() != before:
+                raise CrossingError(f"{error}\n{CHANGED}") from None
+            raise
+        if design_digest() != before:
+            raise CrossingError(CHANGED)
+        text = document(arguments.config, benches, crossings, results, one_corner_rows(settings, benches))
+        output = Path(arguments.output)
+        output.write_text(text)
+    except (CrossingError, OSError, tomllib.TOMLDecodeError) as error:
+        print(f"deltae.crossings: error: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -7,18 +7,21 @@ bank on the drain is trimmed once per die. The trim procedure (`deltae/trim.py`)
 reads the on-chip detector and the supply current, and keeps the code of best estimated drain
 efficiency.
 
-This is the first cut: every block is transistors and runs at every corner on the schematic. The
-core is not drawn yet, and the output-stage model is not written yet.
+This is the second cut. Every block is transistors and runs at every corner on the schematic. The
+output stage is a class-E stage: a series coil and DC block leave the drain an inductive load, so
+the drain waveform peaks at twice the supply and the efficiency moves with the shunt capacitance.
+The driver has an sg13_lv cascode, and every device stays inside its rating. The core is not
+drawn yet, and the output-stage model is not written yet.
 
 ```
-                           vdrv                                      vdd
-                            |                                         |
-                            Ld                                        Lf
-                            |                                         |
-rf_in -Cin-Lin-+- driver gate   driver drain -Cc-Ls-+- switch gate    switch drain -+- Lo - C1 -+- rf_out
-               |                                    |                              |           |
-              Ct                                    |                          trim_bank    detector
-               +------------- gate_bias ------------+                       trim3..trim0  det_p, det_n
+                           vdrv                                        vdd
+                            |                                           |
+                            Ld                                          Lf
+                            |                                           |
+rf_in -Cin-Lin-+- driver gate   cascode drain -Cc-Ls-+- switch gate    switch drain -+- Lo - Cb -+- rf_out
+               |   (CS + cascode) |                   |                              |           |
+               |                 Cd                   |                          trim_bank    detector
+               +------------- gate_bias --------------+                       trim3..trim0  det_p, det_n
                             (rppd, replicas)
 ```
 
@@ -37,23 +40,23 @@ rf_in -Cin-Lin-+- driver gate   driver drain -Cc-Ls-+- switch gate    switch dra
 All figures below are from the schematic (no layout is extracted yet), from one whole run of
 `signoff run signoff/deltae.toml` on this tree (its `build/signoff/deltae/spec/values.csv`). The
 worst value is over the five corners (tt, slow_hot, slow_cold, fast_cold, fast_hot); rows marked
-tt are judged there only.
+tt are judged there only. The rows after trim are at 0.8 V at every corner.
 
 | Row | Limit | tt | Worst, where | Status |
 |---|---|---|---|---|
-| `function_tt`, output power at code 8 | 3 dBm min | 5.09 dBm | | met |
-| `function`, output power at code 8, corner supply | 0 dBm min | 5.09 dBm | 2.25 dBm, slow_hot 0.7 V | met |
-| `pout`, output power after trim, 0.8 V | 3 dBm min | 5.10 dBm | 3.09 dBm, slow_hot | met |
-| `drain_efficiency`, after trim, 0.8 V | 30 % min | 37.9 % | 31.4 %, slow_hot | met |
-| `zvs`, turn-on drain voltage after trim | 0.1 V max | 1.20 V | 1.39 V, fast_cold | open |
-| `zvs_mismatch`, five samples | 0.1 V max | 1.21 V | | open |
-| `zvs_untrimmed` (stretch), code 8 | 0.1 V max | 1.21 V | 1.39 V, fast_cold | missed |
-| `peak_drain`, 0.9 V, fast_cold | 3.6 V max | | 1.58 V | met |
-| `trim_code`, procedure against best code | 1 code max | 0 | 1, slow_hot and fast_cold | met |
-| `supply_power`, both supplies after trim | 14 mW max | 13.6 mW | | met |
-| `stability`, late over early ringing | 0.05 max | 0.0001 | 0.0003, fast_cold | met |
-| `pae` (stretch) | 30 % min | 22.9 % | | missed |
-| `pout_high_supply` (stretch), 0.9 V | 4.5 dBm min | 5.90 dBm | | met |
+| `function_tt`, output power at code 8 | 3 dBm min | 4.83 dBm | | met |
+| `function`, output power at code 8, corner supply | 0 dBm min | 4.83 dBm | 2.28 dBm, slow_hot 0.7 V | met |
+| `pout`, output power after trim, 0.8 V | 3 dBm min | 4.86 dBm | 3.27 dBm, slow_hot | met |
+| `drain_efficiency`, after trim, 0.8 V | 30 % min | 41.5 % | 35.6 %, slow_hot | met |
+| `zvs`, turn-on drain voltage after trim | 0.1 V max | 1.34 V | 1.62 V, fast_cold | open |
+| `zvs_mismatch`, five samples | 0.1 V max | 1.35 V | | open |
+| `zvs_untrimmed` (stretch), code 8 | 0.1 V max | 1.38 V | 1.62 V, fast_cold | missed |
+| `peak_drain`, 0.9 V, fast_cold | 3.6 V max | | 2.04 V | met |
+| `trim_code`, procedure against best code | 1 code max | 1 | 1, tt and both slow corners | met |
+| `supply_power`, both supplies after trim | 14 mW max | 13.37 mW | | met |
+| `stability`, late over early ringing | 0.05 max | 0.0019 | 0.0037, fast_hot | met |
+| `pae` (stretch) | 30 % min | 21.9 % | | missed |
+| `pout_high_supply` (stretch), 0.9 V | 4.5 dBm min | 5.77 dBm | | met |
 | `trim_yield`, model | 99 % min | | | model not built |
 | `model_agreement`, model | 3 points max | | | model not built |
 
@@ -61,29 +64,48 @@ Rows of our own:
 
 | Row | Limit | tt | Worst, where | Status |
 |---|---|---|---|---|
-| `switch_gate_drain` | 3.3 V max | 2.37 V | 2.78 V, fast_cold | met |
-| `switch_gate_source` | 3.3 V max | 1.65 V | 1.69 V, fast_cold | met |
-| `bank_switch_off` | 3.3 V max | 1.64 V | 1.89 V, fast_cold | met |
-| `driver_drain` | 1.65 V max | 1.93 V | 2.09 V, fast_cold | open |
-| `driver_gate_drain` | 1.65 V max | 1.69 V | 1.82 V, fast_cold | open |
-| `switch_share`, switch over switch and bank C | 0.7 max | 0.71 | 0.77, fast_cold | open |
-| `settling`, vdd power between windows | 0.5 % max | 0.09 % | 0.10 %, slow_cold | met |
+| `switch_gate_drain`, codes 0, 8 and 15 | 3.3 V max | 2.09 V | 2.62 V, fast_cold | met |
+| `switch_gate_source` | 3.3 V max | 1.69 V | 1.82 V, fast_cold | met |
+| `bank_switch_off`, codes 8 and 0 | 3.3 V max | 1.96 V | 2.28 V, fast_cold | met |
+| `driver_drain`, lower device | 1.65 V max | 0.83 V | 1.03 V, fast_hot | met |
+| `driver_gate_drain`, lower device | 1.65 V max | 0.58 V | 0.86 V, fast_hot | met |
+| `cascode_drain` | 1.65 V max | 1.25 V | 1.48 V, fast_cold | met |
+| `cascode_gate_drain` | 1.65 V max | 0.81 V | 1.08 V, fast_cold | met |
+| `stack_headroom`, cascode drain's lowest point, slow_cold | 0.55 V min | | 0.29 V | open |
+| `switch_share`, switch over switch and bank at code 1 | 0.7 max | 0.41 | 0.42, fast_hot | met |
+| `load_reactance`, drain's X over R | 1 to 1.5 | 0.83 | 0.82, fast_cold | open |
+| `bank_q`, switched part of the bank, slow_hot | 30 min | | 8.9 | open |
+| `code_best_inside`, best code within 1 to 14 | 1 | 1 | 1 | met |
+| `de_span`, peak less worse end code, tt | 3 points min | 3.68 | | met |
+| `trim_code_mismatch`, five samples at tt | 1 code max | | 1 | met |
+| `settling`, vdd power between windows | 0.5 % max | 0.16 % | 0.19 %, slow_cold | met |
 | `same_die`, `same_die_mismatch` | 0.001 mV max | 0 | 0 | met |
-| `bias_rf_shift` | 20 mV max | 2.9 mV | 4.1 mV, slow_hot | met |
+| `bias_rf_shift` | 20 mV max | 1.9 mV | 3.3 mV, slow_cold | met |
 | `detector_monotonic` | 1 | 1 | 1 | met |
 | `detector_load`, at 0.5 V | 1 % max | 0.83 % | 0.86 %, fast_cold | met |
 
-Open rows are listed with their reasons in `signoff/pending`. The turn-on voltage row is the one
-the design cannot reach as drawn up: the efficiency peak of this sine-driven switch sits near
-1.2 V of turn-on voltage (see the design notes and `doc/code_table.rst`).
+The trim's gain over code 8 (`trim_gain_pp` of the `trimmed` bench) is -0.14 to +0.07 points
+at the five corners: the best code is 7 or 8 everywhere, so the bank's range is wider than the
+corners need. The procedure picks code 7 at tt, 6 at the slow corners and 8 at the fast ones.
+
+Open rows are listed with their reasons in `signoff/pending`, with the plan's schematic budgets
+that are not met (4.0 dBm at slow_hot, 12.5 mW at tt, 3 to 4.5 mW of drive, 42 % at tt). The
+turn-on voltage rows are the ones the design cannot reach as drawn up: the efficiency peak of
+this sine-driven switch sits at 1.1 to 1.6 V of turn-on voltage (see the design notes and
+`doc/code_table.rst`). The driver swings 0.85 V at tt, not the plan's 0.45 V, because the drive
+that the locked output rows need at slow_hot costs too much supply power otherwise; its devices
+stay within their ratings. `doc/crossings.rst` holds the deck benches at the crossings of the
+ranges, run once outside CI with `make crossings`.
 
 ## Using it
 
 `make` runs the chain and the trim procedure at tt and prints their figures. `make check` is the
 test command: it runs the Python tests, prints `signoff/pending`, and runs `signoff run
 signoff/deltae.toml` whole. It fails on SIGNOFF FAIL or SIGNOFF ERROR. Other targets:
-`make table` writes the 16-code table at tt to `doc/code_table.rst`, and `make detector-law`
-regenerates the detector table `deltae/detector_law.csv` from the chain at tt.
+`make table` writes the 16-code table at tt to `doc/code_table.rst`, `make detector-law`
+regenerates the detector table `deltae/detector_law.csv` from the chain at tt, and
+`make crossings` runs every deck bench at the crossings of the ranges and writes
+`doc/crossings.rst`.
 
 The project needs these tools: `signoff`, the sign-off command installed on the design machines
 (its last line is the verdict, and only SIGNOFF PASS is signed off), ngspice 45 with the IHP
@@ -97,7 +119,8 @@ design failure. The review of the plan is kept in `doc/design_review.rst`.
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block: `switch`, `driver`, `trim_bank`, `gate_bias`, `detector` (leaf blocks), `core`, `coil`, `deltae` |
-| `benches/` | ngspice decks: `chain`, `stability`, `switch`, and the block checks of `gate_bias` and `detector` |
-| `deltae/` | trim procedure, detector-law generator, 16-code table generator |
+| `benches/` | ngspice decks: `chain`, `stability`, `switch`, `load_network`, and the block checks of `gate_bias` and `detector` |
+| `deltae/` | trim procedure, detector-law generator, 16-code table generator, crossings runner |
 | `signoff/` | configuration, the locked limits, the pending list |
+| `crossings/` | the configuration of the crossings, which includes `signoff/deltae.toml` |
 | `tests/` | pytest for the procedure, with its cases in `tests/cases/` |
