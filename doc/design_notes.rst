@@ -82,13 +82,33 @@ point:
    slow_hot (4.59 dBm and 14.2 mW at tt), with an amplitude of 0.58 V at tt.
 
 Every point that kept the amplitude near 0.45 V left the locked pout row at slow_hot 0.5 to
-1.4 dB short, or cost more than 14 mW at tt. Letting the cascode drain swing further, 64 and 32
+1.4 dB short, or cost more than 14 mW at tt. Letting the cascode drain swing further, 32 and 16
 more points with Ls of 9.3 to 11.2 nH, reached 3.0 to 3.5 dBm at slow_hot from 13.3 to 15 mW at
 tt, and the chosen point swings 0.85 V at tt and 0.70 V at slow_cold. The cascode drain then
 falls to 0.29 V at slow_cold, below the 0.55 V of design review case 19, so the cascode leaves
 saturation near the current peak and the stage compresses there. The rating rows of both sg13_lv
 devices are met at every corner (largest 1.48 V, the cascode's drain to source at fast_cold), and
 ``stack_headroom`` is open with these records.
+
+Output power at slow_hot
+------------------------
+
+The plan's schematic target is 4.0 dBm at slow_hot and 0.8 V after trim, so that the extracted
+core keeps 3 dBm. Three recorded sweeps of the replica-biased chain, each run at tt and at
+slow_hot and 0.8 V, looked for it:
+
+1. 32 points over driver width (200 and 250 um), Ls (9.3 and 10.2 nH), Lin, switch bias
+   resistor and Lo (3.3 and 3.6 nH): the best was 3.50 dBm at slow_hot, from 15.0 mW at tt.
+2. 16 points over the switch bias resistor, Ls (10.2 and 11.2 nH), Ld (14 and 18 nH) and Lf
+   (6.5 and 7.5 nH): the best was 3.50 dBm at slow_hot, from 13.8 mW at tt. The chosen point
+   is of this set (3.33 dBm, 13.3 mW in exploration).
+3. Lo of 3.3 against 3.6 nH at the first set's best driver: 3.37 against 3.24 dBm at slow_hot,
+   for 14.8 against 14.5 mW at tt.
+
+The slow_hot figure rose by about 0.3 dB for each mW more at tt, so 4.0 dBm would need about
+16 mW at tt, where the locked limit is 14 mW.
+The sign-off run gives 3.27 dBm at slow_hot and 13.37 mW at tt; the target stays in
+``signoff/pending``.
 
 Trim bank
 ---------

@@ -9,17 +9,19 @@ times and include loading the kit's models.
 
    * - Run
      - Wall time
-   * - ``signoff sim signoff/deltae.toml chain --corner tt`` (one 64 ns chain transient, schematic)
-     - 18.4 s
-   * - ``signoff sim signoff/deltae.toml chain --corner slow_cold``
-     - 16.3 s
-   * - ``signoff run signoff/deltae.toml``, whole (spec check 792 s of it)
-     - 13 min 13 s
-   * - ``.ci/run`` on a clean clone, with an empty HOME
-     - 14 min 0 s (``make check`` 830 s of it)
+   * - ``signoff sim signoff/deltae.toml chain --corner tt`` (three 64 ns chain transients at
+       codes 8, 0 and 15, schematic)
+     - 38.9 s
+   * - ``signoff run signoff/deltae.toml``, whole, in the working tree (spec check 993 s of it)
+     - about 17 min
+   * - ``.ci/run`` on a clean clone, with an empty HOME (spec check 896 s of it)
+     - 15 min 9 s (``make check`` 901 s of it)
 
 A trim search is one ngspice process of 16 chain transients and takes about 4 minutes, so the
 whole run is dominated by the 22 trim searches of the ``trim`` and ``trimmed`` benches. The chain
-window was lengthened from 44 ns to 64 ns because the switch gate bias was still settling by
-0.13 % of the supply power at 44 ns, which moved the trim procedure's pick by two codes at
-slow_hot.
+deck runs three transients since the second cut, because the switch's drain-to-gate voltage and
+the off bank switches are judged at codes 0 and 15 as well as 8. The chain window was lengthened
+from 44 ns to 64 ns in the first cut because the switch gate bias was still settling by 0.13 % of
+the supply power at 44 ns, which moved the trim procedure's pick by two codes at slow_hot. The
+first cut's times were 18.4 s for the chain at tt, 13 min 13 s for the whole run and 14 min 0 s
+for ``.ci/run``.

@@ -38,7 +38,8 @@ rf_in -Cin-Lin-+- driver gate   cascode drain -Cc-Ls-+- switch gate    switch dr
 ## Results
 
 All figures below are from the schematic (no layout is extracted yet), from one whole run of
-`signoff run signoff/deltae.toml` on this tree (its `build/signoff/deltae/spec/values.csv`). The
+`signoff run signoff/deltae.toml` on this tree, the one that `.ci/run` made on a clean clone
+(its `build/signoff/deltae/spec/values.csv`). The
 worst value is over the five corners (tt, slow_hot, slow_cold, fast_cold, fast_hot); rows marked
 tt are judged there only. The rows after trim are at 0.8 V at every corner.
 
@@ -72,7 +73,7 @@ Rows of our own:
 | `cascode_drain` | 1.65 V max | 1.25 V | 1.48 V, fast_cold | met |
 | `cascode_gate_drain` | 1.65 V max | 0.81 V | 1.08 V, fast_cold | met |
 | `stack_headroom`, cascode drain's lowest point, slow_cold | 0.55 V min | | 0.29 V | open |
-| `switch_share`, switch over switch and bank at code 1 | 0.7 max | 0.41 | 0.42, fast_hot | met |
+| `switch_share`, switch over switch and bank at code 1 | 0.7 max | 0.40 | 0.41, fast_hot | met |
 | `load_reactance`, drain's X over R | 1 to 1.5 | 0.83 | 0.82, fast_cold | open |
 | `bank_q`, switched part of the bank, slow_hot | 30 min | | 8.9 | open |
 | `code_best_inside`, best code within 1 to 14 | 1 | 1 | 1 | met |
