@@ -240,7 +240,7 @@ def trim_figures(readings, law, vdd):
         "code_error": abs(chosen - best),
         "von": abs(reading(readings, best, "von")),
         "de_spread_pp": max(around) - min(around),
-        "code_best_inside": int(1 <= best <= 14),
+        "code_best_inside": int(CODES[0] < best < CODES[-1]),
         "de_span_pp": max(efficiencies) - worse_end,
     }
 
