@@ -3,15 +3,16 @@ SHELL := /bin/bash
 
 CONFIG := signoff/deltae.toml
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
-.PHONY: all chain trim check test signoff pending table detector-law crossings timing clean
+.PHONY: all chain trim check test signoff pending table detector-law crossings timing clean layout extracted picture
 
 all: chain trim
 
-chain:
+chain: extracted
 	signoff sim $(CONFIG) chain --corner tt --samples 0
 
-trim:
+trim: extracted
 	signoff sim $(CONFIG) trim --corner tt --samples 0
 
 # the project's tests and the whole sign-off run; only SIGNOFF PASS is signed off
@@ -20,22 +21,34 @@ check: test pending signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	mkdir -p build
+signoff: extracted
+	set -o pipefail; signoff run signoff/core.toml 2>&1 | tee build/signoff_core.log
 	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log
 
 pending:
 	@echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending
 
-table:
+table: extracted
 	$(PYTHON) -m deltae.code_table > doc/code_table.rst
 
-detector-law:
+detector-law: extracted
 	$(PYTHON) -m deltae.detector_law
 
 # every deck bench at the corner crossings, outside CI
-crossings:
+crossings: extracted
 	$(PYTHON) -m deltae.crossings
 
 clean:
 	rm -rf build
+
+# the drawn core, its Magic extraction and the folded netlist the rows simulate
+layout:
+	$(PYTHON_EXE) layout/core.py build/gds/core.gds
+
+extracted: layout
+	signoff extract signoff/core.toml core -D folded= --to build/magic
+	$(PYTHON) -m deltae.fold build/magic/core.spice build/extracted/core_folded.spice
+
+# picture of the drawn core for the documents
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/gds/core.gds doc/core_layout.png

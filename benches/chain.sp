@@ -24,7 +24,7 @@ let pvdd_t = -v(vdd_src)*i(Vdd)
 let pvdrv_t = -v(vdrv_src)*i(Vdrv)
 let det_t = v(det_p) - v(det_n)
 let vdg_t = v(xdut.drain) - v(xdut.sw_gate)
-let vmid_t = v(xdut.xcore.xdriver.mid)
+let vmid_t = v(xdut.xcore.xdriver_mid)
 let vgd_drv_t = vmid_t - v(xdut.drv_gate)
 let vds_cas_t = v(xdut.drv_drain) - vmid_t
 let vgd_cas_t = v(xdut.drv_drain) - v(vdrv)
@@ -53,11 +53,18 @@ meas tran von_signed find v(xdut.drain) at=t_on
 let von = abs(von_signed)
 meas tran vpeak max v(xdut.drain) from=$&t_mid to=$&t_end
 
-* bank loss, from the current in the drain strap to the bank
-let r_strap = @r.xdut.xcore.xrdrain_bank.r1[resistance]
-let pbank_t = v(xdut.xcore.drain_bank)*(v(xdut.drain) - v(xdut.xcore.drain_bank))/r_strap
+* bank loss: each bit node's voltage times the current in its units, the
+* unit's capacitance taken from the replica unit's charging current
+meas tran i_unit find i(Vunit) at=1n
+let c_unit = -i_unit*2n
+let pbank_t = 0*time
+let pbank_t = pbank_t + v(xdut.xcore.xbank_n0)*1*c_unit*deriv(v(xdut.drain) - v(xdut.xcore.xbank_n0))
+let pbank_t = pbank_t + v(xdut.xcore.xbank_n1)*2*c_unit*deriv(v(xdut.drain) - v(xdut.xcore.xbank_n1))
+let pbank_t = pbank_t + v(xdut.xcore.xbank_n2)*4*c_unit*deriv(v(xdut.drain) - v(xdut.xcore.xbank_n2))
+let pbank_t = pbank_t + v(xdut.xcore.xbank_n3)*8*c_unit*deriv(v(xdut.drain) - v(xdut.xcore.xbank_n3))
 meas tran pbank avg pbank_t from=$&t_mid to=$&t_end
 let bank_loss_pct = 100*pbank/pvdd
+let c_unit_ff = 1e15*c_unit
 * measure end
 
 * device voltages
@@ -65,9 +72,9 @@ meas tran vdg_sw max vdg_t from=$&t_mid to=$&t_end
 meas tran vg_sw_max max v(xdut.sw_gate) from=$&t_mid to=$&t_end
 meas tran vg_sw_min min v(xdut.sw_gate) from=$&t_mid to=$&t_end
 meas tran vg_sw_bias avg v(xdut.sw_gate) from=$&t_mid to=$&t_end
-meas tran vbank0 max v(xdut.xcore.xbank.n0) from=$&t_mid to=$&t_end
-meas tran vbank1 max v(xdut.xcore.xbank.n1) from=$&t_mid to=$&t_end
-meas tran vbank2 max v(xdut.xcore.xbank.n2) from=$&t_mid to=$&t_end
+meas tran vbank0 max v(xdut.xcore.xbank_n0) from=$&t_mid to=$&t_end
+meas tran vbank1 max v(xdut.xcore.xbank_n1) from=$&t_mid to=$&t_end
+meas tran vbank2 max v(xdut.xcore.xbank_n2) from=$&t_mid to=$&t_end
 * the stack: lower device from the middle node, cascode above it
 meas tran vds_drv max vmid_t from=$&t_mid to=$&t_end
 meas tran vmid_min min vmid_t from=$&t_mid to=$&t_end
@@ -136,6 +143,7 @@ echo "loss_lf_pct = $&loss_lf_pct"
 echo "loss_lo_pct = $&loss_lo_pct"
 echo "harmonics_pct = $&harmonics_pct"
 echo "bank_loss_pct = $&bank_loss_pct"
+echo "c_unit_ff = $&c_unit_ff"
 echo "loss_switch_pct = $&loss_rest_pct"
 
 * the end codes: least shunt capacitance gives the highest drain peak, and
@@ -148,10 +156,10 @@ let vdrv_level = v(vdrv_src)[0]
 let vdg_t = v(xdut.drain) - v(xdut.sw_gate)
 meas tran vdg_c0 max vdg_t from=$&t_mid to=$&t_end
 meas tran vpeak_c0 max v(xdut.drain) from=$&t_mid to=$&t_end
-meas tran vb0_c0 max v(xdut.xcore.xbank.n0) from=$&t_mid to=$&t_end
-meas tran vb1_c0 max v(xdut.xcore.xbank.n1) from=$&t_mid to=$&t_end
-meas tran vb2_c0 max v(xdut.xcore.xbank.n2) from=$&t_mid to=$&t_end
-meas tran vb3_c0 max v(xdut.xcore.xbank.n3) from=$&t_mid to=$&t_end
+meas tran vb0_c0 max v(xdut.xcore.xbank_n0) from=$&t_mid to=$&t_end
+meas tran vb1_c0 max v(xdut.xcore.xbank_n1) from=$&t_mid to=$&t_end
+meas tran vb2_c0 max v(xdut.xcore.xbank_n2) from=$&t_mid to=$&t_end
+meas tran vb3_c0 max v(xdut.xcore.xbank_n3) from=$&t_mid to=$&t_end
 meas tran vg_min_c0 min v(xdut.sw_gate) from=$&t_mid to=$&t_end
 set code0plot = $curplot
 

@@ -1,6 +1,5 @@
 * chain testbench body, shared by the chain deck and the trim procedure
 .include cells/coil.spice
-.include cells/core.spice
 .include cells/deltae.spice
 .options method=gear reltol=1e-4
 
@@ -32,6 +31,10 @@ Xdut rf_in rf_out vdd vdrv trim3 trim2 trim1 trim0 det_p det_n 0 deltae
 
 Cpad_out rf_out 0 50f
 Rload rf_out 0 50
+
+* one bank unit alone, charged at 0.5 V/ns, gives the unit capacitance
+Vunit unit 0 pwl(0 0 2n 1)
+XCunit unit 0 cap_cmim w=6.2u l=6.2u
 
 * switch threshold replica: one finger at 100 nA x W/L and 0.1 V
 Vrep_d rep_d 0 0.1

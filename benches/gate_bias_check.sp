@@ -1,4 +1,5 @@
 gate_bias_check: switch gate bias against its threshold, driver current, RF disturbance
+.include cells/switch.spice
 * block supply alone on Vb; the real driver on its own supply Vdd2
 Vb vdrv 0 {vdrv}
 Vdd2 dd 0 {vdrv}

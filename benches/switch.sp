@@ -1,4 +1,6 @@
 deltae switch block: charge-based share of the drain capacitance, bank Q, conductance
+.include cells/switch.spice
+.include cells/trim_bank.spice
 * The drain peak and the gate's off level follow the chain at tt: the drain
 * peaks at 2.4 times vdd at code 0, and the gate swings 0.95 V about a bias
 * 0.34 V above the threshold, its lowest point near -0.3 V while the drain

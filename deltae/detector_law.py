@@ -91,11 +91,18 @@ def read_config(config=CONFIG_PATH):
 
 
 def library_cells(settings):
-    """The leaf cells that signoff puts in $SIGNOFF_NETLIST."""
+    """The leaf cells that signoff puts in $SIGNOFF_NETLIST: a drawn cell's extracted netlist, else its schematic."""
     library = settings.get("library", {})
     if "cells" not in library or "schematic" not in library:
         raise trim.TrimError("the configuration has no [library] cells and schematic")
-    return [trim.ROOT / library["schematic"].format(cell=cell) for cell in library["cells"]]
+    extracted = {cell["name"]: cell["extracted"] for cell in settings.get("cell", []) if cell.get("extracted")}
+    paths = []
+    for cell in library["cells"]:
+        path = trim.ROOT / extracted.get(cell, library["schematic"].format(cell=cell))
+        if not path.is_file():
+            raise trim.TrimError(f"no netlist for {cell} at {path} (make extracted writes the core's)")
+        paths.append(path)
+    return paths
 
 
 # Deck

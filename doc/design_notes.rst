@@ -3,8 +3,9 @@ Design notes
 
 These notes explain how deltae was sized, first in the first cut and then again in the second cut
 that made the output stage a class-E stage, and keep every design failure met on the way with its
-cause and fix. All figures are from ngspice 45 on the schematic (IHP SG13G2 PSP models, kit rppd
-and cap_cmim, estimated wire loads). The numbers of the signed-off run are in the README.
+cause and fix. The figures up to "Layout" are from ngspice 45 on the schematic (IHP SG13G2 PSP
+models, kit rppd and cap_cmim, estimated wire loads); "Layout" gives those of the drawn core,
+extracted. The numbers of the signed-off run are in the README.
 Exploration runs were made with scratch copies of the cells, most with ideal resistors in the
 bias replicas or an ideal gate source, and are named here by what they swept. They are not part
 of CI, and their figures are at code 8 unless a code is named.
@@ -37,8 +38,10 @@ above threshold, so it idles near 2.5 mA and runs close to class C, its current 
 drive to 4.5 mA at tt. The input is Cin and Lin = 5.5 nH in series into the driver gate; the
 200 um gate with its Miller part needs no shunt MIM.
 
-The trim bank has a 74 fF fixed MIM and four binary groups of 48 fF units, each unit switched to
-ground by an 80 um sg13_hv_nmos, and an RF bypass MIM on each bit's gate line (see "Trim bank").
+The trim bank has four binary groups of units, each unit switched to ground by an 80 um
+sg13_hv_nmos, and an RF bypass MIM on each bit's gate line (see "Trim bank"). On the schematic it
+had a 74 fF fixed MIM and 48 fF units; the drawn core has 58 fF units and no fixed MIM, because
+the drain's own wiring takes its place (see "Layout").
 
 Output network
 --------------
@@ -113,13 +116,14 @@ The sign-off run gives 3.27 dBm at slow_hot and 13.37 mW at tt; the target stays
 Trim bank
 ---------
 
-Each unit is a 48 fF MIM (5.6 um square) on an 80 um sg13_hv_nmos. The switched part's Q at
+On the schematic each unit was a 48 fF MIM (5.6 um square) on an 80 um sg13_hv_nmos; the drawn
+core has 58 fF units (6.2 um) on the same switches (see "Layout"). The switched part's Q at
 2.44 GHz is 20.8 at tt and 8.9 at slow_hot, where the bank's gates see only 1.08 V (``switch``
 bench, ``bank_q``). A Q of 30 at slow_hot would need a switch so wide that its off capacitance is
 0.66 to 0.73 times the unit, so the step shrinks and the efficiency span over the codes
 collapses; 120 um switches left only 3.1 points of span at tt against the 3-point row. The
 ``bank_q`` row is open, and the bank costs 1.9 % of the vdd power at tt and 3.3 % at slow_hot at
-code 8.
+code 8. With the 58 fF units the ``switch`` bench reads a Q of 7.6 at slow_hot.
 
 An off unit's gate is held only by the 1 kohm trim-pin feed of the bench. It followed the drain
 through Cgd and burned 2 % of the supply power in that resistance, so each bit's gate line has an
@@ -168,6 +172,87 @@ The turn-off overlap loss therefore falls faster with capacitance than the turn-
 ``zvs``, ``zvs_mismatch`` and ``zvs_untrimmed`` rows stay open with their figures. A design that
 reaches ZVS at the efficiency peak would need a much faster gate edge than a tuned sine gives,
 for example a gate network that adds the third harmonic.
+
+Layout
+------
+
+``layout/core.py`` draws the core with the kit's PCells, one device or capacitor at a time, and
+``make extracted`` writes the GDS, has signoff extract it with Magic and folds the fingers back
+into devices (below). The core is about 200 by 160 um (``core.area_um2`` 31974 in the run of
+``signoff/core.toml``). The switch is one row of 80 fingers of 5 um at the lower left, the driver's
+common-source row and its cascode row sit above it, and the 5.4 pF interstage MIM above those.
+The bank's array, its 15 switches and its four hold resistors are to the right, and the four gate
+bypass MIMs below the switch.
+
+Every transistor row is drawn alike. The source strips stay on Metal1 and join a Metal1 bar under
+the fingers, with a substrate tie below it. The gate fingers join a poly bar above the fingers,
+and only the drain strips rise to Metal2, over the gate bar, to a drain bar above. The first
+drawing had both source and drain strips on Metal2 as well, and the extracted coupling between
+them was 27 fF more on the drain and 67 fF more between the cascode's drain and the middle node.
+
+The bank's 15 units sit in a 3 by 5 array inside a ring of 20 dummies, whose plates are shorted
+and tied to vss. Bit 0 is the centre unit, bit 1 the two beside it, bit 2 the four at the ends of
+the middle row and the middle column, and bit 3 the other eight, in the outer rows, so each bit's
+centroid is the array's centre and a linear gradient moves every bit alike. The top plates carry the drain on
+TopMetal2 through TopVia2, and each bottom plate drops through Via4 to a Metal4 line of its bit
+under its row, which runs to a Metal3 collector of that bit beside the array. The switches sit
+below the array in a row for each bit (bit 3 in two), and each row's drain bar reaches its bit's
+collector.
+
+The drain runs on TopMetal2: a 3 um strap on the switch's drain bar, stacked on every metal down
+to Metal2, runs to the array and on over it to the drain pin on the output side. Its width was
+chosen for its resistance at the chain's current. At tt the stage draws 9.2 mA from vdd. In an
+ideal class-E stage the switch current peaks near 2.9 times the supply current and its rms value
+is about 1.5 times, so about 26 mA peak and 14 mA rms run between the pin and the switch. With
+the kit's sheet resistance of 11 mohm per square (the kit's Magic extraction rules), the 52 um of
+3 um strap from the array to the switch are 0.19 ohm and the stripes over the array to the pin
+about 0.04 ohm. The strap drops about 6 mV at the current peak and burns about 0.05 mW, 0.6 % of
+the vdd power. A narrower strap burns more in proportion, and a wider one adds capacitance to the
+drain. Extraction is capacitance only, so this loss is an estimate and is not in the simulated
+figures.
+
+Extraction and the folded netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Magic lists every finger as a transistor of its own, 630 in the core. One chain transient at tt
+with the core's devices split that way (the schematic written finger by finger) took 13 min 20 s
+against 39 s with the multi-finger devices, and gave 5.05 dBm against 4.83 dBm, because each
+one-finger device is given the junction areas of an unshared finger. A whole sign-off run would
+not fit in CI. ``deltae/fold.py`` therefore merges the fingers that share gate, bulk, model and
+length and join the same two nets into one device with the summed width, ng equal to the count,
+and the summed junction areas and perimeters that Magic gave. Every capacitor is kept. The
+configurations name the folded netlist with ``extracted``, and signoff checks that it matches the
+schematic and holds Magic's capacitance. The bank's parallel switches of one bit become one
+device, so a mismatch sample draws one threshold a bit rather than one a unit switch.
+
+What extraction moved
+~~~~~~~~~~~~~~~~~~~~~
+
+The runs in this part are ``signoff sim`` of the ``trim``, ``trimmed`` and ``chain`` benches and of
+``core_bank`` (``signoff/core.toml``) on each drawing in turn, with the core extracted.
+
+The first drawing, with both strip sets on Metal2 and the schematic's 74 fF fixed MIM still in
+the bank, put 174 fF more on the drain at code 0 than the schematic has (``core_bank``: 685 fF
+against 511 fF). The best code fell to 1 at tt and the procedure picked 0, while the output and
+the efficiency rose with the extra capacitance: 5.19 dBm and 44.3 % at tt after trim, 3.83 dBm and
+39.5 % at slow_hot. With the sources on Metal1 alone the drain carries about 100 fF of wiring,
+mostly the switch's own strips, and 20 fF to the switch gate. Removing the fixed MIM then left the
+drain 46 fF above the schematic's at code 0 and put the best code at 7 at tt, fast_cold and
+slow_cold.
+
+That peak was too flat for the procedure. The bits' nodes carry 16 to 39 fF of wiring a unit,
+which an off unit leaves in series with its MIM, so the code step fell from 29 fF on the schematic
+to 26 fF. ``de_span`` was 2.5 points at tt, and the procedure missed the best code by 2 at
+slow_cold, where the efficiency of codes 4 to 8 lay within 0.1 points. Units of 6.2 um (58 fF)
+give 35 fF steps: the best code is 3 or 4 at every corner, the procedure is within one code of it
+everywhere, and ``de_span`` is 5.7 points at tt. The bank's step at its major carry, from code 7
+to code 8, is 1.33 times the mean step at tt (row ``msb_step``), because the small bits carry more
+wiring for each unit than bit 3.
+
+The chain measured the bank's loss through the schematic's estimated drain-strap resistor, which
+the extracted core does not have. It now takes each bit node's voltage times the current in that
+bit's units, from the units' capacitance (a lone unit in the testbench, charged by a ramp) and the
+voltage across them.
 
 Design failures
 ---------------
@@ -276,3 +361,25 @@ their fix, the row says so. The rows after it are from the second cut.
        2 mW of RF.
      - Not fixed: the driver swings 0.85 V at tt, its devices stay within their ratings, and
        ``stack_headroom`` is open (see "Drive").
+   * - The drawn core's drain carried 174 fF more than the schematic's at code 0, and the best
+       code fell to 1 at tt (the procedure picked 0).
+     - Source and drain strips both rose to Metal2, which doubled their coupling, and the
+       schematic's 74 fF fixed MIM was still drawn.
+     - Sources on Metal1 only, and no fixed MIM (see "Layout").
+   * - On the extracted core ``de_span`` was 2.5 points at tt and the procedure missed the best
+       code by 2 at slow_cold.
+     - The bits' nodes carry 16 to 39 fF of wiring a unit, so the code step fell to 26 fF and the
+       efficiency of codes 4 to 8 lay within 0.1 points.
+     - 58 fF units, 35 fF steps.
+   * - One chain transient at tt took 13 min 20 s with the core split finger by finger.
+     - Magic lists each of the core's 630 fingers as a device.
+     - ``deltae/fold.py`` folds them into the schematic's multi-finger devices (see "Layout").
+   * - The chain stopped on the extracted core: no drain-strap resistor and no hierarchical
+       inner nets.
+     - The bank's loss was read through the schematic's estimated strap resistor, and the
+       flattened netlist names inner nets ``xdriver_mid`` and ``xbank_n0``.
+     - The loss comes from the unit capacitance and the voltage across each bit's units, and the
+       chain probes the flattened names.
+   * - ``make extracted`` drew nothing new after the script changed.
+     - ``layout`` is a folder as well as a make target, so make took the target as up to date.
+     - The target is phony.

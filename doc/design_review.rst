@@ -8,7 +8,9 @@ table and the pending list), and the revised plan read again. Cases 1 to 12 are 
 review, 13 from the second reading of the plan, 14 to 17 from the review of the first cut and 18
 to 22 from the reading of the revised plan. The table keeps each fault, what was done about it
 and the run or test that now covers it. Runs named here are benches of ``signoff/deltae.toml``
-unless a file is given; figures are from the schematic run of the second cut (README).
+unless a file is given; figures are from the run with the core (driver, switch and bank)
+extracted from its layout and the other blocks on the schematic (README), unless a case says
+schematic.
 
 .. list-table::
    :header-rows: 1
@@ -58,8 +60,9 @@ unless a file is given; figures are from the schematic run of the second cut (RE
        at slow_cold.
      - high
      - The switch bias comes from an rppd-fed replica at the threshold current density.
-     - ``trimmed`` at slow_cold and fast_hot (row ``zvs``); the crossings outside CI have not
-       been run yet
+     - ``trimmed`` at slow_cold and fast_hot (row ``zvs``); ``gate_bias_check`` (row
+       ``bias_overdrive``, which the planted fault ``tests/faults/replica_length.patch`` must
+       fail); ``doc/crossings.rst`` (``make crossings``, outside CI)
    * - 7
      - The shunt budget counted the grounded-gate output capacitance, not the in-circuit one.
      - high
@@ -86,8 +89,11 @@ unless a file is given; figures are from the schematic run of the second cut (RE
    * - 11
      - About 440 whole-chain transients do not fit the CI time at 20 s each.
      - medium
-     - One ngspice process for each trim search, which steps the code with ``alter``.
-     - CI log time and the timed transients in ``doc/timing.rst``
+     - One ngspice process for each trim search, which steps the code with ``alter``. Magic
+       lists each of the core's 630 fingers as a device, which made one chain transient at tt
+       take 13 min 20 s, so ``deltae/fold.py`` folds them back into the schematic's devices and
+       keeps every capacitor (design notes, "Layout").
+     - CI log time and the timed transients in ``doc/timing.rst``; ``tests/test_fold.py``
    * - 12
      - The bench supply's 1 nH and 0.1 ohm ring for 20 ns, far more than the code-to-code
        differences.
@@ -112,8 +118,9 @@ unless a file is given; figures are from the schematic run of the second cut (RE
        at 1.6 times vdd, and 1.2 points of efficiency over all 16 codes at tt.
      - high
      - Fixed in part. Series Lo = 3.6 nH and a 10 pF block; the drain peaks at 2.1 times vdd at
-       code 8, and the efficiency spans 3.7 points over the codes at tt with its peak at code 8.
-       The fixed MIM (74 fF) carries the tt optimum and the best code is 7 or 8 at every corner.
+       code 8, and the efficiency spans 5.7 points over the codes at tt on the extracted core.
+       The drawn drain's own wiring (about 100 fF) took the place of the schematic's 74 fF fixed
+       MIM, and with 58 fF units the best code is 3 or 4 at every corner.
        The excess reactance is 0.83 times the load, not 1 to 1.5, because each step toward 1.0
        costs output that the pout row at slow_hot does not have (design notes, "Output
        network").
@@ -133,16 +140,17 @@ unless a file is given; figures are from the schematic run of the second cut (RE
      - Fixed: the ``switch`` bench takes the drain charge from 0 V to the code-0 drain peak with
        the gate at its off level, over the peak, plus Cgd times the gate-to-drain swing ratio,
        and divides by the switch plus the bank at code 1, the fewest units the best code has.
-       The share is 0.40 at every corner.
+       The share is 0.43 to 0.44 at every corner with 58 fF units.
      - ``switch`` (row ``switch_share``)
    * - 17
      - Margins that extraction and the crossings will eat: 0.09 dB on ``pout`` at slow_hot and
        0.4 mW on ``supply_power`` at tt.
      - high
-     - Not fixed. The second cut has 0.27 dB on ``pout`` at slow_hot (3.27 dBm, against the
-       4.0 dBm target) and 0.63 mW on ``supply_power`` (13.37 mW, against 12.5 mW). The drive
-       costs the supply power that more output would need (design notes, "Drive"). Both targets
-       are listed in ``signoff/pending``.
+     - Not fixed. On the schematic the second cut had 0.27 dB on ``pout`` at slow_hot. The
+       extracted core has more drain capacitance and gives 3.67 dBm there (0.67 dB, against the
+       4.0 dBm target), and 13.36 mW on ``supply_power`` at tt (0.64 mW, against 12.5 mW). The
+       drive costs the supply power that more output would need (design notes, "Drive"). Both
+       targets are listed in ``signoff/pending``.
      - ``trimmed`` at slow_hot and tt; ``doc/crossings.rst`` (``make crossings``)
    * - 18
      - With a class-E drain the switch's drain-to-gate voltage exceeds 3.3 V, because the gate
@@ -150,26 +158,26 @@ unless a file is given; figures are from the schematic run of the second cut (RE
      - high
      - Fixed: a higher bias (0.34 V above threshold) with a 0.95 V swing on a 400 um switch. The
        gate's lowest point is -0.30 V at code 0 at tt, and the drain-to-gate voltage is at most
-       2.62 V (fast_cold) over codes 0, 8 and 15.
+       2.64 V (fast_cold) over codes 0, 8 and 15.
      - ``chain`` at every corner at codes 0, 8 and 15 (row ``switch_gate_drain``)
    * - 19
      - A cascode with its gate on vdrv cannot carry the first cut's 0.8 V driver swing: it needs
        0.45 V or less and its drain above 0.55 V at slow_cold.
      - high
      - Not fixed. Three recorded attempts that held the swing at 0.45 to 0.58 V left ``pout`` at
-       slow_hot 0.5 to 1.4 dB short of 3 dBm. The driver swings 0.85 V at tt and 0.70 V at
-       slow_cold, where the cascode drain falls to 0.29 V and the stage compresses near the
-       current peak; the chain prints the middle node (0.22 V at slow_cold), the driver current
-       (3.7 mA) and the gate swing (0.87 V).
+       slow_hot 0.5 to 1.4 dB short of 3 dBm. The driver swings 0.90 V at tt and 0.75 V at
+       slow_cold, where the cascode drain falls to 0.25 V and the stage compresses near the
+       current peak; the chain prints the middle node (0.19 V at slow_cold), the driver current
+       (3.6 mA) and the gate swing (0.92 V).
      - ``chain`` at slow_cold (row ``stack_headroom``, open)
    * - 20
      - The bank's loss grows with the drain swing, to about 10 % at slow_hot where its gates see
        1.08 V and the unit Q falls near 9.
      - high
-     - Fixed in part. The fixed MIM carries the tt optimum and the bank's loss is 1.9 % at tt and
-       3.3 % at slow_hot at code 8. The unit's Q is 8.9 at slow_hot, not 30: a switch wide
-       enough for that adds so much off capacitance that the efficiency span over the codes
-       collapses (design notes, "Trim bank").
+     - Fixed in part. The bank's loss at code 8 on the extracted core is given by the chain at
+       every corner (README). The switched part's Q is 7.6 at slow_hot with 58 fF units, not 30: a
+       switch wide enough for that adds so much off capacitance that the efficiency span over the
+       codes collapses (design notes, "Trim bank").
      - ``chain`` (``bank_loss_pct``); ``switch`` (row ``bank_q``, open)
    * - 21
      - +64 ohm of excess reactance needs Lo of at least 4.17 nH, whose resistance adds to the
@@ -182,7 +190,7 @@ unless a file is given; figures are from the schematic run of the second cut (RE
      - The 3 mW driver-and-bias budget is below the class-B limit of the gate tank's loss.
      - medium
      - Budget taken from the gate's loss over the driver's efficiency. The 400 um gate alone
-       takes 1.7 to 2.3 mW of RF at 0.85 to 1.0 V of swing, and the driver draws 5.9 mW of
-       vdrv at tt, above the plan's 3 to 4.5 mW; the total is 13.37 mW against 12.5 mW. Listed
+       takes 1.7 to 2.3 mW of RF at 0.85 to 1.0 V of swing, and the driver draws 5.8 mW of
+       vdrv at tt, above the plan's 3 to 4.5 mW; the total is 13.36 mW against 12.5 mW. Listed
        in ``signoff/pending``.
      - ``chain`` at tt (``pvdrv_mw``)

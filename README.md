@@ -7,11 +7,12 @@ bank on the drain is trimmed once per die. The trim procedure (`deltae/trim.py`)
 reads the on-chip detector and the supply current, and keeps the code of best estimated drain
 efficiency.
 
-This is the second cut. Every block is transistors and runs at every corner on the schematic. The
-output stage is a class-E stage: a series coil and DC block leave the drain an inductive load, so
-the drain waveform peaks at twice the supply and the efficiency moves with the shunt capacitance.
-The driver has an sg13_lv cascode, and every device stays inside its rating. The core is not
-drawn yet, and the output-stage model is not written yet.
+The output stage is a class-E stage: a series coil and DC block leave the drain an inductive
+load, so the drain waveform peaks at twice the supply and the efficiency moves with the shunt
+capacitance. The driver has an sg13_lv cascode, and every device stays inside its rating. The core
+(driver, switch and trim bank) is drawn by `layout/core.py` and passes DRC and LVS, and every row
+of the chain runs on its extracted netlist at every corner. The gate bias, the detector and the
+coils stay on the schematic. The output-stage model is not written yet.
 
 ```
                            vdrv                                        vdd
@@ -37,91 +38,119 @@ rf_in -Cin-Lin-+- driver gate   cascode drain -Cc-Ls-+- switch gate    switch dr
 
 ## Results
 
-All figures below are from the schematic (no layout is extracted yet), from one whole run of
-`signoff run signoff/deltae.toml` on this tree, the one that `.ci/run` made on a clean clone
-(its `build/signoff/deltae/spec/values.csv`). The
-worst value is over the five corners (tt, slow_hot, slow_cold, fast_cold, fast_hot); rows marked
-tt are judged there only. The rows after trim are at 0.8 V at every corner.
+The figures below are from one whole run of `signoff run` on `signoff/core.toml` and
+`signoff/deltae.toml`, the one that `.ci/run` made on a clean clone (its
+`build/signoff/deltae/spec/values.csv`). The core is simulated from its layout: Magic's
+capacitance extraction with the fingers folded back into the schematic's devices
+(`deltae/fold.py`). The bias, the detector and the coils are on the schematic, and signoff marks
+such a run "on the schematic" because part of it is. The worst value is over the five corners
+(tt, slow_hot, slow_cold, fast_cold, fast_hot); rows marked tt are judged there only. The rows
+after trim are at 0.8 V at every corner.
 
 | Row | Limit | tt | Worst, where | Status |
 |---|---|---|---|---|
-| `function_tt`, output power at code 8 | 3 dBm min | 4.83 dBm | | met |
-| `function`, output power at code 8, corner supply | 0 dBm min | 4.83 dBm | 2.28 dBm, slow_hot 0.7 V | met |
-| `pout`, output power after trim, 0.8 V | 3 dBm min | 4.86 dBm | 3.27 dBm, slow_hot | met |
-| `drain_efficiency`, after trim, 0.8 V | 30 % min | 41.5 % | 35.6 %, slow_hot | met |
-| `zvs`, turn-on drain voltage after trim | 0.1 V max | 1.34 V | 1.62 V, fast_cold | open |
-| `zvs_mismatch`, five samples | 0.1 V max | 1.35 V | | open |
-| `zvs_untrimmed` (stretch), code 8 | 0.1 V max | 1.38 V | 1.62 V, fast_cold | missed |
-| `peak_drain`, 0.9 V, fast_cold | 3.6 V max | | 2.04 V | met |
-| `trim_code`, procedure against best code | 1 code max | 1 | 1, tt and both slow corners | met |
-| `supply_power`, both supplies after trim | 14 mW max | 13.37 mW | | met |
-| `stability`, late over early ringing | 0.05 max | 0.0019 | 0.0037, fast_hot | met |
-| `pae` (stretch) | 30 % min | 21.9 % | | missed |
-| `pout_high_supply` (stretch), 0.9 V | 4.5 dBm min | 5.77 dBm | | met |
+| `function_tt`, output power at code 8 | 3 dBm min | 4.92 dBm | | met, core extracted |
+| `function`, output power at code 8, corner supply | 0 dBm min | 4.92 dBm | 2.46 dBm, slow_hot 0.7 V | met, core extracted |
+| `pout`, output power after trim, 0.8 V | 3 dBm min | 5.09 dBm | 3.67 dBm, slow_hot | met, core extracted |
+| `drain_efficiency`, after trim, 0.8 V | 30 % min | 43.1 % | 37.5 %, slow_hot | met, core extracted |
+| `zvs`, turn-on drain voltage after trim | 0.1 V max | 1.30 V | 1.54 V, fast_hot | open |
+| `zvs_mismatch`, five samples | 0.1 V max | 1.30 V | | open |
+| `zvs_untrimmed` (stretch), code 8 | 0.1 V max | 1.49 V | 1.77 V, fast_cold | missed |
+| `peak_drain`, 0.9 V, fast_cold | 3.6 V max | | 2.11 V | met, core extracted |
+| `trim_code`, procedure against best code | 1 code max | 1 | 1, every corner | met, core extracted |
+| `supply_power`, both supplies after trim | 14 mW max | 13.36 mW | | met, core extracted |
+| `stability`, late over early ringing | 0.05 max | 0.0017 | 0.0034, fast_hot | met, core extracted |
+| `pae` (stretch) | 30 % min | 23.2 % | | missed |
+| `pout_high_supply` (stretch), 0.9 V | 4.5 dBm min | 6.02 dBm | | met |
 | `trim_yield`, model | 99 % min | | | model not built |
 | `model_agreement`, model | 3 points max | | | model not built |
 
-Rows of our own:
+Rows of our own. The `switch` and `load_network` benches are block benches on the schematic; the
+rest run the chain with the core extracted.
 
 | Row | Limit | tt | Worst, where | Status |
 |---|---|---|---|---|
-| `switch_gate_drain`, codes 0, 8 and 15 | 3.3 V max | 2.09 V | 2.62 V, fast_cold | met |
-| `switch_gate_source` | 3.3 V max | 1.69 V | 1.82 V, fast_cold | met |
-| `bank_switch_off`, codes 8 and 0 | 3.3 V max | 1.96 V | 2.28 V, fast_cold | met |
-| `driver_drain`, lower device | 1.65 V max | 0.83 V | 1.03 V, fast_hot | met |
-| `driver_gate_drain`, lower device | 1.65 V max | 0.58 V | 0.86 V, fast_hot | met |
-| `cascode_drain` | 1.65 V max | 1.25 V | 1.48 V, fast_cold | met |
-| `cascode_gate_drain` | 1.65 V max | 0.81 V | 1.08 V, fast_cold | met |
-| `stack_headroom`, cascode drain's lowest point, slow_cold | 0.55 V min | | 0.29 V | open |
-| `switch_share`, switch over switch and bank at code 1 | 0.7 max | 0.40 | 0.41, fast_hot | met |
-| `load_reactance`, drain's X over R | 1 to 1.5 | 0.83 | 0.82, fast_cold | open |
-| `bank_q`, switched part of the bank, slow_hot | 30 min | | 8.9 | open |
+| `switch_gate_drain`, codes 0, 8 and 15 | 3.3 V max | 2.14 V | 2.64 V, fast_cold | met |
+| `switch_gate_source` | 3.3 V max | 1.73 V | 1.85 V, fast_cold | met |
+| `bank_switch_off`, codes 8 and 0 | 3.3 V max | 1.92 V | 2.21 V, fast_cold | met |
+| `driver_drain`, lower device | 1.65 V max | 0.82 V | 1.03 V, fast_hot | met |
+| `driver_gate_drain`, lower device | 1.65 V max | 0.59 V | 0.88 V, fast_hot | met |
+| `cascode_drain` | 1.65 V max | 1.26 V | 1.48 V, fast_cold | met |
+| `cascode_gate_drain` | 1.65 V max | 0.87 V | 1.13 V, fast_cold | met |
+| `stack_headroom`, cascode drain's lowest point, slow_cold | 0.55 V min | | 0.25 V | open |
+| `switch_share`, switch over switch and bank at code 1 (schematic) | 0.7 max | 0.43 | 0.44, slow_hot | met |
+| `load_reactance`, drain's X over R (schematic) | 1 to 1.5 | 0.83 | 0.82, fast_cold | open |
+| `bank_q`, switched part of the bank, slow_hot (schematic) | 30 min | | 7.6 | open |
 | `code_best_inside`, best code within 1 to 14 | 1 | 1 | 1 | met |
-| `de_span`, peak less worse end code, tt | 3 points min | 3.68 | | met |
+| `de_span`, peak less worse end code, tt | 3 points min | 5.73 | | met |
 | `trim_code_mismatch`, five samples at tt | 1 code max | | 1 | met |
 | `settling`, vdd power between windows | 0.5 % max | 0.16 % | 0.19 %, slow_cold | met |
 | `same_die`, `same_die_mismatch` | 0.001 mV max | 0 | 0 | met |
+| `bias_overdrive`, switch bias above threshold | 200 to 600 mV | 367 mV | 251 mV slow_cold, 514 mV fast_hot | met |
 | `bias_rf_shift` | 20 mV max | 1.9 mV | 3.3 mV, slow_cold | met |
 | `detector_monotonic` | 1 | 1 | 1 | met |
 | `detector_load`, at 0.5 V | 1 % max | 0.83 % | 0.86 %, fast_cold | met |
 
-The trim's gain over code 8 (`trim_gain_pp` of the `trimmed` bench) is -0.14 to +0.07 points
-at the five corners: the best code is 7 or 8 everywhere, so the bank's range is wider than the
-corners need. The procedure picks code 7 at tt, 6 at the slow corners and 8 at the fast ones.
+The drawn core (`signoff/core.toml`) passes DRC, LVS and extraction, and holds one row of its own
+on the extracted core alone, the `core_bank` bench at tt, slow_hot and fast_cold:
+
+| Row | Limit | tt | Worst, where | Status |
+|---|---|---|---|---|
+| `msb_step`, drain capacitance step from code 7 to 8, in mean steps | 0.5 to 1.5 | 1.33 | | met, extracted |
+
+The core measures about 200 by 160 um (`core.area_um2` = 31974 um^2). Its layout, made by
+`make picture` from the GDS:
+
+![The drawn core](doc/core_layout.png)
+
+The best code is 3 or 4 at every corner, and the procedure picks within one code of it. The
+trim's gain over code 8 (`trim_gain_pp` of the `trimmed` bench) is small, because the optimum
+barely moves over the corners: the bank's range is wider than the corners need.
 
 Open rows are listed with their reasons in `signoff/pending`, with the plan's schematic budgets
-that are not met (4.0 dBm at slow_hot, 12.5 mW at tt, 3 to 4.5 mW of drive, 42 % at tt). The
-turn-on voltage rows are the ones the design cannot reach as drawn up: the efficiency peak of
-this sine-driven switch sits at 1.1 to 1.6 V of turn-on voltage (see the design notes and
-`doc/code_table.rst`). The driver swings 0.85 V at tt, not the plan's 0.45 V, because the drive
-that the locked output rows need at slow_hot costs too much supply power otherwise; its devices
-stay within their ratings. `doc/crossings.rst` holds the deck benches at the crossings of the
-ranges, run once outside CI with `make crossings`.
+that are not met (4.0 dBm at slow_hot, 12.5 mW at tt, 3 to 4.5 mW of drive). The turn-on voltage
+rows are the ones the design cannot reach as drawn up: the efficiency peak of this sine-driven
+switch sits at 1.0 to 1.6 V of turn-on voltage (see the design notes and `doc/code_table.rst`).
+The driver swings 0.90 V at tt, not the plan's 0.45 V, because the drive that the locked output
+rows need at slow_hot costs too much supply power otherwise; its devices stay within their
+ratings. `doc/crossings.rst` holds the deck benches at the crossings of the ranges, run once
+outside CI with `make crossings`.
 
 ## Using it
 
 `make` runs the chain and the trim procedure at tt and prints their figures. `make check` is the
-test command: it runs the Python tests, prints `signoff/pending`, and runs `signoff run
-signoff/deltae.toml` whole. It fails on SIGNOFF FAIL or SIGNOFF ERROR. Other targets:
-`make table` writes the 16-code table at tt to `doc/code_table.rst`, `make detector-law`
-regenerates the detector table `deltae/detector_law.csv` from the chain at tt, and
-`make crossings` runs every deck bench at the crossings of the ranges and writes
-`doc/crossings.rst`.
+test command: it runs the Python tests, prints `signoff/pending`, draws and extracts the core
+(`make extracted`), and runs `signoff run` whole on `signoff/core.toml` and then on
+`signoff/deltae.toml`. It fails on SIGNOFF FAIL or SIGNOFF ERROR from either. Other targets:
+`make layout` writes `build/gds/core.gds`, `make extracted` also has signoff extract it with
+Magic (`build/magic/core.spice`) and folds the fingers into `build/extracted/core_folded.spice`,
+the netlist the rows simulate, and `make picture` renders `doc/core_layout.png`. `make table`
+writes the 16-code table at tt to `doc/code_table.rst`, `make detector-law` regenerates the
+detector table `deltae/detector_law.csv` from the chain at tt, and `make crossings` runs every
+deck bench at the crossings of the ranges and writes `doc/crossings.rst`.
 
 The project needs these tools: `signoff`, the sign-off command installed on the design machines
-(its last line is the verdict, and only SIGNOFF PASS is signed off), ngspice 45 with the IHP
-SG13G2 PDK under `$PDK_ROOT`, and Python 3.11 with numpy and pytest. `.ci/run` installs the Python
-packages in a virtual environment of its own.
+(its last line is the verdict, and only SIGNOFF PASS is signed off; it runs KLayout, Magic and
+Netgen for the drawn core), ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11
+with numpy and pytest, and a Python with the `klayout` module for the layout script
+(`$PYTHON_EXE`, else `python3`). `.ci/run` installs the Python packages in a virtual environment
+of its own.
 
 What is not met yet is listed in `signoff/pending`, a row each with its figure and reason, and CI
-prints that list. The design notes (`doc/design_notes.rst`) explain the sizing and keep each
-design failure. The review of the plan is kept in `doc/design_review.rst`.
+prints that list. The design notes (`doc/design_notes.rst`) explain the sizing and the layout and
+keep each design failure. The review of the plan is kept in `doc/design_review.rst`.
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block: `switch`, `driver`, `trim_bank`, `gate_bias`, `detector` (leaf blocks), `core`, `coil`, `deltae` |
-| `benches/` | ngspice decks: `chain`, `stability`, `switch`, `load_network`, and the block checks of `gate_bias` and `detector` |
-| `deltae/` | trim procedure, detector-law generator, 16-code table generator, crossings runner |
-| `signoff/` | configuration, the locked limits, the pending list |
+| `cells/` | one SPICE subcircuit a block: `switch`, `driver`, `trim_bank`, `gate_bias`, `detector`, `core` (the drawn part, made of the first three), `coil`, `deltae` |
+| `layout/` | `core.py`, which draws the core with the kit's PCells, and `picture.py` |
+| `benches/` | ngspice decks: `chain`, `stability`, `switch`, `load_network`, `core_bank`, and the block checks of `gate_bias` and `detector` |
+| `deltae/` | trim procedure, finger folding of the extracted core, detector-law generator, 16-code table generator, crossings runner |
+| `signoff/` | configurations (`deltae.toml` for the macro, `core.toml` for the drawn core), the locked limits, the pending list |
 | `crossings/` | the configuration of the crossings, which includes `signoff/deltae.toml` |
-| `tests/` | pytest for the procedure, with its cases in `tests/cases/` |
+| `tests/` | pytest for the procedure and the folding, with cases in `tests/cases/`, and the planted faults in `tests/faults/` |
+
+Two faults are planted by `signoff run`, each a patch applied to a copy of the project:
+`tests/faults/msb_unit_on_lsb_line.patch` wires a bit-3 unit of the array to the bit-0 line in
+the layout script, which LVS must find, and `tests/faults/replica_length.patch` draws the switch
+bias replica at twice the switch's length, which the `bias_overdrive` row must find.
