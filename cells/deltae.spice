@@ -1,10 +1,11 @@
 * deltae: 2.44 GHz class-E transmit macro with drain shunt trim
 
-* series load network: Lo leaves about 0.87 times the drain load of excess
-* inductive reactance (the plan asks 1 to 1.5; 1.0 cost 0.3 dB at slow_hot,
-* see the design notes), and the 10 pF block takes only 6.5 ohm of it
+* series load network: Lo leaves 1.02 to 1.04 times the drain load of excess
+* inductive reactance at the corners. On the schematic that cost more output
+* than slow_hot had, so 3.6 nH stood until the core was extracted (design
+* notes). The 10 pF block takes only 6.5 ohm of the reactance.
 .subckt load_network drain rf_out vss
-XLo drain load_mid coil l=3.6n
+XLo drain load_mid coil l=4.4n
 XCb load_mid rf_out cap_cmim w=82u l=82u
 .ends load_network
 

@@ -1,15 +1,4 @@
-"""Fold the fingers of an extracted netlist back into multi-finger devices.
-
-Magic lists every finger of a transistor as a device of its own. The core
-has 630 of them, and one chain transient at tt took 13 minutes with them
-against 39 s with the schematic's devices. Fingers that share gate, bulk,
-model and length and join the same two nets become one device with the
-summed width, ng equal to the count, and the summed junction areas and
-perimeters, each finger's drain side taken to the device's drain. Every
-other line, the capacitors above all, is kept as it is.
-
-    python3 -m deltae.fold MAGIC_NETLIST OUT
-"""
+"""Folds the fingers of Magic's netlist back into multi-finger devices: python3 -m deltae.fold IN OUT."""
 import re
 import sys
 from pathlib import Path
@@ -26,6 +15,9 @@ def value(text):
 
 
 def fold(lines):
+    # Magic lists each finger as a device, and 630 of them made a chain transient 20 times
+    # slower. Fingers that share gate, bulk, model and length and join the same two nets
+    # become one device with the summed width, areas and perimeters; other lines stay.
     out, groups, order = [], {}, []
     for line in lines:
         fields = line.split()

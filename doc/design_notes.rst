@@ -15,7 +15,8 @@ Operating point
 
 The class-E stage runs from vdd = 0.8 V. The Q = 10 coils leave only 35 to 45 % of the supply
 power in the load, so 3 dBm at slow_hot needs 6 to 8 mW from vdd, and the drain load stays near
-50 ohm: the drain sees the 50 ohm load through a series coil Lo = 3.6 nH and a 10 pF DC block Cb.
+50 ohm: the drain sees the 50 ohm load through a series coil Lo = 3.6 nH and a 10 pF DC block Cb
+(4.4 nH since the core was extracted, see "Output network").
 The ``load_network`` bench reads 55.5 + j46.2 ohm at the drain at tt, so the Q = 10 coil adds
 5.5 ohm to the load and the excess reactance is 0.83 times the load (see "Output network" for why
 it is not 1 to 1.5). The DC feed is finite, Lf = 7.5 nH. With this network the drain waveform is
@@ -57,7 +58,18 @@ slow_hot and 0.8 V. Those three recorded sweeps show that each step of Lo toward
 excess reactance of 1 to 1.5 times the load costs 0.1 to 0.4 dB. The pout row at slow_hot has
 0.27 dB at Lo = 3.6 nH, and the supply_power row at tt 0.63 mW, so the excess reactance stays at
 0.83 and the ``load_reactance`` row is open. The trim still matters at this point: the efficiency
-spans 3.7 points over the codes at tt, and the peak lies at code 7 or 8.
+spans 3.7 points over the codes at tt, and the peak lies at code 7 or 8. These margins are the
+schematic's.
+
+The extracted core has more drain capacitance than the schematic, and its pout row had 0.67 dB at
+slow_hot (3.67 dBm, see "Layout"), so a fourth attempt was made on it. ``load_network`` gives an
+excess reactance of 0.93, 0.98 and 1.03 times the load at tt for Lo = 4.0, 4.2 and 4.4 nH, and
+1.02 at the fast corners for 4.4 nH. With Lo = 4.4 nH the whole run of ``signoff/deltae.toml``
+meets ``load_reactance`` at every corner (1.02 to 1.04) and every locked row: 3.29 dBm and
+37.5 % at slow_hot after trim, 4.59 dBm and 42.8 % at tt, and 12.52 mW from both supplies at tt,
+0.84 mW less than at 3.6 nH. The drain peaks higher, and the switch's drain-to-gate voltage
+reaches 2.72 V at fast_cold. The best code is 3 at every corner, and ``de_span`` is 7.7 points at
+tt. Lo stays at 4.4 nH.
 
 Drive
 -----
@@ -123,7 +135,10 @@ bench, ``bank_q``). A Q of 30 at slow_hot would need a switch so wide that its o
 0.66 to 0.73 times the unit, so the step shrinks and the efficiency span over the codes
 collapses; 120 um switches left only 3.1 points of span at tt against the 3-point row. The
 ``bank_q`` row is open, and the bank costs 1.9 % of the vdd power at tt and 3.3 % at slow_hot at
-code 8. With the 58 fF units the ``switch`` bench reads a Q of 7.6 at slow_hot.
+code 8. With the 58 fF units the ``switch`` bench reads a Q of 7.6 at slow_hot, and on the
+extracted core with Lo = 4.4 nH the bank costs 3.6 % of the vdd power at tt and 5.5 % at
+slow_hot at code 8, five codes above the best one (``chain``), and 2.7 % at tt at the best code
+(``doc/code_table.rst``).
 
 An off unit's gate is held only by the 1 kohm trim-pin feed of the bench. It followed the drain
 through Cgd and burned 2 % of the supply power in that resistance, so each bit's gate line has an
@@ -201,12 +216,12 @@ collector.
 
 The drain runs on TopMetal2: a 3 um strap on the switch's drain bar, stacked on every metal down
 to Metal2, runs to the array and on over it to the drain pin on the output side. Its width was
-chosen for its resistance at the chain's current. At tt the stage draws 9.2 mA from vdd. In an
+chosen for its resistance at the chain's current. At tt the stage draws 8.3 mA from vdd (``chain``). In an
 ideal class-E stage the switch current peaks near 2.9 times the supply current and its rms value
-is about 1.5 times, so about 26 mA peak and 14 mA rms run between the pin and the switch. With
+is about 1.5 times, so about 24 mA peak and 12.5 mA rms run between the pin and the switch. With
 the kit's sheet resistance of 11 mohm per square (the kit's Magic extraction rules), the 52 um of
 3 um strap from the array to the switch are 0.19 ohm and the stripes over the array to the pin
-about 0.04 ohm. The strap drops about 6 mV at the current peak and burns about 0.05 mW, 0.6 % of
+about 0.04 ohm. The strap drops about 6 mV at the current peak and burns about 0.04 mW, 0.5 % of
 the vdd power. A narrower strap burns more in proportion, and a wider one adds capacitance to the
 drain. Extraction is capacitance only, so this loss is an estimate and is not in the simulated
 figures.
@@ -245,7 +260,7 @@ which an off unit leaves in series with its MIM, so the code step fell from 29 f
 to 26 fF. ``de_span`` was 2.5 points at tt, and the procedure missed the best code by 2 at
 slow_cold, where the efficiency of codes 4 to 8 lay within 0.1 points. Units of 6.2 um (58 fF)
 give 35 fF steps: the best code is 3 or 4 at every corner, the procedure is within one code of it
-everywhere, and ``de_span`` is 5.7 points at tt. The bank's step at its major carry, from code 7
+everywhere, and ``de_span`` is 5.7 points at tt (all with Lo = 3.6 nH). The bank's step at its major carry, from code 7
 to code 8, is 1.33 times the mean step at tt (row ``msb_step``), because the small bits carry more
 wiring for each unit than bit 3.
 

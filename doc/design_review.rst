@@ -117,20 +117,21 @@ schematic.
      - The first cut is not a class-E stage: +3.7 ohm of excess reactance, a flat-topped drain
        at 1.6 times vdd, and 1.2 points of efficiency over all 16 codes at tt.
      - high
-     - Fixed in part. Series Lo = 3.6 nH and a 10 pF block; the drain peaks at 2.1 times vdd at
-       code 8, and the efficiency spans 5.7 points over the codes at tt on the extracted core.
+     - Fixed. Series Lo = 4.4 nH and a 10 pF block leave 1.02 to 1.04 times the load of excess
+       reactance. On the extracted core the drain peaks at 2.1 times vdd at code 8 (1.70 V at
+       tt), and the efficiency spans 7.7 points over the codes at tt.
        The drawn drain's own wiring (about 100 fF) took the place of the schematic's 74 fF fixed
-       MIM, and with 58 fF units the best code is 3 or 4 at every corner.
-       The excess reactance is 0.83 times the load, not 1 to 1.5, because each step toward 1.0
-       costs output that the pout row at slow_hot does not have (design notes, "Output
+       MIM, and with 58 fF units the best code is 3 at every corner. On the schematic the excess
+       reactance had stayed at 0.83 because each step toward 1.0 cost output that the pout row at
+       slow_hot did not have; the extracted core had that margin (design notes, "Output
        network").
      - ``trim`` (rows ``code_best_inside``, ``de_span``); ``load_network`` (row
-       ``load_reactance``, open); ``doc/code_table.rst``
+       ``load_reactance``); ``doc/code_table.rst``
    * - 15
      - The sg13_lv driver drain reaches 1.93 V at tt and 2.09 V at fast_cold against 1.65 V.
      - high
      - Fixed: an sg13_lv cascode with its gate on vdrv. The lower device's drain reaches at most
-       1.03 V and the cascode's drain-to-source 1.48 V (fast_cold).
+       1.04 V and the cascode's drain-to-source 1.48 V (fast_cold).
      - ``chain`` (rows ``driver_drain``, ``driver_gate_drain``, ``cascode_drain``,
        ``cascode_gate_drain``)
    * - 16
@@ -147,10 +148,11 @@ schematic.
        0.4 mW on ``supply_power`` at tt.
      - high
      - Not fixed. On the schematic the second cut had 0.27 dB on ``pout`` at slow_hot. The
-       extracted core has more drain capacitance and gives 3.67 dBm there (0.67 dB, against the
-       4.0 dBm target), and 13.36 mW on ``supply_power`` at tt (0.64 mW, against 12.5 mW). The
-       drive costs the supply power that more output would need (design notes, "Drive"). Both
-       targets are listed in ``signoff/pending``.
+       extracted core gave 3.67 dBm there with Lo = 3.6 nH, and that margin was spent on
+       ``load_reactance``: with Lo = 4.4 nH it gives 3.29 dBm (0.29 dB, against the 4.0 dBm
+       target) and 12.52 mW on ``supply_power`` at tt (1.48 mW, against the 12.5 mW target).
+       The drive costs the supply power that more output would need (design notes, "Drive").
+       Both targets are listed in ``signoff/pending``.
      - ``trimmed`` at slow_hot and tt; ``doc/crossings.rst`` (``make crossings``)
    * - 18
      - With a class-E drain the switch's drain-to-gate voltage exceeds 3.3 V, because the gate
@@ -158,39 +160,40 @@ schematic.
      - high
      - Fixed: a higher bias (0.34 V above threshold) with a 0.95 V swing on a 400 um switch. The
        gate's lowest point is -0.30 V at code 0 at tt, and the drain-to-gate voltage is at most
-       2.64 V (fast_cold) over codes 0, 8 and 15.
+       2.72 V (fast_cold) over codes 0, 8 and 15.
      - ``chain`` at every corner at codes 0, 8 and 15 (row ``switch_gate_drain``)
    * - 19
      - A cascode with its gate on vdrv cannot carry the first cut's 0.8 V driver swing: it needs
        0.45 V or less and its drain above 0.55 V at slow_cold.
      - high
      - Not fixed. Three recorded attempts that held the swing at 0.45 to 0.58 V left ``pout`` at
-       slow_hot 0.5 to 1.4 dB short of 3 dBm. The driver swings 0.90 V at tt and 0.75 V at
-       slow_cold, where the cascode drain falls to 0.25 V and the stage compresses near the
-       current peak; the chain prints the middle node (0.19 V at slow_cold), the driver current
-       (3.6 mA) and the gate swing (0.92 V).
+       slow_hot 0.5 to 1.4 dB short of 3 dBm. The driver swings 0.91 V at tt and 0.76 V at
+       slow_cold, where the cascode drain falls to 0.24 V and the stage compresses near the
+       current peak; the chain prints the middle node (0.18 V at slow_cold), the driver current
+       (3.6 mA) and the gate swing (0.90 V).
      - ``chain`` at slow_cold (row ``stack_headroom``, open)
    * - 20
      - The bank's loss grows with the drain swing, to about 10 % at slow_hot where its gates see
        1.08 V and the unit Q falls near 9.
      - high
-     - Fixed in part. The bank's loss at code 8 on the extracted core is given by the chain at
-       every corner (README). The switched part's Q is 7.6 at slow_hot with 58 fF units, not 30: a
-       switch wide enough for that adds so much off capacitance that the efficiency span over the
-       codes collapses (design notes, "Trim bank").
+     - Fixed in part. At code 8 on the extracted core the bank takes 3.6 % of the vdd power at tt
+       and 5.5 % at slow_hot, five codes above the best one, (``chain``, ``bank_loss_pct``). The switched part's Q is 7.6 at
+       slow_hot with 58 fF units, not 30: a switch wide enough for that adds so much off
+       capacitance that the efficiency span over the codes collapses (design notes, "Trim
+       bank").
      - ``chain`` (``bank_loss_pct``); ``switch`` (row ``bank_q``, open)
    * - 21
      - +64 ohm of excess reactance needs Lo of at least 4.17 nH, whose resistance adds to the
        drain load, and a 2.17 pF block would need much more.
      - medium
-     - Fixed: a 10 pF block (6.5 ohm), and Lo's resistance counted in the drain load: 55.5 ohm
-       at tt.
+     - Fixed: a 10 pF block (6.5 ohm), and Lo's resistance counted in the drain load: 56.7 ohm
+       at tt with Lo = 4.4 nH.
      - ``load_network`` (``r_drain_ohm``, ``x_drain_ohm``); ``chain`` (``loss_lo_pct``)
    * - 22
      - The 3 mW driver-and-bias budget is below the class-B limit of the gate tank's loss.
      - medium
      - Budget taken from the gate's loss over the driver's efficiency. The 400 um gate alone
        takes 1.7 to 2.3 mW of RF at 0.85 to 1.0 V of swing, and the driver draws 5.8 mW of
-       vdrv at tt, above the plan's 3 to 4.5 mW; the total is 13.36 mW against 12.5 mW. Listed
+       vdrv at tt, above the plan's 3 to 4.5 mW; the total is 12.52 mW against 12.5 mW. Listed
        in ``signoff/pending``.
      - ``chain`` at tt (``pvdrv_mw``)

@@ -10,12 +10,19 @@ times and include loading the kit's models.
    * - Run
      - Wall time
    * - ``signoff sim signoff/deltae.toml chain --corner tt`` (three 64 ns chain transients at
-       codes 8, 0 and 15, schematic)
-     - 38.9 s
-   * - ``signoff run signoff/deltae.toml``, whole, in the working tree (spec check 993 s of it)
-     - about 17 min
-   * - ``.ci/run`` on a clean clone, with an empty HOME (spec check 896 s of it)
-     - 15 min 9 s (``make check`` 901 s of it)
+       codes 8, 0 and 15, core extracted and folded)
+     - 31.3 s
+   * - the same at slow_cold
+     - 31.4 s
+   * - the same at tt with the core's 630 fingers as separate devices (not used)
+     - 13 min 20 s
+   * - ``signoff run signoff/core.toml``, whole (DRC, LVS, extraction, ``core_bank``, the layout
+       fault)
+     - 9 s
+   * - ``signoff run signoff/deltae.toml``, whole, in the working tree (spec check 705 s of it)
+     - 11 min 49 s
+   * - ``.ci/run`` on a clean clone, with an empty HOME (spec check 658 s of it)
+     - about 11 min 40 s (``make check`` 676 s of it)
 
 A trim search is one ngspice process of 16 chain transients and takes about 4 minutes, so the
 whole run is dominated by the 22 trim searches of the ``trim`` and ``trimmed`` benches. The chain
@@ -25,3 +32,7 @@ from 44 ns to 64 ns in the first cut because the switch gate bias was still sett
 the supply power at 44 ns, which moved the trim procedure's pick by two codes at slow_hot. The
 first cut's times were 18.4 s for the chain at tt, 13 min 13 s for the whole run and 14 min 0 s
 for ``.ci/run``.
+
+The second cut on the schematic took 38.9 s for the chain at tt, about 17 min for the whole run
+and 15 min 9 s for ``.ci/run`` (``make check`` 901 s). The folded core has 7 transistors against
+the schematic's 18; how much of the shorter run that accounts for was not measured.

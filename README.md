@@ -49,19 +49,19 @@ after trim are at 0.8 V at every corner.
 
 | Row | Limit | tt | Worst, where | Status |
 |---|---|---|---|---|
-| `function_tt`, output power at code 8 | 3 dBm min | 4.92 dBm | | met, core extracted |
-| `function`, output power at code 8, corner supply | 0 dBm min | 4.92 dBm | 2.46 dBm, slow_hot 0.7 V | met, core extracted |
-| `pout`, output power after trim, 0.8 V | 3 dBm min | 5.09 dBm | 3.67 dBm, slow_hot | met, core extracted |
-| `drain_efficiency`, after trim, 0.8 V | 30 % min | 43.1 % | 37.5 %, slow_hot | met, core extracted |
-| `zvs`, turn-on drain voltage after trim | 0.1 V max | 1.30 V | 1.54 V, fast_hot | open |
-| `zvs_mismatch`, five samples | 0.1 V max | 1.30 V | | open |
-| `zvs_untrimmed` (stretch), code 8 | 0.1 V max | 1.49 V | 1.77 V, fast_cold | missed |
-| `peak_drain`, 0.9 V, fast_cold | 3.6 V max | | 2.11 V | met, core extracted |
-| `trim_code`, procedure against best code | 1 code max | 1 | 1, every corner | met, core extracted |
-| `supply_power`, both supplies after trim | 14 mW max | 13.36 mW | | met, core extracted |
-| `stability`, late over early ringing | 0.05 max | 0.0017 | 0.0034, fast_hot | met, core extracted |
-| `pae` (stretch) | 30 % min | 23.2 % | | missed |
-| `pout_high_supply` (stretch), 0.9 V | 4.5 dBm min | 6.02 dBm | | met |
+| `function_tt`, output power at code 8 | 3 dBm min | 4.33 dBm | | met, core extracted |
+| `function`, output power at code 8, corner supply | 0 dBm min | 4.33 dBm | 1.98 dBm, slow_hot 0.7 V | met, core extracted |
+| `pout`, output power after trim, 0.8 V | 3 dBm min | 4.59 dBm | 3.29 dBm, slow_hot | met, core extracted |
+| `drain_efficiency`, after trim, 0.8 V | 30 % min | 42.8 % | 37.5 %, slow_hot | met, core extracted |
+| `zvs`, turn-on drain voltage after trim | 0.1 V max | 1.34 V | 1.67 V, fast_hot | open |
+| `zvs_mismatch`, five samples | 0.1 V max | | 1.39 V | open |
+| `zvs_untrimmed` (stretch), code 8 | 0.1 V max | 1.59 V | 1.90 V, fast_cold | missed |
+| `peak_drain`, 0.9 V, fast_cold | 3.6 V max | | 2.20 V | met, core extracted |
+| `trim_code`, procedure against best code | 1 code max | 1 | 1, tt and the slow corners | met, core extracted |
+| `supply_power`, both supplies after trim | 14 mW max | 12.52 mW | | met, core extracted |
+| `stability`, late over early ringing | 0.05 max | 0.0017 | 0.0035, fast_hot | met, core extracted |
+| `pae` (stretch) | 30 % min | 22.0 % | | missed |
+| `pout_high_supply` (stretch), 0.9 V | 4.5 dBm min | 5.53 dBm | | met |
 | `trim_yield`, model | 99 % min | | | model not built |
 | `model_agreement`, model | 3 points max | | | model not built |
 
@@ -70,21 +70,21 @@ rest run the chain with the core extracted.
 
 | Row | Limit | tt | Worst, where | Status |
 |---|---|---|---|---|
-| `switch_gate_drain`, codes 0, 8 and 15 | 3.3 V max | 2.14 V | 2.64 V, fast_cold | met |
-| `switch_gate_source` | 3.3 V max | 1.73 V | 1.85 V, fast_cold | met |
-| `bank_switch_off`, codes 8 and 0 | 3.3 V max | 1.92 V | 2.21 V, fast_cold | met |
-| `driver_drain`, lower device | 1.65 V max | 0.82 V | 1.03 V, fast_hot | met |
-| `driver_gate_drain`, lower device | 1.65 V max | 0.59 V | 0.88 V, fast_hot | met |
-| `cascode_drain` | 1.65 V max | 1.26 V | 1.48 V, fast_cold | met |
-| `cascode_gate_drain` | 1.65 V max | 0.87 V | 1.13 V, fast_cold | met |
-| `stack_headroom`, cascode drain's lowest point, slow_cold | 0.55 V min | | 0.25 V | open |
+| `switch_gate_drain`, codes 0, 8 and 15 | 3.3 V max | 2.23 V | 2.72 V, fast_cold | met |
+| `switch_gate_source` | 3.3 V max | 1.72 V | 1.84 V, fast_cold | met |
+| `bank_switch_off`, codes 8 and 0 | 3.3 V max | 1.98 V | 2.27 V, fast_cold | met |
+| `driver_drain`, lower device | 1.65 V max | 0.82 V | 1.04 V, fast_hot | met |
+| `driver_gate_drain`, lower device | 1.65 V max | 0.60 V | 0.89 V, fast_hot | met |
+| `cascode_drain` | 1.65 V max | 1.27 V | 1.48 V, fast_cold | met |
+| `cascode_gate_drain` | 1.65 V max | 0.87 V | 1.14 V, fast_cold | met |
+| `stack_headroom`, cascode drain's lowest point, slow_cold | 0.55 V min | | 0.24 V | open |
 | `switch_share`, switch over switch and bank at code 1 (schematic) | 0.7 max | 0.43 | 0.44, slow_hot | met |
-| `load_reactance`, drain's X over R (schematic) | 1 to 1.5 | 0.83 | 0.82, fast_cold | open |
+| `load_reactance`, drain's X over R (schematic) | 1 to 1.5 | 1.03 | 1.02, fast_cold | met |
 | `bank_q`, switched part of the bank, slow_hot (schematic) | 30 min | | 7.6 | open |
 | `code_best_inside`, best code within 1 to 14 | 1 | 1 | 1 | met |
-| `de_span`, peak less worse end code, tt | 3 points min | 5.73 | | met |
+| `de_span`, peak less worse end code, tt | 3 points min | 7.66 | | met |
 | `trim_code_mismatch`, five samples at tt | 1 code max | | 1 | met |
-| `settling`, vdd power between windows | 0.5 % max | 0.16 % | 0.19 %, slow_cold | met |
+| `settling`, vdd power between windows | 0.5 % max | 0.17 % | 0.19 %, slow_cold | met |
 | `same_die`, `same_die_mismatch` | 0.001 mV max | 0 | 0 | met |
 | `bias_overdrive`, switch bias above threshold | 200 to 600 mV | 367 mV | 251 mV slow_cold, 514 mV fast_hot | met |
 | `bias_rf_shift` | 20 mV max | 1.9 mV | 3.3 mV, slow_cold | met |
@@ -103,18 +103,20 @@ The core measures about 200 by 160 um (`core.area_um2` = 31974 um^2). Its layout
 
 ![The drawn core](doc/core_layout.png)
 
-The best code is 3 or 4 at every corner, and the procedure picks within one code of it. The
+The best code is 3 at every corner, and the procedure picks within one code of it. The
 trim's gain over code 8 (`trim_gain_pp` of the `trimmed` bench) is small, because the optimum
 barely moves over the corners: the bank's range is wider than the corners need.
 
 Open rows are listed with their reasons in `signoff/pending`, with the plan's schematic budgets
-that are not met (4.0 dBm at slow_hot, 12.5 mW at tt, 3 to 4.5 mW of drive). The turn-on voltage
+that are not met (4.0 dBm at slow_hot, 12.5 mW at tt, 3 to 4.5 mW of drive). Lo is 4.4 nH, which
+meets `load_reactance` with the output margin that the extracted core gave at slow_hot. The turn-on voltage
 rows are the ones the design cannot reach as drawn up: the efficiency peak of this sine-driven
-switch sits at 1.0 to 1.6 V of turn-on voltage (see the design notes and `doc/code_table.rst`).
-The driver swings 0.90 V at tt, not the plan's 0.45 V, because the drive that the locked output
+switch sits at 1.1 to 1.7 V of turn-on voltage (see the design notes and `doc/code_table.rst`).
+The driver swings 0.91 V at tt, not the plan's 0.45 V, because the drive that the locked output
 rows need at slow_hot costs too much supply power otherwise; its devices stay within their
 ratings. `doc/crossings.rst` holds the deck benches at the crossings of the ranges, run once
-outside CI with `make crossings`.
+outside CI with `make crossings`; `function_tt`, a tt-only row, reads 2.28 to 2.95 dBm at three
+crossings with a 0.7 V supply, where `function` is met.
 
 ## Using it
 
