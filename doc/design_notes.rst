@@ -56,10 +56,9 @@ cascode driver and its replicas, the chain at tt gave 4.14, 3.98 and 3.80 dBm fo
 and 4.2 nH at one driver point, and at another point Lo = 3.3 and 3.6 nH gave 3.37 and 3.24 dBm at
 slow_hot and 0.8 V. Those three recorded sweeps show that each step of Lo toward the plan's
 excess reactance of 1 to 1.5 times the load costs 0.1 to 0.4 dB. The pout row at slow_hot has
-0.27 dB at Lo = 3.6 nH, and the supply_power row at tt 0.63 mW, so the excess reactance stays at
-0.83 and the ``load_reactance`` row is open. The trim still matters at this point: the efficiency
-spans 3.7 points over the codes at tt, and the peak lies at code 7 or 8. These margins are the
-schematic's.
+0.27 dB at Lo = 3.6 nH on the schematic, and the supply_power row at tt 0.63 mW, so the excess
+reactance stayed at 0.83 there and the ``load_reactance`` row was open. The trim still mattered at
+that point: the efficiency spanned 3.7 points over the codes at tt, with its peak at code 7 or 8.
 
 The extracted core has more drain capacitance than the schematic, and its pout row had 0.67 dB at
 slow_hot (3.67 dBm, see "Layout"), so a fourth attempt was made on it. ``load_network`` gives an

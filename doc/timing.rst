@@ -21,8 +21,8 @@ times and include loading the kit's models.
      - 9 s
    * - ``signoff run signoff/deltae.toml``, whole, in the working tree (spec check 705 s of it)
      - 11 min 49 s
-   * - ``.ci/run`` on a clean clone, with an empty HOME (spec check 658 s of it)
-     - about 11 min 40 s (``make check`` 676 s of it)
+   * - ``.ci/run`` on a clean clone, with an empty HOME (spec check 698 s of it)
+     - 12 min 7 s (``make check`` 717 s of it)
 
 A trim search is one ngspice process of 16 chain transients and takes about 4 minutes, so the
 whole run is dominated by the 22 trim searches of the ``trim`` and ``trimmed`` benches. The chain
