@@ -18,11 +18,10 @@ def fold(lines):
     # Magic lists each finger as a device, and 630 of them made a chain transient 20 times
     # slower. Fingers that share gate, bulk, model and length and join the same two nets
     # become one device with the summed width, areas and perimeters; other lines stay.
-    out, groups, order = [], {}, []
+    out, groups = [], {}
     for line in lines:
         fields = line.split()
-        if not fields or not fields[0].upper().startswith('X') or len(fields) < 6 or '=' in fields[5] \
-                or not fields[5].startswith('sg13_'):
+        if len(fields) < 6 or not fields[0].upper().startswith('X') or not fields[5].startswith('sg13_'):
             out.append(line.rstrip('\n'))
             continue
         name, d, g, s, b, model = fields[:6]
@@ -38,7 +37,6 @@ def fold(lines):
             first, second = (s, d) if d == b else (d, s)
             groups[key] = {'name': name, 'd': first, 's': second, 'w': 0.0, 'ng': 0,
                            'ad': 0.0, 'as': 0.0, 'pd': 0.0, 'ps': 0.0, 'rest': params}
-            order.append(key)
             out.append(key)
         group = groups[key]
         flipped = d != group['d']
@@ -62,7 +60,7 @@ def fold(lines):
                     f"w={group['w'] * 1e6:.4f}u l={length} ng={group['ng']} "
                     f"ad={group['ad']:.5e} as={group['as']:.5e} pd={group['pd']:.5e} ps={group['ps']:.5e}"
                     + (f' {extra}' if extra else ''))
-    return text, len(order), sum(g['ng'] for g in groups.values())
+    return text, len(groups), sum(g['ng'] for g in groups.values())
 
 
 def main(argv):

@@ -69,9 +69,9 @@ class Core:
         label = db.DText(net, db.DTrans(db.DVector((x1 + x2) / 2, (y1 + y2) / 2)))
         self.top.shapes(self.ly.layer(num, 25)).insert(label)
 
-    def place(self, pcell, params, x, y, rot=0):
+    def place(self, pcell, params, x, y):
         cell = self.ly.create_cell(pcell, 'SG13_dev', params)
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rot, False, db.DVector(x, y))))
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(x, y))))
         return cell
 
     def boxes(self, cell, name, x, y):
@@ -267,9 +267,11 @@ def draw():
         R('Metal2', d[0], d[1], max(d[2], cx + 1.0), d[3])
         core.cuts('Via2', cx, d[1], cx + 1.0, d[3], 0.19, 0.29, 0.05)
         core.gate_exit(row, exit_x[bit], 'Metal4')
+    # each collector runs down to its own jog towards its hold resistor
     bottom = min(r['tap'][1] for _, r in bank_rows)
+    jog_y = {b: bottom - 2.0 - 1.4 * b for b in range(4)}
     for b in range(4):
-        R('Metal3', collect_x[b], bottom - 2.0 - 1.4 * b, collect_x[b] + 1.0, units[3, 1][0][3])
+        R('Metal3', collect_x[b], jog_y[b], collect_x[b] + 1.0, units[3, 1][0][3])
     # trim lines: Metal4 from each row's gate stack to its bypass capacitor
     for b in range(4):
         gy = [r['gate'] for bit, r in bank_rows if bit == b]
@@ -326,7 +328,7 @@ def draw():
             core.cuts('Via1', *t, 0.19, 0.29, 0.05)
             R('Metal2', t[0] - 0.2, t[1] - 0.9, t[2] + 0.2, t[3])
             S(t[0] - 0.2, t[1] - 0.9, t[2] + 0.2, t[1] - 0.1, 'Metal2', 'Metal4')
-        yj = bottom - 2.0 - 1.4 * b
+        yj = jog_y[b]
         R('Metal4', collect_x[b], yj, xr + 0.68, yj + 1.0)
         S(collect_x[b], yj, collect_x[b] + 1.0, yj + 1.0, 'Metal3', 'Metal4')
         R('Metal4', xr - 0.18, low[1] - 0.9, xr + 0.68, yj + 1.0)
