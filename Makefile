@@ -5,7 +5,7 @@ CONFIG := signoff/deltae.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all chain trim check test signoff pending table detector-law crossings timing clean layout extracted picture
+.PHONY: all chain trim check test signoff pending table detector-law crossings timing clean layout extracted picture plots
 
 all: chain trim
 
@@ -33,6 +33,10 @@ table: extracted
 
 detector-law: extracted
 	$(PYTHON) -m deltae.detector_law
+
+# datasheet curves in doc/plot_*.png from fresh runs, outside CI
+plots: extracted
+	$(PYTHON) -m deltae.plots
 
 # every deck bench at the corner crossings, outside CI
 crossings: extracted

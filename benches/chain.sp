@@ -92,12 +92,12 @@ let drv_swing = (vdrain_drv_max - vstack_min)/2
 let pvdrv_mw = 1000*pvdrv
 
 * losses in the coils, from the voltage across each coil's resistor
-let r_lf = @r.xdut.xlf.r1[resistance]
+let r_lf = @r.xdut.xfeed.xlf.r1[resistance]
 let r_lo = @r.xdut.xload.xlo.r1[resistance]
-let r_ld = @r.xdut.xld.r1[resistance]
-let vr_lf = v(xdut.xlf.mid) - v(xdut.drain)
+let r_ld = @r.xdut.xdrive.xld.r1[resistance]
+let vr_lf = v(xdut.xfeed.xlf.mid) - v(xdut.drain)
 let vr_lo = v(xdut.xload.xlo.mid) - v(xdut.xload.load_mid)
-let vr_ld = v(xdut.xld.mid) - v(xdut.drv_drain)
+let vr_ld = v(xdut.xdrive.xld.mid) - v(xdut.drv_drain)
 let plf_t = vr_lf^2
 let plo_t = vr_lo^2
 let pload_t = v(rf_out)^2

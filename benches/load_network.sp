@@ -1,11 +1,10 @@
 deltae load network: impedance that the switch drain sees at 2.44 GHz
 .include cells/coil.spice
 .include cells/deltae.spice
-* into the output pad, its wiring estimate and the 50 ohm load
+* into the output pad and the 50 ohm load; the network holds the pad's wiring estimate
 Vd d 0 dc {vdd} ac 1
 Xload d rf_out 0 load_network
 Cpad_out rf_out 0 50f
-XCout rf_out 0 cparasitic c=15f
 Rload rf_out 0 50
 
 .control

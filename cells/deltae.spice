@@ -7,9 +7,17 @@
 .subckt load_network drain rf_out vss
 XLo drain load_mid coil l=4.4n
 XCb load_mid rf_out cap_cmim w=82u l=82u
+* rf_out wiring estimate
+XCout rf_out vss cparasitic c=15f
 .ends load_network
 
-.subckt deltae rf_in rf_out vdd vdrv trim3 trim2 trim1 trim0 det_p det_n vss
+* finite DC feed
+.subckt dc_feed vdd drain
+XLf vdd drain coil l=7.5n
+.ends dc_feed
+
+* input match, driver load and interstage
+.subckt drive_network rf_in drv_gate drv_drain drv_out sw_gate vdrv vss
 
 * input: DC block and series coil resonate the driver gate; the 200 um
 * gate with its Miller part needs no shunt MIM
@@ -22,16 +30,16 @@ XLin in_mid drv_gate coil l=5.5n
 XLd vdrv drv_drain coil l=18n
 XCd drv_drain vss cap_cmim w=18.3u l=18.3u
 XLs drv_out sw_gate coil l=11.2n
+.ends drive_network
 
+.subckt deltae rf_in rf_out vdd vdrv trim3 trim2 trim1 trim0 det_p det_n vss
+Xdrive rf_in drv_gate drv_drain drv_out sw_gate vdrv vss drive_network
 Xcore drv_gate drv_drain drv_out sw_gate drain trim3 trim2 trim1 trim0 vdrv vss core
 Xbias vdrv sw_gate drv_gate vss gate_bias
 
-* finite DC feed and series load network
-XLf vdd drain coil l=7.5n
+Xfeed vdd drain dc_feed
 Xload drain rf_out vss load_network
-
 Xdet rf_out vdrv det_p det_n vss detector
-XCout rf_out vss cparasitic c=15f
 
 * damped supply decoupling: an RF bank plus an R-C bank that damps the
 * supply coil, so the supplies settle within a few ns

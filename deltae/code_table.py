@@ -1,48 +1,48 @@
 """Prints the 16-code table at tt as reStructuredText (doc/code_table.rst)."""
 
-import os
 import sys
 from pathlib import Path
 
-from deltae import detector_law, trim
+from deltae import model, spice, trim
 
 NAMES = ("det_v", "ivdd_ma", "de_pct", "von_signed", "bank_loss_pct", "pout_dbm")
 
 
 def run(workdir):
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise trim.TrimError("PDK_ROOT is not set, so the kit's models cannot be found")
+    pdk_root = spice.kit_root()
     workdir.mkdir(parents=True, exist_ok=True)
-    settings = detector_law.read_config()
+    settings = spice.read_config()
     header = workdir / "tt_header.spice"
-    header.write_text(detector_law.tt_header(pdk_root, settings.get("spice", {}).get("options", "")))
+    header.write_text(spice.tt_header(pdk_root, settings.get("spice", {}).get("options", "")))
     netlist = workdir / "cells.spice"
-    netlist.write_text("".join(cell.read_text() for cell in detector_law.library_cells(settings)))
+    netlist.write_text("".join(cell.read_text() for cell in spice.library_cells(settings)))
 
-    bench = trim.Bench(header=header, netlist=netlist, testbench=trim.TESTBENCH_PATH,
-                       chain_deck=trim.CHAIN_DECK_PATH)
-    measure = trim.read_measure_block(bench.chain_deck)
-    trim.check_defined(measure, NAMES, bench.chain_deck)
-    init_source = trim.find_spiceinit(None, workdir, required=False)
-    init = (trim.spiceinit_text(init_source) if init_source else
-            trim.spiceinit_text_from(detector_law.kit_spiceinit(pdk_root), "the kit's OSDI list"))
-    deck = trim.circuit_text(bench) + trim.control_text(trim.PRODUCTION, trim.CODES, "table", NAMES, measure)
-    analyses = len(trim.CODES) * trim.analyses_per_code(measure)
-    return trim.run_ngspice(deck, workdir, "code_table", init,
-                            *trim.run_temps(trim.PRODUCTION, analyses))
+    bench = spice.Bench(header=header, netlist=netlist, testbench=spice.TESTBENCH_PATH,
+                        chain_deck=spice.CHAIN_DECK_PATH)
+    measure = spice.read_measure_block(bench.chain_deck)
+    spice.check_defined(measure, NAMES, bench.chain_deck)
+    init = spice.spiceinit_for(None, workdir)
+    control = spice.control_text(spice.PRODUCTION, spice.CODES, "table", NAMES, measure)
+    deck = spice.circuit_text(bench) + control
+    analyses = len(spice.CODES) * spice.analyses_per_code(measure)
+    text = spice.run_ngspice(deck, workdir, "code_table", init,
+                             *spice.run_temps(spice.PRODUCTION, analyses))
+
+    blocks = model.characterise(workdir, header, netlist, init, {"production": spice.PRODUCTION})
+    de, von = model.code_table(blocks["production"])
+    return text, (de[:, 0], von[:, 0])
 
 
-def table(text, law_path=trim.LAW_PATH):
-    readings = trim.parse_readings(text, "table", NAMES)
-    trim.check_sweep(readings)
+def table(text, law_path=trim.LAW_PATH, modelled=None):
+    readings = spice.parse_readings(text, "table", NAMES)
+    spice.check_sweep(readings)
     law = trim.load_law(law_path)
-    estimates = trim.sweep_estimates(readings, law, trim.PRODUCTION.vdd)
+    estimates = trim.sweep_estimates(readings, law, spice.PRODUCTION.vdd)
     chosen = trim.pick_code(estimates)
     best = trim.pick_code(trim.true_efficiencies(readings))
 
-    von = [trim.reading(readings, code, "von_signed") for code in trim.CODES]
-    closest = min(trim.CODES, key=lambda code: abs(von[code]))
+    von = [spice.reading(readings, code, "von_signed") for code in spice.CODES]
+    closest = min(spice.CODES, key=lambda code: abs(von[code]))
     if abs(von[best]) <= 0.1:
         verdict = f"The efficiency peak sits at ZVS: v_on at code {best} is {von[best]:+.3f} V."
     else:
@@ -58,21 +58,32 @@ def table(text, law_path=trim.LAW_PATH):
              "",
              f"The procedure picks code {chosen} from the detector; the best true drain efficiency",
              f"is at code {best}. {verdict}",
-             "",
-             "====  =========  ==========  ========  =========  ===========",
-             "code  pout dBm   true DE %   est. %    v_on V     bank loss %",
-             "====  =========  ==========  ========  =========  ==========="]
-    for code, estimate in zip(trim.CODES, estimates):
-        value = {name: trim.reading(readings, code, name) for name in NAMES}
-        lines.append(f"{code:>4}  {value['pout_dbm']:>9.3f}  {value['de_pct']:>10.3f}  {estimate:>8.3f}  "
-                     f"{value['von_signed']:>+9.3f}  {value['bank_loss_pct']:>11.3f}")
-    lines.append(lines[-len(trim.CODES) - 1])
+             ""]
+    rule = "====  =========  ==========  ========  =========  ==========="
+    heading = "code  pout dBm   true DE %   est. %    v_on V     bank loss %"
+    if modelled:
+        model_best = trim.pick_code(modelled[0])
+        lines += ["The model columns come from deltae/model.py on block runs of the same cells at the",
+                  f"same point. The model's best code is {model_best}.",
+                  ""]
+        rule += "  ==========  =========="
+        heading += "  model DE %  model v_on"
+    lines += [rule, heading, rule]
+    for code, estimate in zip(spice.CODES, estimates):
+        value = {name: spice.reading(readings, code, name) for name in NAMES}
+        line = (f"{code:>4}  {value['pout_dbm']:>9.3f}  {value['de_pct']:>10.3f}  {estimate:>8.3f}  "
+                f"{value['von_signed']:>+9.3f}  {value['bank_loss_pct']:>11.3f}")
+        if modelled:
+            line += f"  {modelled[0][code]:>10.3f}  {modelled[1][code]:>+10.3f}"
+        lines.append(line)
+    lines.append(rule)
     return "\n".join(lines) + "\n"
 
 
 def main():
     try:
-        print(table(run(Path("build/code_table"))), end="")
+        text, modelled = run(Path("build/code_table"))
+        print(table(text, modelled=modelled), end="")
     except (trim.TrimError, OSError) as error:
         print(f"deltae.code_table: error: {error}", file=sys.stderr)
         return 1

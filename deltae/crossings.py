@@ -13,7 +13,8 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
+from deltae.spice import ROOT
+
 CONFIG = "crossings/deltae.toml"
 OUTPUT = "doc/crossings.rst"
 WORKDIR = "build/crossings"
@@ -293,7 +294,7 @@ def paragraph(text):
     return [*textwrap.wrap(text, width=100), ""]
 
 
-def document(config, benches, crossings, results, one_corner=(), extracted=()):
+def document(config, benches, crossings, results, one_corner=(), extracted=(), commands=()):
     rows = merged_rows(benches, crossings, results)
     netlists = sorted({reading.netlist for readings in results.values() for reading in readings})
     count = len(rows) * len(crossings)
@@ -311,6 +312,9 @@ def document(config, benches, crossings, results, one_corner=(), extracted=()):
                        "passives, and fast transistors with the high supplies and best-case passives. "
                        "The crossings below combine the ranges the other ways. Every deck bench "
                        f"({', '.join(benches)}) is run once at each of them, outside CI.")
+    if commands:
+        lines += paragraph(f"The command benches ({', '.join(commands)}) take minutes each and are run "
+                           "at the sign-off corners only.")
     lines += simple_table(["Crossing", "MOS", "Passives", "vdd V", "vdrv V", "Temp. C"],
                           [[crossing.name, crossing.process, passives(crossing), f"{crossing.vdd:g}",
                             f"{crossing.vdrv:g}", f"{crossing.temp:g}"] for crossing in crossings])
@@ -372,8 +376,9 @@ def main(argv=None):
         if design_digest() != before:
             raise CrossingError(CHANGED)
         extracted = [cell["name"] for cell in settings.get("cell", []) if cell.get("extracted")]
+        commands = [entry["name"] for entry in settings.get("bench", []) if "command" in entry]
         text = document(arguments.config, benches, crossings, results, one_corner_rows(settings, benches),
-                        extracted)
+                        extracted, commands)
         output = Path(arguments.output)
         output.write_text(text)
     except (CrossingError, OSError, tomllib.TOMLDecodeError) as error:

@@ -1,19 +1,16 @@
 """Makes deltae/detector_law.csv, the detector's output power law, from the chain at tt."""
 
 import argparse
-import os
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
 
-from deltae import trim
+from deltae import spice, trim
 
 LAW_NAMES = ("det_v", "pout_mw")
-TT = trim.Point(vdd=0.8, vdrv=1.2, temp=27.0)
+TT = spice.PRODUCTION
 SUPPLIES = (0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3)
-CONFIG_PATH = trim.ROOT / "signoff" / "deltae.toml"
 
 
 def law_rows(pairs):
@@ -46,63 +43,14 @@ def write_law(path, pairs, source):
 
 def parse_pairs(text, expected):
     pairs = []
-    for line, where in trim.tagged_lines(text, "law"):
-        _, values = trim.parse_line(line, where, LAW_NAMES)
+    for line, where in spice.tagged_lines(text, "law"):
+        _, values = spice.parse_line(line, where, LAW_NAMES)
         if None in values.values():
             raise trim.TrimError(f"{where}: a measure failed")
         pairs.append((values["det_v"], values["pout_mw"]))
     if len(pairs) != expected:
         raise trim.TrimError(f"read {len(pairs)} law points, expected {expected}")
     return pairs
-
-
-# Kit files for a run outside signoff
-
-def tt_header(pdk_root, options=""):
-    models = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-    if not models.is_dir():
-        raise trim.TrimError(f"{models} does not exist (is PDK_ROOT right?)")
-    libraries = [("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"),
-                 ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ"),
-                 ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", "dio_tt")]
-    lines = ["* tt"]
-    lines += [f".lib {models / name} {section}" for name, section in libraries]
-    lines += [f".include {models / 'sg13g2_bondpad.lib'}",
-              f".option seed=1 {options}".rstrip(),
-              f".temp {trim.number(TT.temp)}",
-              f".param vdd={trim.number(TT.vdd)}",
-              f".param vdrv={trim.number(TT.vdrv)}"]
-    return "\n".join(lines) + "\n"
-
-
-def kit_spiceinit(pdk_root):
-    osdi = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
-    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
-    lines += [f"osdi {osdi / name}" for name in
-              ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
-    return "\n".join(lines) + "\n"
-
-
-def read_config(config=CONFIG_PATH):
-    config = Path(config)
-    if not config.is_file():
-        raise trim.TrimError(f"{config} does not exist, so the cells are not known (give --cells)")
-    return tomllib.loads(config.read_text())
-
-
-def library_cells(settings):
-    """The leaf cells that signoff puts in $SIGNOFF_NETLIST: a drawn cell's extracted netlist, else its schematic."""
-    library = settings.get("library", {})
-    if "cells" not in library or "schematic" not in library:
-        raise trim.TrimError("the configuration has no [library] cells and schematic")
-    extracted = {cell["name"]: cell["extracted"] for cell in settings.get("cell", []) if cell.get("extracted")}
-    paths = []
-    for cell in library["cells"]:
-        path = trim.ROOT / extracted.get(cell, library["schematic"].format(cell=cell))
-        if not path.is_file():
-            raise trim.TrimError(f"no netlist for {cell} at {path} (make extracted writes the core's)")
-        paths.append(path)
-    return paths
 
 
 # Deck
@@ -116,15 +64,15 @@ def law_deck(header, cells, testbench, measure, supplies, codes, drive_param, dr
     # alterparam needs a reset, which drops every alter and option given before it
     for drive in drives:
         if drive_param:
-            lines += [f"alterparam {drive_param}={trim.number(drive)}", "reset"]
+            lines += [f"alterparam {drive_param}={spice.number(drive)}", "reset"]
         for supply in supplies:
-            point = trim.Point(vdd=supply, vdrv=TT.vdrv, temp=TT.temp)
-            lines += trim.point_alters(point)
+            point = spice.Point(vdd=supply, vdrv=TT.vdrv, temp=TT.temp)
+            lines += spice.point_alters(point)
             for code in codes:
-                lines += [*trim.code_alters(code, TT.vdrv), tran, *block,
+                lines += [*spice.code_alters(code, TT.vdrv), tran, *block,
                           f'echo "law code={code} det_v=$&det_v pout_mw=$&pout_mw"',
                           "destroy all"]
-    lines += [f'echo "{trim.END_MARK}"', ".endc", ".end"]
+    lines += [f'echo "{spice.END_MARK}"', ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -141,7 +89,7 @@ def number_list(text):
 
 def code_list(text):
     codes = [int(value) for value in number_list(text)]
-    if not codes or any(code not in trim.CODES for code in codes):
+    if not codes or any(code not in spice.CODES for code in codes):
         raise argparse.ArgumentTypeError(f"'{text}' holds a code outside 0..15")
     return codes
 
@@ -153,13 +101,13 @@ def parser():
     parser.add_argument("--output", default=str(trim.LAW_PATH), help="table to write")
     parser.add_argument("--header", help="tt header (default: made from $PDK_ROOT as signoff does)")
     parser.add_argument("--cells", nargs="+", help="cell netlists (default: signoff/deltae.toml's library)")
-    parser.add_argument("--testbench", default=str(trim.TESTBENCH_PATH))
-    parser.add_argument("--deck", default=str(trim.CHAIN_DECK_PATH),
+    parser.add_argument("--testbench", default=str(spice.TESTBENCH_PATH))
+    parser.add_argument("--deck", default=str(spice.CHAIN_DECK_PATH),
                         help="chain deck that holds the measure block")
     parser.add_argument("--spiceinit", help=".spiceinit to copy (default: found as by deltae.trim, "
                                             "else made from the kit)")
     parser.add_argument("--supplies", type=number_list, default=list(SUPPLIES), help="vdd values in V")
-    parser.add_argument("--codes", type=code_list, default=[trim.UNTRIMMED_CODE])
+    parser.add_argument("--codes", type=code_list, default=[spice.UNTRIMMED_CODE])
     parser.add_argument("--drive-param", help="testbench .param that sets the drive level")
     parser.add_argument("--drives", type=number_list, help="values of --drive-param")
     parser.add_argument("--readings", help="read 'law' lines from this file instead of running ngspice")
@@ -192,36 +140,30 @@ def main(argv=None):
 
 
 def run(arguments, drives, expected):
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        raise trim.TrimError("PDK_ROOT is not set, so the kit's models cannot be found")
+    pdk_root = spice.kit_root()
     workdir = Path(arguments.workdir)
     workdir.mkdir(parents=True, exist_ok=True)
 
     # Without --header and --cells we build what signoff would give a tt run
-    settings = {} if arguments.header and arguments.cells else read_config()
+    settings = {} if arguments.header and arguments.cells else spice.read_config()
     if arguments.header:
         header = Path(arguments.header)
     else:
         header = workdir / "tt_header.spice"
-        header.write_text(tt_header(pdk_root, settings.get("spice", {}).get("options", "")))
-    cells = [Path(cell) for cell in arguments.cells] if arguments.cells else library_cells(settings)
+        header.write_text(spice.tt_header(pdk_root, settings.get("spice", {}).get("options", "")))
+    cells = [Path(cell) for cell in arguments.cells] if arguments.cells else spice.library_cells(settings)
     for path in (header, *cells, Path(arguments.testbench)):
         if not path.is_file():
             raise trim.TrimError(f"{path} does not exist")
 
-    init_source = trim.find_spiceinit(arguments.spiceinit, workdir, required=False)
-    if init_source:
-        init = trim.spiceinit_text(init_source)
-    else:
-        init = trim.spiceinit_text_from(kit_spiceinit(pdk_root), "the kit's OSDI list")
+    init = spice.spiceinit_for(arguments.spiceinit, workdir)
 
-    measure = trim.read_measure_block(arguments.deck)
-    trim.check_defined(measure, LAW_NAMES, arguments.deck)
+    measure = spice.read_measure_block(arguments.deck)
+    spice.check_defined(measure, LAW_NAMES, arguments.deck)
     deck = law_deck(header, cells, arguments.testbench, measure,
                     arguments.supplies, arguments.codes, arguments.drive_param, drives)
-    analyses = expected * trim.analyses_per_code(measure)
-    return trim.run_ngspice(deck, workdir, "detector_law", init, analyses, TT.temp)
+    analyses = expected * spice.analyses_per_code(measure)
+    return spice.run_ngspice(deck, workdir, "detector_law", init, analyses, TT.temp)
 
 
 if __name__ == "__main__":

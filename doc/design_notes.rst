@@ -268,6 +268,88 @@ the extracted core does not have. It now takes each bit node's voltage times the
 bit's units, from the units' capacitance (a lone unit in the testbench, charged by a ramp) and the
 voltage across them.
 
+Output-stage model
+------------------
+
+``deltae/model.py`` integrates the class-E network over 64 slices of a period. The network is
+the DC feed (Lf with its resistance and the bench's 0.1 ohm of bonding), the drain node, the
+output side as a series R, L and C, the bank's switched part as a series R and C, and the idle
+bank's loss. In each slice the switch is a conductance, its current over its drain voltage at the
+slice's gate and drain voltage, and Cgd ties the drain to the gate's waveform. Each slice is
+integrated exactly with the matrix exponential, and the one-period transition matrix gives the
+periodic steady state. The conductance depends on the drain and the gate on the drain, so the
+steady state is found again with the last pass's drain until the drain and gate move less than
+0.1 mV, which takes about 23 passes.
+
+Every part comes from block runs of the ``model`` bench (``benches/model_tb.sp``) on the same
+cells as the chain, the core extracted, made at the production point (0.8 V, 1.2 V, 27 C) and at
+the corner with the corner's process:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Part
+     - Block run
+   * - Switch current
+     - DC sweep of the core's switch over gate (-1 to 2.6 V) and drain (-0.8 to 3.6 V)
+   * - Drain capacitance
+     - Drain charge along a 0.2 ns ramp to 3.3 V with the gate held at 0 V, over the drain peak
+   * - Cgd against gate voltage
+     - Drain charge along a 0.2 ns gate ramp from -1 to 2.4 V with the drain held at 0 V
+   * - Bank per code
+     - Drain admittance at 2.44 GHz at each code, gate held off; the step from code 0 is a
+       series R and C, code 0's conductance reaches the drain through a 100 pF block
+   * - Output side and DC feed
+     - Impedance at 2.44 and 4.88 GHz of the load network with the detector, pad and 50 ohm,
+       their transfer to the 50 ohm load, and the feed's impedance
+   * - Gate waveform
+     - The chain's drive into the core over 64 ns, the drain driven by eight harmonic sources
+       set to the model's drain, and the gate's AC response to the drain up to the eighth
+       harmonic
+   * - Threshold
+     - The chain's replica, where the gate's rise through it marks the turn-on voltage
+
+The gate waveform took three recorded attempts, each compared with the chain at tt (codes 0, 3, 8
+and 15) and with the ``model`` bench at the corners:
+
+1. The gate run with the drain held at vdd and Cgd fixed at its value with the gate off (104 to
+   109 fF). The drain efficiency agreed within 1.7 points at every corner, but the turn-on
+   voltage read 0.26 to 0.46 V below the transistors' (1.05 V against 1.40 V at tt and code 3)
+   and the drain peaked too early.
+2. The gate moved by its small-signal response to the drain's harmonics (0.19 at 4.88 GHz,
+   0.08 at 2.44 GHz) changed the turn-on voltage by 0.02 V. Driving the gate run's drain with the
+   chain's own drain waveform reproduced the chain's gate within 8 mV, yet the model's turn-on
+   voltage fell further (0.91 V at code 3), so the gate waveform was not the cause.
+3. Cgd grows with the channel, from 110 fF with the gate off to 300 to 400 fF with it on (the
+   gate ramp above). With Cgd following the gate, the chain's gate gave turn-on voltages within
+   0.15 V and efficiencies within 1.2 points. The model now drives the gate run's drain with its
+   own drain waveform at the code the production set picks with the drain held, and the
+   small-signal response covers each code's departure from that waveform.
+
+With the third, the ``model`` bench reads the drain efficiency within 0.41 points of one chain
+transient at the model's code at tt, 1.24 at slow_hot, 0.48 at slow_cold, 0.94 at fast_cold and
+0.36 at fast_hot, and the turn-on voltage within 0.04 to 0.13 V. The output power reads 0.2 to
+0.3 dB low and the drain peak 0.17 to 0.26 V low. The model's code is 2 at every corner; the
+procedure picks 2 at tt and slow_hot and 3 at fast_cold.
+
+The yield draws 2000 dies with a fixed seed: one global MIM factor each (one sigma 3.3 %) and one
+local factor a unit (one sigma 1 % over the square root of the unit's 38.4 um\ :sup:`2`, so
+0.16 %). The model is tabulated at every code over the switched capacitance scaled by 0.85 to
+1.15, each die is trimmed on the production table with its own scale at each code (the
+procedure's pick on the model's efficiency), and its turn-on voltage at the held code is read
+from the corner's table. The spread moves only the bank's switched capacitance; the idle units,
+Cb and the driver's MIMs keep their corner values. With nominal capacitors the model's turn-on
+voltage at its trimmed code is 1.18 to 1.70 V over the corners, no modelled die comes within
+0.1 V, and the yield is 0 % at every corner, for the reason given in "Why the efficiency peak is
+not at ZVS".
+
+The third planted fault moves the model. Lf entered at half its value moves the model's code
+at tt from 2 to 15 and its efficiency there from 42.4 to 36.7 % (its block runs read the coil),
+and the ``code_best_inside`` row catches it, because the best code moves to 15 as well. Two other candidates were tried first and not kept: the
+switch replica's resistor at twice its value left ``bias_overdrive`` at 206.8 mV at slow_cold,
+inside its 200 mV limit, and the halved Lf left ``supply_power`` at 13.97 mW at tt, inside 14 mW.
+
 Design failures
 ---------------
 
@@ -397,3 +479,12 @@ their fix, the row says so. The rows after it are from the second cut.
    * - ``make extracted`` drew nothing new after the script changed.
      - ``layout`` is a folder as well as a make target, so make took the target as up to date.
      - The target is phony.
+   * - The model's turn-on voltage read 0.26 to 0.46 V below the transistors'.
+     - Cgd was held at its value with the gate off, about 110 fF, while it reaches 300 to 400 fF
+       with the channel on, so the model's drain rose too early after turn-off.
+     - Cgd from a gate ramp, following the gate, and the gate run's drain driven with the
+       model's drain (see "Output-stage model").
+   * - The model's block deck stopped on "indexing a scalar".
+     - ``ac lin 2 2.44e9 4.88e9`` gave ngspice one frequency, not two. The cause was not looked
+       into.
+     - Three frequencies from 2.44 to 7.32 GHz; a missing point still stops the deck.

@@ -71,9 +71,12 @@ schematic.
    * - 8
      - A model with a fixed Ron and output capacitance reads efficiency 5 to 12 points high.
      - high
-     - The model is not built yet. Its entry in ``signoff/pending`` carries the rule
-       (gate-driven conductance in 64 slices, Cgd to the driven gate, bank loss).
-     - row ``model_agreement`` (pending)
+     - ``deltae/model.py``: the switch's conductance at each of 64 slices from the gate and drain
+       voltage, Cgd following the gate and tied to its waveform, the bank's loss per code, all from
+       block runs on the extracted core. It reads the drain efficiency within 0.41 points at tt
+       and 1.24 at worst (slow_hot) of the transistors at its trimmed code, and the turn-on
+       voltage within 0.13 V (design notes, "Output-stage model").
+     - ``model`` at every corner (row ``model_agreement``; ``von_model`` beside ``von_chain``)
    * - 9
      - Without an input DC block the source pulls the driver gate to 3 mV.
      - high
@@ -106,13 +109,14 @@ schematic.
        reading: stepping the code with ``alterparam`` and a reset could redraw the mismatch, so
        each code would be tried on another die.
      - high
-     - Yield: not fixed yet, the model is not built. Its pending entry says to characterise the
-       blocks at the production point and at the corner, trim with the first, hold the code and
-       count with the second. Redrawn die: fixed in the first cut. The procedure steps the
+     - Yield: the ``model`` bench makes its block runs twice with the corner's process, at the
+       production point and at the corner. Each of 2000 modelled dies is trimmed on the first,
+       its code held, and its turn-on voltage counted on the second. Redrawn die: fixed in the
+       first cut. The procedure steps the
        trim-pin sources with ``alter`` and never resets, the final run uses the same netlist text
        and seed, and a check compares the replica threshold at 27 C in both runs.
-     - row ``trim_yield`` (pending); ``trimmed`` (row ``same_die``, also over the mismatch
-       samples)
+     - ``model`` (row ``trim_yield``, 0 % and open for the reason of case 3); ``trimmed`` (row
+       ``same_die``, also over the mismatch samples)
    * - 14
      - The first cut is not a class-E stage: +3.7 ohm of excess reactance, a flat-topped drain
        at 1.6 times vdd, and 1.2 points of efficiency over all 16 codes at tt.

@@ -11,7 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from deltae import code_table, detector_law, trim  # noqa: E402
+from deltae import code_table, detector_law, spice, trim  # noqa: E402
 from deltae.trim import TrimError  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -23,7 +23,7 @@ def case_text(name):
 
 
 def good_sweep():
-    return trim.parse_readings(case_text("sweep_good.txt"), "sweep", trim.SWEEP_NAMES)
+    return spice.parse_readings(case_text("sweep_good.txt"), "sweep", trim.SWEEP_NAMES)
 
 
 # Parabola pick
@@ -155,21 +155,21 @@ def test_parse_good_sweep():
 ])
 def test_parse_refuses_bad_lines(line, message):
     with pytest.raises(TrimError, match=message):
-        trim.parse_readings(line, "sweep", trim.SWEEP_NAMES)
+        spice.parse_readings(line, "sweep", trim.SWEEP_NAMES)
 
 
 def test_parse_refuses_duplicate_code():
     with pytest.raises(TrimError, match="code 5 is read twice"):
-        trim.parse_readings(case_text("sweep_duplicate.txt"), "sweep", trim.SWEEP_NAMES)
+        spice.parse_readings(case_text("sweep_duplicate.txt"), "sweep", trim.SWEEP_NAMES)
 
 
 def test_missing_code_and_failed_measure_stop_the_procedure():
     law = trim.load_law(CASES / "law_linear.csv")
-    missing = trim.parse_readings(case_text("sweep_missing_code.txt"), "sweep", trim.SWEEP_NAMES)
+    missing = spice.parse_readings(case_text("sweep_missing_code.txt"), "sweep", trim.SWEEP_NAMES)
     with pytest.raises(TrimError, match="15 of 16 codes, missing \\[11\\]"):
         trim.trim_figures(missing, law, 0.8)
 
-    failed = trim.parse_readings(case_text("sweep_failed_measure.txt"), "sweep", trim.SWEEP_NAMES)
+    failed = spice.parse_readings(case_text("sweep_failed_measure.txt"), "sweep", trim.SWEEP_NAMES)
     with pytest.raises(TrimError, match="code 7: de_pct is empty"):
         trim.trim_figures(failed, law, 0.8)
 
@@ -192,12 +192,12 @@ def test_estimates_follow_the_law_and_current():
 # Range of the bank and gain of the trim
 
 def case_figures(name):
-    return trim.trim_figures(trim.parse_readings(case_text(name), "sweep", trim.SWEEP_NAMES),
+    return trim.trim_figures(spice.parse_readings(case_text(name), "sweep", trim.SWEEP_NAMES),
                              trim.load_law(CASES / "law_linear.csv"), 0.8)
 
 
 def case_points(name):
-    return trim.parse_readings(case_text(name), "point", trim.POINT_NAMES)
+    return spice.parse_readings(case_text(name), "point", trim.POINT_NAMES)
 
 
 @pytest.mark.parametrize("case, best, inside", [
@@ -276,26 +276,26 @@ def chain_deck(tmp_path, text=CHAIN_DECK):
 
 
 def bench(tmp_path):
-    return trim.Bench(header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice",
-                      testbench=tmp_path / "chain_tb.sp", chain_deck=chain_deck(tmp_path))
+    return spice.Bench(header=tmp_path / "header.spice", netlist=tmp_path / "cells.spice",
+                       testbench=tmp_path / "chain_tb.sp", chain_deck=chain_deck(tmp_path))
 
 
 def test_measure_block_is_read_from_the_chain_deck(tmp_path):
-    setup, tran, block = trim.read_measure_block(chain_deck(tmp_path))
+    setup, tran, block = spice.read_measure_block(chain_deck(tmp_path))
     assert setup == ["save v(rf_out) v(det_p) v(det_n)"]
     assert tran == "tran 2p 44n 0 2p"
     assert block == ["dc Vrep_g 0.2 1.2 1m", "let irep = -i(Vrep_d)", "meas dc vth when irep=1.111u",
                      "let det_t = v(det_p) - v(det_n)",
                      "meas tran det_v avg det_t from=40n to=44n"]
-    assert trim.analyses_per_code((setup, tran, block)) == 2
+    assert spice.analyses_per_code((setup, tran, block)) == 2
 
 
 def test_measure_block_must_define_the_readings(tmp_path):
     path = chain_deck(tmp_path)
-    measure = trim.read_measure_block(path)
-    trim.check_defined(measure, ["det_v", "det_t"], path)
+    measure = spice.read_measure_block(path)
+    spice.check_defined(measure, ["det_v", "det_t"], path)
     with pytest.raises(TrimError, match="defines no ivdd_ma, de_pct, von"):
-        trim.check_defined(measure, trim.SWEEP_NAMES, path)
+        spice.check_defined(measure, trim.SWEEP_NAMES, path)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -306,20 +306,20 @@ def test_measure_block_must_define_the_readings(tmp_path):
 ])
 def test_bad_chain_decks_are_refused(tmp_path, old, new, message):
     with pytest.raises(TrimError, match=message):
-        trim.read_measure_block(chain_deck(tmp_path, CHAIN_DECK.replace(old, new)))
+        spice.read_measure_block(chain_deck(tmp_path, CHAIN_DECK.replace(old, new)))
 
 
 def test_code_alters_put_the_msb_on_vt3():
-    assert trim.code_alters(5, 1.2) == ["alter Vt3 dc=0.0", "alter Vt2 dc=1.2",
-                                        "alter Vt1 dc=0.0", "alter Vt0 dc=1.2"]
-    assert trim.code_alters(8, 1.08) == ["alter Vt3 dc=1.08", "alter Vt2 dc=0.0",
-                                         "alter Vt1 dc=0.0", "alter Vt0 dc=0.0"]
+    assert spice.code_alters(5, 1.2) == ["alter Vt3 dc=0.0", "alter Vt2 dc=1.2",
+                                         "alter Vt1 dc=0.0", "alter Vt0 dc=1.2"]
+    assert spice.code_alters(8, 1.08) == ["alter Vt3 dc=1.08", "alter Vt2 dc=0.0",
+                                          "alter Vt1 dc=0.0", "alter Vt0 dc=0.0"]
 
 
 def test_sweep_deck_steps_sixteen_codes_without_reset(tmp_path):
     production = bench(tmp_path)
-    measure = trim.read_measure_block(production.chain_deck)
-    deck = trim.sweep_deck(production, trim.PRODUCTION, measure)
+    measure = spice.read_measure_block(production.chain_deck)
+    deck = trim.sweep_deck(production, spice.PRODUCTION, measure)
     lines = deck.splitlines()
 
     assert lines[:4] == ["* deltae trim", f".include {tmp_path / 'header.spice'}",
@@ -328,14 +328,14 @@ def test_sweep_deck_steps_sixteen_codes_without_reset(tmp_path):
     assert ["option temp=27.0", "alter Vdd dc=0.8", "alter Vdrv dc=1.2"] == lines[6:9]
     assert not any(line.split()[0] in ("reset", "alterparam") for line in lines if line.split())
     assert 'echo "sweep code=15 det_v=$&det_v ivdd_ma=$&ivdd_ma de_pct=$&de_pct von=$&von"' in lines
-    assert lines[-3:] == [f'echo "{trim.END_MARK}"', ".endc", ".end"]
+    assert lines[-3:] == [f'echo "{spice.END_MARK}"', ".endc", ".end"]
 
 
 def test_row_deck_has_the_production_circuit(tmp_path):
     production = bench(tmp_path)
-    measure = trim.read_measure_block(production.chain_deck)
-    sweep = trim.sweep_deck(production, trim.PRODUCTION, measure)
-    row = trim.point_deck(production, trim.Point(0.7, 1.08, 85.0), [6, 8], measure)
+    measure = spice.read_measure_block(production.chain_deck)
+    sweep = trim.sweep_deck(production, spice.PRODUCTION, measure)
+    row = trim.point_deck(production, spice.Point(0.7, 1.08, 85.0), [6, 8], measure)
     assert sweep.split(".control")[0] == row.split(".control")[0]
     assert "option temp=85.0" in row and "alter Vdd dc=0.7" in row
     assert row.count("tran 2p 44n 0 2p") == 2
@@ -352,7 +352,7 @@ deltae run complete
 
 
 def test_log_check_passes_a_complete_run():
-    trim.check_log(GOOD_LOG, "run.log", 2, 27.0)
+    spice.check_log(GOOD_LOG, "run.log", 2, 27.0)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -364,20 +364,20 @@ def test_log_check_passes_a_complete_run():
 ])
 def test_log_check_refuses_broken_runs(text, message):
     with pytest.raises(TrimError, match=message):
-        trim.check_log(text, "run.log", 2, 27.0)
+        spice.check_log(text, "run.log", 2, 27.0)
 
 
 def test_spiceinit_forces_one_thread(tmp_path):
     source = tmp_path / "init"
     source.write_text("set num_threads=4\nosdi /kit/osdi/psp103.osdi\n")
-    text = trim.spiceinit_text(source)
+    text = spice.spiceinit_text(source)
     assert text.splitlines()[0] == "set num_threads=1"
     assert "num_threads=4" not in text
     assert f"setcs sourcepath = ( $sourcepath '{ROOT}' )" in text
 
     source.write_text("set num_threads=1\n")
     with pytest.raises(TrimError, match="psp103"):
-        trim.spiceinit_text(source)
+        spice.spiceinit_text(source)
 
 
 # Detector law generator
@@ -411,12 +411,12 @@ def test_law_readings_are_counted():
 
 def test_tt_header_names_the_typical_models(tmp_path):
     (tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models").mkdir(parents=True)
-    header = detector_law.tt_header(tmp_path, "method=gear")
+    header = spice.tt_header(tmp_path, "method=gear")
     assert "cornerMOShv.lib mos_tt" in header and "cornerCAP.lib cap_typ" in header
     assert ".option seed=1 method=gear" in header.splitlines()
     assert ".temp 27.0" in header and ".param vdd=0.8" in header and ".param vdrv=1.2" in header
     with pytest.raises(TrimError, match="PDK_ROOT"):
-        detector_law.tt_header(tmp_path / "nokit")
+        spice.tt_header(tmp_path / "nokit")
 
 
 # Command line

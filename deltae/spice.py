@@ -1,0 +1,447 @@
+"""Decks, ngspice runs and readings of the deltae chain testbench."""
+
+import math
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+TESTBENCH_PATH = ROOT / "benches" / "chain_tb.sp"
+CHAIN_DECK_PATH = ROOT / "benches" / "chain.sp"
+CONFIG_PATH = ROOT / "signoff" / "deltae.toml"
+
+CODES = tuple(range(16))
+UNTRIMMED_CODE = 8
+TRIM_SOURCES = ("Vt3", "Vt2", "Vt1", "Vt0")
+
+END_MARK = "deltae run complete"
+BLOCK_FORBIDDEN = ("reset", "alter", "altermod", "alterparam", "run", "quit", "exit", "source")
+ANALYSES = ("tran", "dc", "op", "ac", "noise", "tf", "pz", "sens", "disto", "sp")
+
+# Measure failures show up as empty fields, which the reading parser
+# rejects where the value is used. Every other ngspice error is fatal.
+TOLERATED_ERRORS = (
+    re.compile(r"^Error: measure\s"),
+    re.compile(r'^Error: RHS ".*" invalid'),
+    re.compile(r"^Error: &\w+: no such variable"),
+)
+FATAL_TEXT = ("timestep too small", "simulation(s) aborted", "simulation interrupted",
+              "no simulations run")
+
+
+class SpiceError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    vdd: float
+    vdrv: float
+    temp: float
+
+
+PRODUCTION = Point(vdd=0.8, vdrv=1.2, temp=27.0)
+
+
+@dataclass(frozen=True)
+class Bench:
+    header: Path
+    netlist: Path
+    testbench: Path
+    chain_deck: Path
+
+
+def number(value):
+    return repr(float(value))
+
+
+# Readings
+
+def parse_line(line, where, names):
+    """(code, {name: value}) from 'TAG code=N name=value ...'.
+
+    An empty value (a failed measure) is kept as None and refused where it is used.
+    """
+    fields = {}
+    for word in line.split()[1:]:
+        name, equals, value = word.partition("=")
+        if not equals or not re.fullmatch(r"\w+", name) or name in fields:
+            raise SpiceError(f"{where}: garbled field '{word}'")
+        fields[name] = value
+
+    code_text = fields.pop("code", None)
+    if code_text is None or not re.fullmatch(r"\d+", code_text):
+        raise SpiceError(f"{where}: no code number")
+    code = int(code_text)
+    if code not in CODES:
+        raise SpiceError(f"{where}: code {code} is outside 0..15")
+    if set(fields) != set(names):
+        missing = sorted(set(names) - set(fields))
+        extra = sorted(set(fields) - set(names))
+        raise SpiceError(f"{where}: fields missing {missing}, unexpected {extra}")
+
+    values = {}
+    for name in names:
+        if fields[name] == "":
+            values[name] = None
+            continue
+        try:
+            value = float(fields[name])
+        except ValueError:
+            raise SpiceError(f"{where}: {name} is not a number") from None
+        if not math.isfinite(value):
+            raise SpiceError(f"{where}: {name} is {fields[name]}")
+        values[name] = value
+    return code, values
+
+
+def tagged_lines(text, tag):
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        if words and words[0] == tag:
+            yield line, f"line {number} ('{line.strip()}')"
+
+
+def parse_readings(text, tag, names):
+    readings = {}
+    for line, where in tagged_lines(text, tag):
+        code, values = parse_line(line, where, names)
+        if code in readings:
+            raise SpiceError(f"{where}: code {code} is read twice")
+        readings[code] = values
+    return readings
+
+
+def reading(readings, code, name):
+    if code not in readings:
+        raise SpiceError(f"code {code} was not read")
+    value = readings[code][name]
+    if value is None:
+        raise SpiceError(f"code {code}: {name} is empty (its measure failed)")
+    return value
+
+
+def check_sweep(readings):
+    missing = [code for code in CODES if code not in readings]
+    if missing:
+        raise SpiceError(f"the sweep has {len(readings)} of 16 codes, missing {missing}")
+
+
+# Measure block of the chain deck
+
+def read_measure_block(chain_deck):
+    """Setup lines, tran line and measure block from the chain deck's .control section."""
+    chain_deck = Path(chain_deck)
+    if not chain_deck.is_file():
+        raise SpiceError(f"chain deck {chain_deck} does not exist")
+    lines = chain_deck.read_text().splitlines()
+    stripped = [line.strip().lower() for line in lines]
+
+    begins = [index for index, line in enumerate(stripped) if line == "* measure begin"]
+    ends = [index for index, line in enumerate(stripped) if line == "* measure end"]
+    if len(begins) != 1 or len(ends) != 1 or ends[0] < begins[0]:
+        raise SpiceError(f"{chain_deck}: needs one '* measure begin' line and one "
+                         f"'* measure end' line after it")
+    begin, end = begins[0], ends[0]
+
+    tran_index = begin - 1
+    if tran_index < 0 or not stripped[tran_index].startswith("tran "):
+        raise SpiceError(f"{chain_deck}: the line above '* measure begin' is not a tran command")
+    control = [index for index, line in enumerate(stripped[:tran_index]) if line == ".control"]
+    if not control:
+        raise SpiceError(f"{chain_deck}: the tran command is not inside .control")
+
+    setup = [lines[index].strip() for index in range(control[-1] + 1, tran_index)
+             if stripped[index].split()[:1] in (["save"], ["option"], ["options"])]
+    block = [line.rstrip() for line in lines[begin + 1:end]]
+    for line in block:
+        command = line.strip().lower().split()[:1]
+        if command and command[0] in BLOCK_FORBIDDEN:
+            raise SpiceError(f"{chain_deck}: the measure block holds '{line.strip()}', "
+                             f"which would change the circuit or stop the run")
+    return setup, lines[tran_index].strip(), block
+
+
+def check_defined(measure, names, chain_deck):
+    _, _, block = measure
+    defined = set()
+    for line in block:
+        words = line.replace("=", " = ").split()
+        if len(words) >= 2 and words[0].lower() == "let":
+            defined.add(words[1])
+        elif len(words) >= 3 and words[0].lower() in ("meas", "measure"):
+            defined.add(words[2])
+    missing = [name for name in names if name not in defined]
+    if missing:
+        raise SpiceError(f"the measure block of {chain_deck} defines no {', '.join(missing)}")
+
+
+def analyses_per_code(measure):
+    _, _, block = measure
+    commands = [line.strip().lower().split()[:1] for line in block]
+    return 1 + sum(1 for command in commands if command and command[0] in ANALYSES)
+
+
+# Decks
+
+def circuit_text(bench):
+    # Decks that must see the same die share this text and the header's seed.
+    return (f"* deltae trim\n"
+            f".include {Path(bench.header).resolve()}\n"
+            f".include {Path(bench.netlist).resolve()}\n"
+            f".include {Path(bench.testbench).resolve()}\n")
+
+
+def code_alters(code, vdrv):
+    levels = [vdrv if code >> bit & 1 else 0.0 for bit in (3, 2, 1, 0)]
+    return [f"alter {source} dc={number(level)}" for source, level in zip(TRIM_SOURCES, levels)]
+
+
+def point_alters(point):
+    return [f"option temp={number(point.temp)}",
+            f"alter Vdd dc={number(point.vdd)}",
+            f"alter Vdrv dc={number(point.vdrv)}"]
+
+
+def measured_code(code, vdrv, tran, block, tag, names):
+    fields = " ".join(f"{name}=$&{name}" for name in names)
+    return [*code_alters(code, vdrv), tran, *block,
+            f'echo "{tag} code={code} {fields}"',
+            "destroy all"]
+
+
+def die_lines(block):
+    """The replica's threshold alone: its value tells one die from another."""
+    kept = [line.strip() for line in block
+            if line.strip().lower().startswith(("dc ", "let irep", "meas dc vth"))]
+    if len(kept) != 3:
+        raise SpiceError("the measure block needs its replica lines (dc, let irep, meas dc vth) "
+                         "for the die check")
+    return [*kept, 'echo "die vth=$&vth"', "destroy all"]
+
+
+def control_text(point, codes, tag, names, measure):
+    setup, tran, block = measure
+    lines = [".control", *setup]
+    if point.temp != PRODUCTION.temp:
+        lines.append(f"option temp={number(PRODUCTION.temp)}")
+        lines += die_lines(block)
+        lines += point_alters(point)
+    else:
+        lines += point_alters(point)
+        lines += die_lines(block)
+    for code in codes:
+        lines += measured_code(code, point.vdrv, tran, block, tag, names)
+    lines += [f'echo "{END_MARK}"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# Kit files for a run outside signoff
+
+def kit_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set, so the kit's models cannot be found")
+    return root
+
+
+def tt_header(pdk_root, options=""):
+    models = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    if not models.is_dir():
+        raise SpiceError(f"{models} does not exist (is PDK_ROOT right?)")
+    libraries = [("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"),
+                 ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ"),
+                 ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", "dio_tt")]
+    lines = ["* tt"]
+    lines += [f".lib {models / name} {section}" for name, section in libraries]
+    lines += [f".include {models / 'sg13g2_bondpad.lib'}",
+              f".option seed=1 {options}".rstrip(),
+              f".temp {number(PRODUCTION.temp)}",
+              f".param vdd={number(PRODUCTION.vdd)}",
+              f".param vdrv={number(PRODUCTION.vdrv)}"]
+    return "\n".join(lines) + "\n"
+
+
+def kit_spiceinit(pdk_root):
+    osdi = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {osdi / name}" for name in
+              ("mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")]
+    return "\n".join(lines) + "\n"
+
+
+def read_config(config=CONFIG_PATH):
+    config = Path(config)
+    if not config.is_file():
+        raise SpiceError(f"{config} does not exist, so the cells are not known (give --cells)")
+    return tomllib.loads(config.read_text())
+
+
+def library_cells(settings):
+    """The leaf cells that signoff puts in $SIGNOFF_NETLIST: a drawn cell's extracted netlist, else its schematic."""
+    library = settings.get("library", {})
+    if "cells" not in library or "schematic" not in library:
+        raise SpiceError("the configuration has no [library] cells and schematic")
+    extracted = {cell["name"]: cell["extracted"] for cell in settings.get("cell", []) if cell.get("extracted")}
+    paths = []
+    for cell in library["cells"]:
+        path = ROOT / extracted.get(cell, library["schematic"].format(cell=cell))
+        if not path.is_file():
+            raise SpiceError(f"no netlist for {cell} at {path} (make extracted writes the core's)")
+        paths.append(path)
+    return paths
+
+
+# Start-up file
+
+def find_spiceinit(explicit=None, workdir=None, required=True):
+    if explicit:
+        if not Path(explicit).is_file():
+            raise SpiceError(f"{explicit} does not exist")
+        return Path(explicit)
+
+    candidates = [Path.cwd() / ".spiceinit"]
+    if os.environ.get("SPICE_USERINIT_DIR"):
+        candidates.insert(0, Path(os.environ["SPICE_USERINIT_DIR"]) / ".spiceinit")
+    if workdir:
+        candidates.append(Path(workdir) / ".spiceinit")
+    for candidate in candidates:
+        if candidate.is_file():
+            return candidate
+    if not required:
+        return None
+    raise SpiceError("no .spiceinit found (give --spiceinit, or run where one is); looked at "
+                     + ", ".join(str(candidate) for candidate in candidates))
+
+
+def spiceinit_text(source):
+    return spiceinit_text_from(Path(source).read_text(), source)
+
+
+def spiceinit_text_from(text, source):
+    if not re.search(r"^\s*osdi\s+\S*psp103\.osdi", text, re.MULTILINE):
+        raise SpiceError(f"{source} loads no psp103 OSDI model, so the kit's MOS devices would not load")
+
+    # The thread count is forced to one, so every run gives the same numbers.
+    lines = [line for line in text.splitlines() if not re.match(r"\s*set\s+num_threads\b", line)]
+    lines.insert(0, "set num_threads=1")
+    if not any(re.match(r"\s*setcs\s+sourcepath\b", line) for line in lines):
+        lines.append(f"setcs sourcepath = ( $sourcepath '{ROOT}' )")
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit_for(explicit, workdir):
+    source = find_spiceinit(explicit, workdir, required=False)
+    if source:
+        return spiceinit_text(source)
+    return spiceinit_text_from(kit_spiceinit(kit_root()), "the kit's OSDI list")
+
+
+# ngspice
+
+def check_log(text, log, analyses, temp):
+    for line in text.splitlines():
+        clean = line.strip()
+        lower = clean.lower()
+        if any(fatal in lower for fatal in FATAL_TEXT):
+            raise SpiceError(f"ngspice: {clean} (see {log})")
+        if lower.startswith("error") and not any(pattern.match(clean) for pattern in TOLERATED_ERRORS):
+            raise SpiceError(f"ngspice: {clean} (see {log})")
+
+    if END_MARK not in text:
+        raise SpiceError(f"ngspice stopped before the end of the deck (see {log})")
+
+    temps = [float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", text)]
+    if len(temps) != analyses:
+        raise SpiceError(f"ngspice reported {len(temps)} analyses, expected {analyses} (see {log})")
+    expected = list(temp) if isinstance(temp, (list, tuple)) else [temp] * analyses
+    for value, wanted in zip(temps, expected):
+        if abs(value - wanted) > 1e-6:
+            raise SpiceError(f"ngspice ran at {value:g} C, not {wanted:g} C (see {log})")
+
+
+def run_ngspice(deck_text, workdir, name, init_text, analyses, temp):
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(init_text)
+    deck = workdir / f"{name}.sp"
+    log = workdir / f"{name}.log"
+    deck.write_text(deck_text)
+
+    command = ["ngspice", "-b", deck.name]
+    if shutil.which("stdbuf"):
+        command = ["stdbuf", "-oL", *command]
+    with open(log, "w") as output:
+        result = subprocess.run(command, cwd=workdir, stdin=subprocess.DEVNULL,
+                                stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SpiceError(f"ngspice exited with {result.returncode} (see {log})")
+    check_log(text, log, analyses, temp)
+    return text
+
+
+def run_temps(point, analyses):
+    """Analysis count and temperatures of a deck: the die check runs first, at 27 C."""
+    return analyses + 1, [PRODUCTION.temp] + [point.temp] * analyses
+
+
+def die_thresholds(text, count):
+    values = re.findall(r"^die vth=(\S*)\s*$", text, re.MULTILINE)
+    if len(values) != count:
+        raise SpiceError(f"expected {count} 'die vth=' line(s), found {len(values)}")
+    thresholds = []
+    for value in values:
+        try:
+            thresholds.append(float(value))
+        except ValueError:
+            raise SpiceError(f"die check reads '{value}', not a number") from None
+        if not math.isfinite(thresholds[-1]):
+            raise SpiceError("die check reads a value that is not finite")
+    return thresholds
+
+
+# Signoff corner and run setup
+
+def environment_value(value, variable, convert=float):
+    if value is not None:
+        return value
+    text = os.environ.get(variable, "").strip()
+    if not text:
+        raise SpiceError(f"{variable} is not set and no option gives it")
+    try:
+        return convert(text)
+    except ValueError:
+        raise SpiceError(f"{variable} = '{text}' is not a number") from None
+
+
+def corner_point(arguments):
+    return Point(vdd=environment_value(arguments.vdd, "SIGNOFF_VDD"),
+                 vdrv=environment_value(arguments.vdrv, "SIGNOFF_VDRV"),
+                 temp=environment_value(arguments.temp, "SIGNOFF_TEMP"))
+
+
+def simulation_setup(arguments):
+    workdir = arguments.workdir or os.environ.get("SIGNOFF_DIR")
+    if not workdir:
+        raise SpiceError("SIGNOFF_DIR is not set and --workdir was not given")
+    bench = Bench(header=Path(environment_value(arguments.header, "SIGNOFF_HEADER", str)),
+                  netlist=Path(environment_value(arguments.netlist, "SIGNOFF_NETLIST", str)),
+                  testbench=Path(arguments.testbench),
+                  chain_deck=Path(arguments.deck))
+    for path in (bench.header, bench.netlist, bench.testbench):
+        if not path.is_file():
+            raise SpiceError(f"{path} does not exist")
+    init = spiceinit_text(find_spiceinit(arguments.spiceinit, workdir))
+    return Path(workdir), bench, init
+
+
+def prepare(arguments, names):
+    workdir, bench, init = simulation_setup(arguments)
+    measure = read_measure_block(bench.chain_deck)
+    check_defined(measure, names, bench.chain_deck)
+    return workdir, bench, init, measure

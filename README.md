@@ -12,7 +12,10 @@ load, so the drain waveform peaks at twice the supply and the efficiency moves w
 capacitance. The driver has an sg13_lv cascode, and every device stays inside its rating. The core
 (driver, switch and trim bank) is drawn by `layout/core.py` and passes DRC and LVS, and every row
 of the chain runs on its extracted netlist at every corner. The gate bias, the detector and the
-coils stay on the schematic. The output-stage model is not written yet.
+coils stay on the schematic. The output-stage model (`deltae/model.py`) takes its parts from block
+runs on the extracted core, predicts output power, drain efficiency and turn-on voltage against
+code, supply and capacitor spread, and gives the trim yield. The datasheet is
+`doc/datasheet.rst`.
 
 ```
                            vdrv                                        vdd
@@ -62,8 +65,8 @@ after trim are at 0.8 V at every corner.
 | `stability`, late over early ringing | 0.05 max | 0.0017 | 0.0035, fast_hot | met, core extracted |
 | `pae` (stretch) | 30 % min | 22.0 % | | missed |
 | `pout_high_supply` (stretch), 0.9 V | 4.5 dBm min | 5.53 dBm | | met |
-| `trim_yield`, model | 99 % min | | | model not built |
-| `model_agreement`, model | 3 points max | | | model not built |
+| `trim_yield`, model | 99 % min | 0 % | 0 %, every corner | open |
+| `model_agreement`, model against the extracted chain | 3 points max | 0.41 | 1.24, slow_hot | met, model |
 
 Rows of our own. The `switch` and `load_network` benches are block benches on the schematic; the
 rest run the chain with the core extracted.
@@ -127,14 +130,15 @@ test command: it runs the Python tests, prints `signoff/pending`, draws and extr
 `make layout` writes `build/gds/core.gds`, `make extracted` also has signoff extract it with
 Magic (`build/magic/core.spice`) and folds the fingers into `build/extracted/core_folded.spice`,
 the netlist the rows simulate, and `make picture` renders `doc/core_layout.png`. `make table`
-writes the 16-code table at tt to `doc/code_table.rst`, `make detector-law` regenerates the
-detector table `deltae/detector_law.csv` from the chain at tt, and `make crossings` runs every
+writes the 16-code table at tt, with the model's efficiency and turn-on voltage beside the
+chain's, to `doc/code_table.rst`, `make plots` makes the datasheet's curves (`doc/plot_*.png`,
+which needs matplotlib) from fresh runs, `make detector-law` regenerates the detector table `deltae/detector_law.csv` from the chain at tt, and `make crossings` runs every
 deck bench at the crossings of the ranges and writes `doc/crossings.rst`.
 
 The project needs these tools: `signoff`, the sign-off command installed on the design machines
 (its last line is the verdict, and only SIGNOFF PASS is signed off; it runs KLayout, Magic and
 Netgen for the drawn core), ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11
-with numpy and pytest, and a Python with the `klayout` module for the layout script
+with numpy and pytest (and matplotlib for `make plots`), and a Python with the `klayout` module for the layout script
 (`$PYTHON_EXE`, else `python3`). `.ci/run` installs the Python packages in a virtual environment
 of its own.
 
@@ -146,13 +150,15 @@ keep each design failure. The review of the plan is kept in `doc/design_review.r
 |---|---|
 | `cells/` | one SPICE subcircuit a block: `switch`, `driver`, `trim_bank`, `gate_bias`, `detector`, `core` (the drawn part, made of the first three), `coil`, `deltae` |
 | `layout/` | `core.py`, which draws the core with the kit's PCells, and `picture.py` |
-| `benches/` | ngspice decks: `chain`, `stability`, `switch`, `load_network`, `core_bank`, and the block checks of `gate_bias` and `detector` |
-| `deltae/` | trim procedure, finger folding of the extracted core, detector-law generator, 16-code table generator, crossings runner |
+| `benches/` | ngspice decks: `chain`, `stability`, `switch`, `load_network`, `core_bank`, the block checks of `gate_bias` and `detector`, and the model's block runs (`model_tb.sp`) |
+| `deltae/` | trim procedure (`trim.py`), the ngspice runner they share (`spice.py`), output-stage model (`model.py`), finger folding of the extracted core, detector-law generator, 16-code table generator, crossings runner, datasheet curves (`plots.py`) |
 | `signoff/` | configurations (`deltae.toml` for the macro, `core.toml` for the drawn core), the locked limits, the pending list |
 | `crossings/` | the configuration of the crossings, which includes `signoff/deltae.toml` |
-| `tests/` | pytest for the procedure and the folding, with cases in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | pytest for the procedure, the model and the folding, with cases in `tests/cases/`, and the planted faults in `tests/faults/` |
 
-Two faults are planted by `signoff run`, each a patch applied to a copy of the project:
+Three faults are planted by `signoff run`, each a patch applied to a copy of the project:
 `tests/faults/msb_unit_on_lsb_line.patch` wires a bit-3 unit of the array to the bit-0 line in
-the layout script, which LVS must find, and `tests/faults/replica_length.patch` draws the switch
-bias replica at twice the switch's length, which the `bias_overdrive` row must find.
+the layout script, which LVS must find, `tests/faults/replica_length.patch` draws the switch
+bias replica at twice the switch's length, which the `bias_overdrive` row must find, and
+`tests/faults/feed_coil_half.patch` enters the DC-feed coil at half its value, which moves the
+model's efficiency and code and which the `code_best_inside` row must find.
