@@ -9,26 +9,16 @@ NAMES = ("det_v", "ivdd_ma", "de_pct", "von_signed", "bank_loss_pct", "pout_dbm"
 
 
 def run(workdir):
-    pdk_root = spice.kit_root()
-    workdir.mkdir(parents=True, exist_ok=True)
-    settings = spice.read_config()
-    header = workdir / "tt_header.spice"
-    header.write_text(spice.tt_header(pdk_root, settings.get("spice", {}).get("options", "")))
-    netlist = workdir / "cells.spice"
-    netlist.write_text("".join(cell.read_text() for cell in spice.library_cells(settings)))
-
-    bench = spice.Bench(header=header, netlist=netlist, testbench=spice.TESTBENCH_PATH,
-                        chain_deck=spice.CHAIN_DECK_PATH)
+    bench, init = spice.tt_bench(workdir)
     measure = spice.read_measure_block(bench.chain_deck)
     spice.check_defined(measure, NAMES, bench.chain_deck)
-    init = spice.spiceinit_for(None, workdir)
     control = spice.control_text(spice.PRODUCTION, spice.CODES, "table", NAMES, measure)
     deck = spice.circuit_text(bench) + control
     analyses = len(spice.CODES) * spice.analyses_per_code(measure)
     text = spice.run_ngspice(deck, workdir, "code_table", init,
                              *spice.run_temps(spice.PRODUCTION, analyses))
 
-    blocks = model.characterise(workdir, header, netlist, init, {"production": spice.PRODUCTION})
+    blocks = model.characterise(workdir, bench.header, bench.netlist, init, {"production": spice.PRODUCTION})
     de, von = model.code_table(blocks["production"])
     return text, (de[:, 0], von[:, 0])
 

@@ -687,9 +687,8 @@ def load(folder, points):
 
 # Bench
 
-def chain_run(workdir, bench, init, corner, code):
-    measure = spice.read_measure_block(bench.chain_deck)
-    spice.check_defined(measure, trim.POINT_NAMES, bench.chain_deck)
+def chain_run(setup, corner, code):
+    workdir, bench, init, measure = setup
     analyses = spice.analyses_per_code(measure)
     text = spice.run_ngspice(trim.point_deck(bench, corner, [code], measure), workdir, "chain", init,
                              *spice.run_temps(corner, analyses))
@@ -700,18 +699,12 @@ def chain_run(workdir, bench, init, corner, code):
 def command_bench(arguments):
     corner = spice.corner_point(arguments)
     points = {"production": spice.PRODUCTION, "corner": corner}
-    bench = None
+    setup = None
     if arguments.blocks:
         blocks = load(arguments.blocks, points)
     else:
-        workdir = Path(arguments.workdir or spice.environment_value(None, "SIGNOFF_DIR", str))
-        bench = spice.Bench(header=Path(spice.environment_value(arguments.header, "SIGNOFF_HEADER", str)),
-                            netlist=Path(spice.environment_value(arguments.netlist, "SIGNOFF_NETLIST", str)),
-                            testbench=spice.TESTBENCH_PATH, chain_deck=spice.CHAIN_DECK_PATH)
-        for path in (bench.header, bench.netlist):
-            if not path.is_file():
-                raise ModelError(f"{path} does not exist")
-        init = spice.spiceinit_text(spice.find_spiceinit(arguments.spiceinit, workdir))
+        setup = spice.prepare(arguments, trim.POINT_NAMES)
+        workdir, bench, init, _ = setup
         blocks = characterise(workdir, bench.header, bench.netlist, init, points)
     production, at_corner = blocks["production"], blocks["corner"]
 
@@ -728,8 +721,8 @@ def command_bench(arguments):
                "von_model": model.von,
                "vpeak_model": model.vpeak,
                "yield_pct": yield_pct}
-    if bench:
-        chain = chain_run(workdir, bench, init, corner, code)
+    if setup:
+        chain = chain_run(setup, corner, code)
         figures.update({"de_chain_pct": chain["de_pct"],
                         "pout_chain_dbm": chain["pout_dbm"],
                         "von_chain": chain["von_signed"],
@@ -751,13 +744,7 @@ def parser():
     parser.add_argument("command", choices=("bench",),
                         help="bench: block runs at the production point and the corner, the model, "
                              "its trim yield and one chain run at the model's code")
-    parser.add_argument("--workdir", help="folder for decks and logs (default $SIGNOFF_DIR)")
-    parser.add_argument("--header", help="models, temperature and parameters (default $SIGNOFF_HEADER)")
-    parser.add_argument("--netlist", help="cell netlist (default $SIGNOFF_NETLIST)")
-    parser.add_argument("--spiceinit", help=".spiceinit to copy beside the decks")
-    parser.add_argument("--vdd", type=float, help="vdd in V (default $SIGNOFF_VDD)")
-    parser.add_argument("--vdrv", type=float, help="vdrv in V (default $SIGNOFF_VDRV)")
-    parser.add_argument("--temp", type=float, help="temperature in C (default $SIGNOFF_TEMP)")
+    spice.add_run_arguments(parser)
     parser.add_argument("--blocks", help="read the block runs from this folder (blocks.log, gates.log "
                                          "and their .dat files) and skip the chain run")
     return parser

@@ -165,22 +165,10 @@ def model_run():
 
 # ngspice runs of our own
 
-def kit_bench(workdir):
-    workdir.mkdir(parents=True, exist_ok=True)
-    settings = spice.read_config()
-    header = workdir / "tt_header.spice"
-    header.write_text(spice.tt_header(spice.kit_root(), settings.get("spice", {}).get("options", "")))
-    netlist = workdir / "cells.spice"
-    netlist.write_text("".join(cell.read_text() for cell in spice.library_cells(settings)))
-    bench = spice.Bench(header=header, netlist=netlist, testbench=spice.TESTBENCH_PATH,
-                        chain_deck=spice.CHAIN_DECK_PATH)
-    return bench, spice.spiceinit_for(None, workdir)
-
-
 def waveform_run(code):
     workdir = BUILD / "waveforms"
     shutil.rmtree(workdir, ignore_errors=True)
-    bench, init = kit_bench(workdir)
+    bench, init = spice.tt_bench(workdir)
     _, _, block = spice.read_measure_block(bench.chain_deck)
     data = workdir / "waveforms.txt"
 
@@ -226,7 +214,7 @@ def supply_tag(vdd):
 def supply_run(code):
     workdir = BUILD / "supply"
     shutil.rmtree(workdir, ignore_errors=True)
-    bench, init = kit_bench(workdir)
+    bench, init = spice.tt_bench(workdir)
     measure = spice.read_measure_block(bench.chain_deck)
     spice.check_defined(measure, SUPPLY_NAMES, bench.chain_deck)
     setup, tran, block = measure

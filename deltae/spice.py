@@ -266,6 +266,19 @@ def tt_header(pdk_root, options=""):
     return "\n".join(lines) + "\n"
 
 
+def tt_bench(workdir):
+    """The chain testbench at tt as signoff would give it, with the configured cells."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    settings = read_config()
+    header = workdir / "tt_header.spice"
+    header.write_text(tt_header(kit_root(), settings.get("spice", {}).get("options", "")))
+    netlist = workdir / "cells.spice"
+    netlist.write_text("".join(cell.read_text() for cell in library_cells(settings)))
+    bench = Bench(header=header, netlist=netlist, testbench=TESTBENCH_PATH, chain_deck=CHAIN_DECK_PATH)
+    return bench, spiceinit_for(None, workdir)
+
+
 def kit_spiceinit(pdk_root):
     osdi = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
@@ -406,6 +419,20 @@ def die_thresholds(text, count):
 
 
 # Signoff corner and run setup
+
+def add_run_arguments(parser):
+    """Options of a command bench; signoff gives each through its environment instead."""
+    parser.add_argument("--workdir", help="folder for decks and logs (default $SIGNOFF_DIR)")
+    parser.add_argument("--header", help="models, temperature and parameters (default $SIGNOFF_HEADER)")
+    parser.add_argument("--netlist", help="cell netlist (default $SIGNOFF_NETLIST)")
+    parser.add_argument("--testbench", default=str(TESTBENCH_PATH), help="testbench body")
+    parser.add_argument("--deck", default=str(CHAIN_DECK_PATH),
+                        help="chain deck that holds the measure block")
+    parser.add_argument("--spiceinit", help=".spiceinit to copy beside the decks")
+    parser.add_argument("--vdd", type=float, help="vdd in V (default $SIGNOFF_VDD)")
+    parser.add_argument("--vdrv", type=float, help="vdrv in V (default $SIGNOFF_VDRV)")
+    parser.add_argument("--temp", type=float, help="temperature in C (default $SIGNOFF_TEMP)")
+
 
 def environment_value(value, variable, convert=float):
     if value is not None:

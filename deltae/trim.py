@@ -220,17 +220,8 @@ def parser():
     parser.add_argument("command", choices=("trim", "trimmed"),
                         help="trim: the procedure at the corner's own point; trimmed: the "
                              "production trim, then the chosen code at the row's point")
-    parser.add_argument("--workdir", help="folder for decks and logs (default $SIGNOFF_DIR)")
-    parser.add_argument("--header", help="models, temperature and parameters (default $SIGNOFF_HEADER)")
-    parser.add_argument("--netlist", help="cell netlist (default $SIGNOFF_NETLIST)")
-    parser.add_argument("--testbench", default=str(spice.TESTBENCH_PATH), help="testbench body")
-    parser.add_argument("--deck", default=str(spice.CHAIN_DECK_PATH),
-                        help="chain deck that holds the measure block")
+    spice.add_run_arguments(parser)
     parser.add_argument("--law", default=str(LAW_PATH), help="detector table")
-    parser.add_argument("--spiceinit", help=".spiceinit to copy beside the decks")
-    parser.add_argument("--vdd", type=float, help="vdd in V (default $SIGNOFF_VDD)")
-    parser.add_argument("--vdrv", type=float, help="vdrv in V (default $SIGNOFF_VDRV)")
-    parser.add_argument("--temp", type=float, help="temperature in C (default $SIGNOFF_TEMP)")
     parser.add_argument("--readings", help="read 'sweep' and 'point' lines from this file "
                                            "instead of running ngspice")
     return parser
