@@ -24,6 +24,9 @@ times and include loading the kit's models.
    * - ``.ci/run`` on a clean clone, with an empty HOME (spec check 698 s of it), before the
        ``model`` bench and the third planted fault were added
      - 12 min 7 s (``make check`` 717 s of it)
+   * - ``.ci/run`` on a clean clone with the ``model`` bench and three planted faults (spec
+       check 818 s, faults 362 s)
+     - 20 min 11 s (``make check`` 1200 s of it)
    * - ``signoff sim signoff/deltae.toml model --corner tt`` (block runs at two points, two gate
        runs, the model over 16 codes and 13 capacitor scales at both, one chain transient)
      - 2 min 37 s
@@ -31,8 +34,8 @@ times and include loading the kit's models.
 A trim search is one ngspice process of 16 chain transients and takes about 4 minutes, so the
 whole run is dominated by the 22 trim searches of the ``trim`` and ``trimmed`` benches. The
 ``model`` bench adds five runs like the one above, one a corner, and the fault on the DC-feed coil
-reruns the ``trim`` bench at the five corners. ``.ci/run`` prints the time of ``make check`` at
-its end. The chain
+reruns the ``trim`` bench at the five corners. They run in parallel with the other benches and
+together added 8 minutes to ``.ci/run``. The chain
 deck runs three transients since the second cut, because the switch's drain-to-gate voltage and
 the off bank switches are judged at codes 0 and 15 as well as 8. The chain window was lengthened
 from 44 ns to 64 ns in the first cut because the switch gate bias was still settling by 0.13 % of
