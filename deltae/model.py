@@ -412,6 +412,13 @@ def gate_drain_capacitance(blocks, gate):
 
 # Periodic steady state
 
+def harmonic(wave, n):
+    """Complex amplitude of harmonic n of a wave sampled over one period, end point included."""
+    samples = len(wave) - 1
+    phase = 2 * math.pi * n * np.arange(samples) / samples
+    return 2 / samples * np.sum(wave[:-1] * np.exp(-1j * phase))
+
+
 def expm(matrices):
     """exp of a stack of square matrices, by scaling and squaring a Taylor series."""
     matrices = np.asarray(matrices, dtype=float)
@@ -513,23 +520,18 @@ class Solution:
 
     def drain_harmonics(self):
         """Mean and the first harmonics of the drain, phases from the period's start."""
-        samples = len(self.drain) - 1
-        phase = 2 * math.pi * np.arange(samples) / samples
-        harmonics = np.array([2 / samples * np.sum(self.drain[:-1] * np.exp(-1j * n * phase))
-                              for n in range(1, HARMONICS + 1)])
+        harmonics = np.array([harmonic(self.drain, n) for n in range(1, HARMONICS + 1)])
         return self.drain[:-1].mean(), harmonics
 
 
 def gate_response(blocks, drain):
     """The gate's change, at the 65 slice edges, for the drain's harmonics away from those
     that the gate run's drain was given."""
-    samples = len(drain) - 1
-    phase = 2 * math.pi * np.arange(samples) / samples
     edges = 2 * math.pi * np.arange(SLICES + 1) / SLICES
     response = np.zeros(SLICES + 1)
     for n, k in enumerate(blocks.miller, 1):
-        harmonic = 2 / samples * np.sum(drain[:-1] * np.exp(-1j * n * phase))
-        response += np.real(k * (harmonic - blocks.reference[n - 1]) * np.exp(1j * n * edges))
+        change = harmonic(drain, n) - blocks.reference[n - 1]
+        response += np.real(k * change * np.exp(1j * n * edges))
     return response
 
 
@@ -565,9 +567,7 @@ def solve(blocks, net, switch=None):
 
     samples = SLICES * SUBSTEPS
     time = np.arange(samples + 1) * PERIOD / samples
-    phase = 2 * math.pi * np.arange(samples) / samples
-    out_current = 2 / samples * np.sum(states[:-1, OUT_I] * np.exp(-1j * phase))
-    pout = 0.5 * abs(out_current) ** 2 * net.transfer_ohm ** 2 / R_LOAD
+    pout = 0.5 * abs(harmonic(states[:, OUT_I], 1)) ** 2 * net.transfer_ohm ** 2 / R_LOAD
     pdc = net.vdd * states[:-1, FEED].mean()
     if pout <= 0 or pdc <= 0:
         raise ModelError(f"output {pout:.4g} W from {pdc:.4g} W of supply is no amplifier")
