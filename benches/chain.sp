@@ -20,6 +20,10 @@ let t_beg = 64n - 20/2.44e9
 let ph = 2*pi*2.44e9*time
 let vcos = v(rf_out)*cos(ph)
 let vsin = v(rf_out)*sin(ph)
+let vcos2 = v(rf_out)*cos(2*ph)
+let vsin2 = v(rf_out)*sin(2*ph)
+let vcos3 = v(rf_out)*cos(3*ph)
+let vsin3 = v(rf_out)*sin(3*ph)
 let pvdd_t = -v(vdd_src)*i(Vdd)
 let pvdrv_t = -v(vdrv_src)*i(Vdrv)
 let det_t = v(det_p) - v(det_n)
@@ -46,6 +50,18 @@ let ivdd_ma = pvdd_mw/v(vdd_src)[0]
 let de_pct = 100*pout_mw/pvdd_mw
 let pae_pct = 100*(pout_mw - 0.1259)/pdc_mw
 let settle_pct = 100*abs(pvdd - pvdd_early)/pvdd
+
+* 2nd and 3rd harmonics in the load, read like the fundamental
+meas tran a2 integ vcos2 from=$&t_mid to=$&t_end
+meas tran b2 integ vsin2 from=$&t_mid to=$&t_end
+meas tran a3 integ vcos3 from=$&t_mid to=$&t_end
+meas tran b3 integ vsin3 from=$&t_mid to=$&t_end
+let amp_a2 = 2*a2/(t_end - t_mid)
+let amp_b2 = 2*b2/(t_end - t_mid)
+let amp_a3 = 2*a3/(t_end - t_mid)
+let amp_b3 = 2*b3/(t_end - t_mid)
+let h2_dbm = 10*log10(1000*(amp_a2^2 + amp_b2^2)/100)
+let h3_dbm = 10*log10(1000*(amp_a3^2 + amp_b3^2)/100)
 
 * turn-on drain voltage at the threshold crossing
 meas tran t_on when v(xdut.sw_gate)=$vth_sw rise=last
@@ -112,6 +128,8 @@ let harmonics_pct = 100*(pload/50 - pout_mw/1000)/pvdd
 let loss_rest_pct = 100 - de_pct - loss_lf_pct - loss_lo_pct - harmonics_pct - bank_loss_pct
 
 echo "pout_dbm = $&pout_dbm"
+echo "h2_dbm = $&h2_dbm"
+echo "h3_dbm = $&h3_dbm"
 echo "de_pct = $&de_pct"
 echo "pdc_mw = $&pdc_mw"
 echo "pvdd_mw = $&pvdd_mw"

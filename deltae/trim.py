@@ -12,8 +12,17 @@ from deltae import spice
 LAW_PATH = Path(__file__).resolve().with_name("detector_law.csv")
 FIT_POINTS = 5
 
+# A detector that moves less than this over the 16 codes is taken as stuck or saturated.
+# A working one moves 4.4 mV at slow_hot and 0.7 V and 7.5 mV at tt, four times this or more.
+DETECTOR_RESOLUTION_V = 1e-3
+
+# room for the optimum inside the bank
+BEST_CODE_LOWEST = 4
+BEST_CODE_HIGHEST = 11
+
 SWEEP_NAMES = ("det_v", "ivdd_ma", "de_pct", "von")
-POINT_NAMES = ("pout_dbm", "de_pct", "von", "von_signed", "vpeak", "pdc_mw", "pae_pct")
+POINT_NAMES = ("pout_dbm", "h2_dbm", "h3_dbm", "de_pct", "von", "von_signed", "vpeak", "pdc_mw",
+               "pae_pct")
 
 TrimError = spice.SpiceError
 
@@ -108,13 +117,36 @@ def sweep_estimates(readings, law, vdd):
     return estimates
 
 
+def procedure_code(readings, law, vdd):
+    """The procedure's code, or TrimError for a die that the bank cannot trim."""
+    estimates = sweep_estimates(readings, law, vdd)
+
+    det_v = [spice.reading(readings, code, "det_v") for code in spice.CODES]
+    movement = max(det_v) - min(det_v)
+    if movement < DETECTOR_RESOLUTION_V:
+        raise TrimError(f"det_v moves by {1000 * movement:.3g} mV over the 16 codes, less than the "
+                        f"detector's resolution of {1000 * DETECTOR_RESOLUTION_V:g} mV "
+                        f"(stuck or saturated detector)")
+
+    ends = (spice.CODES[0], spice.CODES[-1])
+    peak = int(np.argmax(estimates))
+    if peak in ends:
+        raise TrimError(f"the efficiency estimate peaks at end code {peak}, so the optimum "
+                        f"lies outside the bank")
+    chosen = pick_code(estimates)
+    if chosen in ends:
+        raise TrimError(f"the pick lands on end code {chosen} (largest estimate at code {peak}), "
+                        f"so the optimum lies outside the bank")
+    return chosen
+
+
 def true_efficiencies(readings):
     spice.check_sweep(readings)
     return [spice.reading(readings, code, "de_pct") for code in spice.CODES]
 
 
 def trim_figures(readings, law, vdd):
-    chosen = pick_code(sweep_estimates(readings, law, vdd))
+    chosen = procedure_code(readings, law, vdd)
     efficiencies = true_efficiencies(readings)
     best = pick_code(efficiencies)
     around = efficiencies[max(best - 1, 0):min(best + 1, spice.CODES[-1]) + 1]
@@ -125,7 +157,7 @@ def trim_figures(readings, law, vdd):
         "code_error": abs(chosen - best),
         "von": abs(spice.reading(readings, best, "von")),
         "de_spread_pp": max(around) - min(around),
-        "code_best_inside": int(spice.CODES[0] < best < spice.CODES[-1]),
+        "code_best_inside": int(BEST_CODE_LOWEST <= best <= BEST_CODE_HIGHEST),
         "de_span_pp": max(efficiencies) - worse_end,
     }
 
@@ -180,7 +212,7 @@ def command_trimmed(arguments):
 
     production_text, setup = search(arguments, spice.PRODUCTION, SWEEP_NAMES + POINT_NAMES, "production")
     sweep = spice.parse_readings(production_text, "sweep", SWEEP_NAMES)
-    chosen = pick_code(sweep_estimates(sweep, law, spice.PRODUCTION.vdd))
+    chosen = procedure_code(sweep, law, spice.PRODUCTION.vdd)
 
     # Same circuit text and seed as the production run, so the same die
     codes = sorted({chosen, spice.UNTRIMMED_CODE})

@@ -204,8 +204,12 @@ def case_points(name):
     ("sweep_good.txt", 7, 1),
     ("sweep_mirrored.txt", 8, 1),
     ("sweep_best_low.txt", 0, 0),
-    ("sweep_best_one.txt", 1, 1),
-    ("sweep_best_fourteen.txt", 14, 1),
+    ("sweep_best_one.txt", 1, 0),
+    ("sweep_best_three.txt", 3, 0),
+    ("sweep_best_four.txt", 4, 1),
+    ("sweep_best_eleven.txt", 11, 1),
+    ("sweep_best_twelve.txt", 12, 0),
+    ("sweep_best_fourteen.txt", 14, 0),
     ("sweep_best_high.txt", 15, 0),
 ])
 def test_best_code_inside_the_bank(case, best, inside):
@@ -232,6 +236,38 @@ def test_span_needs_both_end_codes():
         case_figures("sweep_failed_end.txt")
     with pytest.raises(TrimError, match="missing \\[11\\]"):
         case_figures("sweep_missing_code.txt")
+
+
+# Dies the bank cannot trim
+
+REFUSED_CASES = [
+    ("sweep_stuck_detector.txt", 7, "det_v moves by 0 mV over the 16 codes, less than the "
+                                    "detector's resolution of 1 mV"),
+    ("sweep_stuck_detector_mirrored.txt", 8, "det_v moves by 0 mV over the 16 codes"),
+    ("sweep_detector_below.txt", 7, "det_v moves by 0.95 mV over the 16 codes"),
+    ("sweep_estimate_rising.txt", 15, "estimate peaks at end code 15"),
+    ("sweep_estimate_falling.txt", 0, "estimate peaks at end code 0"),
+    ("sweep_pick_low.txt", 7, "pick lands on end code 0 \\(largest estimate at code 1\\)"),
+    ("sweep_pick_high.txt", 8, "pick lands on end code 15 \\(largest estimate at code 14\\)"),
+]
+
+
+@pytest.mark.parametrize("case, best, message", REFUSED_CASES)
+def test_procedure_refuses_untrimmable_dies(case, best, message):
+    readings = spice.parse_readings(case_text(case), "sweep", trim.SWEEP_NAMES)
+    law = trim.load_law(CASES / "law_linear.csv")
+    with pytest.raises(TrimError, match=message):
+        trim.procedure_code(readings, law, 0.8)
+    with pytest.raises(TrimError, match=message):
+        trim.trim_figures(readings, law, 0.8)
+
+    # The bench's own best code, from the true efficiency, is never refused
+    assert trim.pick_code(trim.true_efficiencies(readings)) == best
+
+
+def test_detector_just_above_its_resolution_is_trimmed():
+    readings = spice.parse_readings(case_text("sweep_detector_above.txt"), "sweep", trim.SWEEP_NAMES)
+    assert trim.procedure_code(readings, trim.load_law(CASES / "law_linear.csv"), 0.8) == 7
 
 
 def test_trim_gain_at_the_row_point():
@@ -309,6 +345,14 @@ def test_bad_chain_decks_are_refused(tmp_path, old, new, message):
         spice.read_measure_block(chain_deck(tmp_path, CHAIN_DECK.replace(old, new)))
 
 
+def test_chain_deck_defines_and_prints_the_figures():
+    measure = spice.read_measure_block(spice.CHAIN_DECK_PATH)
+    spice.check_defined(measure, trim.SWEEP_NAMES + trim.POINT_NAMES, spice.CHAIN_DECK_PATH)
+    text = spice.CHAIN_DECK_PATH.read_text()
+    for name in ("pout_dbm", "h2_dbm", "h3_dbm"):
+        assert f'echo "{name} = $&{name}"' in text
+
+
 def test_code_alters_put_the_msb_on_vt3():
     assert spice.code_alters(5, 1.2) == ["alter Vt3 dc=0.0", "alter Vt2 dc=1.2",
                                          "alter Vt1 dc=0.0", "alter Vt0 dc=1.2"]
@@ -339,6 +383,53 @@ def test_row_deck_has_the_production_circuit(tmp_path):
     assert sweep.split(".control")[0] == row.split(".control")[0]
     assert "option temp=85.0" in row and "alter Vdd dc=0.7" in row
     assert row.count("tran 2p 44n 0 2p") == 2
+
+
+# Harmonic measure
+
+KNOWN_WAVE = """* rf_out with known harmonics
+Vfirst rf_out n1 sin(0 0.5 2.44e9)
+Vsecond n1 n2 sin(0 0.1 4.88e9 0 0 90)
+Vthird n2 0 sin(0 0.02 7.32e9 0 0 30)
+Rload rf_out 0 50
+"""
+
+
+def needed_lines(block, names):
+    """Lines of the measure block that the named figures depend on, in their order."""
+    defined = []
+    for line in block:
+        words = line.replace("=", " = ").split()
+        if len(words) >= 2 and words[0].lower() == "let":
+            defined.append(words[1])
+        elif len(words) >= 3 and words[0].lower() in ("meas", "measure"):
+            defined.append(words[2])
+        else:
+            defined.append(None)
+
+    needed = set(names)
+    kept = []
+    for line, name in reversed(list(zip(block, defined))):
+        if name in needed:
+            kept.append(line)
+            needed |= set(re.findall(r"[A-Za-z_]\w*", line))
+    return kept[::-1]
+
+
+def test_harmonic_measure_reads_a_known_wave(tmp_path):
+    _, tran, block = spice.read_measure_block(spice.CHAIN_DECK_PATH)
+    names = ("pout_dbm", "h2_dbm", "h3_dbm")
+    fields = " ".join(f"{name}=$&{name}" for name in names)
+    deck = [KNOWN_WAVE, ".control", tran, *needed_lines(block, names),
+            f'echo "wave {fields}"', f'echo "{spice.END_MARK}"', ".endc", ".end"]
+    text = spice.run_ngspice("\n".join(deck) + "\n", tmp_path, "wave", "set num_threads=1\n", 1, 27.0)
+
+    line, = [line for line in text.splitlines() if line.startswith("wave ")]
+    measured = {name: float(value) for name, value in (word.split("=") for word in line.split()[1:])}
+
+    # Peak amplitude A into 50 ohm is A^2/100 W
+    for name, amplitude in zip(names, (0.5, 0.1, 0.02)):
+        assert measured[name] == pytest.approx(10 * math.log10(1000 * amplitude ** 2 / 100), abs=0.01)
 
 
 # ngspice log and start-up file
@@ -449,8 +540,8 @@ def test_cli_trimmed_prints_the_row_figures():
     result = trim_cli("trimmed", "sweep_good.txt")
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout) == {
-        "code_chosen": "6", "pout_dbm": "4.1", "de_pct": "41.2", "von": "0.031",
-        "von_signed": "-0.031", "vpeak": "2.95", "pdc_mw": "9.8", "pae_pct": "33",
+        "code_chosen": "6", "pout_dbm": "4.1", "h2_dbm": "-11.2", "h3_dbm": "-25.6", "de_pct": "41.2",
+        "von": "0.031", "von_signed": "-0.031", "vpeak": "2.95", "pdc_mw": "9.8", "pae_pct": "33",
         "von_untrimmed": "0.072", "trim_gain_pp": "0.5", "die_shift_mv": "0"}
 
 
@@ -495,6 +586,22 @@ def test_cli_stops_on_bad_readings(command, case, message):
     assert result.returncode != 0
     assert result.stdout == ""
     assert re.search(f"^deltae.trim {command}: error: .*{message}", result.stderr), result.stderr
+
+
+@pytest.mark.parametrize("command", ["trim", "trimmed"])
+@pytest.mark.parametrize("case, best, message", REFUSED_CASES)
+def test_cli_refuses_untrimmable_dies(command, case, best, message):
+    result = trim_cli(command, case)
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert re.search(f"^deltae.trim {command}: error: .*{message}", result.stderr), result.stderr
+
+
+def test_cli_trims_a_detector_just_above_its_resolution():
+    result = trim_cli("trim", "sweep_detector_above.txt")
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["code_chosen"] == "7"
+    assert figures(result.stdout)["code_best"] == "7"
 
 
 def test_cli_trimmed_refuses_unexpected_row_codes():
