@@ -1,7 +1,11 @@
 """Prints the 16-code table at tt as reStructuredText (doc/code_table.rst)."""
 
+import argparse
 import sys
+import textwrap
 from pathlib import Path
+
+import numpy as np
 
 from deltae import model, spice, trim
 
@@ -19,11 +23,53 @@ def run(workdir):
                              *spice.run_temps(spice.PRODUCTION, analyses))
 
     blocks = model.characterise(workdir, bench.header, bench.netlist, init, {"production": spice.PRODUCTION})
-    de, von = model.code_table(blocks["production"])
-    return text, (de[:, 0], von[:, 0])
+    production = blocks["production"]
+    de, von = model.code_table(production)
+    return text, (de[:, 0], von[:, 0]), model.bank_capacitance(production)
 
 
-def table(text, law_path=trim.LAW_PATH, modelled=None):
+def held_loss(efficiency, capacitance, held, shift):
+    """Efficiency lost by a die whose drain carries shift (F) more than the table's and that keeps
+    the held code, against its own code where the bank takes the shift back. The die at the held
+    code runs as the table does at the capacitance plus the shift. None where that falls outside
+    the table."""
+    moved = capacitance[held] + shift
+    if moved < capacitance[0] or moved > capacitance[-1]:
+        return None
+    return efficiency[held] - float(np.interp(moved, capacitance, efficiency))
+
+
+def reach_paragraph(efficiency, capacitance, best):
+    low, high = model.bank_reach(capacitance, best)
+    femto = 1e15
+    sentences = [
+        "The bank column is the capacitance that each code adds to the drain, from the model's block "
+        "run of the bank at each code, because the chain does not measure it.",
+        f"From the best code, {best}, the bank takes up {femto * high:.1f} fF more drain capacitance than "
+        f"extracted (code {best} less code 0) and {femto * low:.1f} fF less (code 15 less code {best}).",
+        f"A die moved by either amount and trimmed to the end code runs as code {best} does here."]
+    for side, shift, own in (("more", high, 0), ("less", -low, 15)):
+        moved = capacitance[best] + shift
+        loss = held_loss(efficiency, capacitance, best, shift)
+        if loss is None:
+            edge = capacitance[-1] if shift > 0 else capacitance[0]
+            edge_loss = held_loss(efficiency, capacitance, best, edge - capacitance[best])
+            sentences.append(f"If the die with {femto * abs(shift):.1f} fF {side} keeps code {best}, its "
+                             f"bank runs at {femto * moved:.1f} fF, outside the table. At the table's edge, "
+                             f"{femto * abs(edge - capacitance[best]):.1f} fF {side}, it loses "
+                             f"{edge_loss:.2f} points, which a trim restores to within a step.")
+        else:
+            position = float(np.interp(moved, capacitance, spice.CODES))
+            sentences.append(f"If the die with {femto * abs(shift):.1f} fF {side} keeps code {best}, it "
+                             f"runs as the table does at {femto * moved:.1f} fF (code {position:.1f}) and "
+                             f"loses {loss:.2f} points of drain efficiency against code {own}.")
+    sentences.append("Note that this reads a moved die as the extracted die at the code of the same "
+                     "capacitance, so that code's bank loss stands in for the loss of the extra "
+                     "capacitance.")
+    return textwrap.wrap(" ".join(sentences), 95) + [""]
+
+
+def table(text, law_path=trim.LAW_PATH, modelled=None, capacitance=None):
     readings = spice.parse_readings(text, "table", NAMES)
     spice.check_sweep(readings)
     law = trim.load_law(law_path)
@@ -58,6 +104,11 @@ def table(text, law_path=trim.LAW_PATH, modelled=None):
                   ""]
         rule += "  ==========  =========="
         heading += "  model DE %  model v_on"
+    if capacitance is not None:
+        capacitance = np.asarray(capacitance, dtype=float)
+        lines += reach_paragraph(trim.true_efficiencies(readings), capacitance, best)
+        rule += "  ======="
+        heading += "  bank fF"
     lines += [rule, heading, rule]
     for code, estimate in zip(spice.CODES, estimates):
         value = {name: spice.reading(readings, code, name) for name in NAMES}
@@ -65,15 +116,21 @@ def table(text, law_path=trim.LAW_PATH, modelled=None):
                 f"{value['von_signed']:>+9.3f}  {value['bank_loss_pct']:>11.3f}")
         if modelled:
             line += f"  {modelled[0][code]:>10.3f}  {modelled[1][code]:>+10.3f}"
+        if capacitance is not None:
+            line += f"  {1e15 * capacitance[code]:>7.1f}"
         lines.append(line)
     lines.append(rule)
     return "\n".join(lines) + "\n"
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m deltae.code_table",
+                                     description="The 16-code table at tt, as reStructuredText.")
+    parser.add_argument("--workdir", default="build/code_table", help="folder for the ngspice runs")
+    arguments = parser.parse_args(argv)
     try:
-        text, modelled = run(Path("build/code_table"))
-        print(table(text, modelled=modelled), end="")
+        text, modelled, capacitance = run(Path(arguments.workdir))
+        print(table(text, modelled=modelled, capacitance=capacitance), end="")
     except (trim.TrimError, OSError) as error:
         print(f"deltae.code_table: error: {error}", file=sys.stderr)
         return 1

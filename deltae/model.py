@@ -327,17 +327,21 @@ class Network:
     loss_g: float
     bank_r: float
     bank_c: float
+    extra_c: float = 0.0
 
 
 def series_rc(admittance, what):
+    if not admittance:
+        raise ModelError(f"{what} is no lossy capacitance: its admittance is zero")
     impedance = 1 / admittance
     if impedance.imag >= 0 or impedance.real < 0:
         raise ModelError(f"{what} is no lossy capacitance: {admittance:.4g} S")
     return impedance.real, -1 / (OMEGA * impedance.imag)
 
 
-def network(blocks, code, scale=1.0):
-    """The class-E network at code, the bank's switched capacitance scaled by scale."""
+def network(blocks, code, scale=1.0, extra=0.0):
+    """The class-E network at code, the bank's switched capacitance scaled by scale and a
+    fixed capacitance extra (F, either sign) added on the drain."""
     # Lo and Cb apart from the reactance at f0 and 2 f0: X = w L - 1/(w C)
     x1, x2 = blocks.output.imag, blocks.output_2f0
     reactance_l = (x2 - x1 / 2) / 1.5
@@ -357,7 +361,14 @@ def network(blocks, code, scale=1.0):
                    transfer_ohm=abs(blocks.transfer),
                    loss_g=blocks.bank[0].real,
                    bank_r=bank_r,
-                   bank_c=bank_c * scale)
+                   bank_c=bank_c * scale,
+                   extra_c=extra)
+
+
+def bank_capacitance(blocks):
+    """Switched capacitance that each code adds to the drain, the C of the bank's series R and C."""
+    return np.array([0.0] + [series_rc(blocks.bank[code] - blocks.bank[0], f"the bank step to code {code}")[1]
+                             for code in spice.CODES[1:]])
 
 
 class Switch:
@@ -470,7 +481,10 @@ def network_matrices(net, conductance, gate_slope, c_ground, c_gd):
     slices = len(conductance)
     a = np.zeros((slices, size, size))
     b = np.zeros((slices, size))
-    c_drain = c_ground + c_gd
+    c_drain = c_ground + c_gd + net.extra_c
+    if np.min(c_drain) <= 0:
+        raise ModelError(f"the drain capacitance falls to {np.min(c_drain) * 1e15:.1f} fF with "
+                         f"{net.extra_c * 1e15:+.1f} fF added")
 
     # Lf di/dt = vdd - v - Rf i
     a[:, FEED, FEED] = -net.feed_r / net.feed_l
@@ -591,7 +605,7 @@ def turn_on_voltage(time, drain, gate_edges, vth):
 
 # Codes, spread and yield
 
-def code_table(blocks, scales=(1.0,)):
+def code_table(blocks, scales=(1.0,), extra=0.0):
     """Drain efficiency and turn-on voltage at every code and switched-capacitance scale."""
     switch = Switch(blocks)
     de = np.empty((len(spice.CODES), len(scales)))
@@ -601,7 +615,7 @@ def code_table(blocks, scales=(1.0,)):
             if code == 0 and index:
                 de[0, index], von[0, index] = de[0, 0], von[0, 0]
                 continue
-            solution = solve(blocks, network(blocks, code, scale), switch)
+            solution = solve(blocks, network(blocks, code, scale, extra), switch)
             de[code, index], von[code, index] = solution.de_pct, solution.von
     return de, von
 
@@ -629,22 +643,78 @@ def die_scales(rng, dies):
     return scales
 
 
-def trim_yield(production_de, corner_von, scales=SCALES, dies=DIES, seed=SEED):
-    """Share of dies whose turn-on voltage at the corner stays within the window, each
-    trimmed on the production table and its code held."""
+def die_efficiencies(production_de, scales=SCALES, dies=DIES, seed=SEED):
+    """Capacitance scale and production efficiency at every code, for each modelled die."""
     spread = die_scales(np.random.default_rng(seed), dies)
     if spread.min() < scales[0] or spread.max() > scales[-1]:
         raise ModelError(f"a die's capacitance scale {spread.min():.3f} to {spread.max():.3f} "
                          f"leaves the table ({scales[0]:g} to {scales[-1]:g})")
+    efficiency = np.array([[np.interp(die[code], scales, production_de[code]) for code in spice.CODES]
+                           for die in spread])
+    return spread, efficiency
+
+
+def trim_yield(production_de, corner_von, scales=SCALES, dies=DIES, seed=SEED):
+    """Share of dies whose turn-on voltage at the corner stays within the window, each
+    trimmed on the production table and its code held."""
+    spread, efficiencies = die_efficiencies(production_de, scales, dies, seed)
     inside = 0
     codes = []
-    for die in spread:
-        efficiency = [np.interp(die[code], scales, production_de[code]) for code in spice.CODES]
+    for die, efficiency in zip(spread, efficiencies):
         code = trim.pick_code(efficiency)
         von = np.interp(die[code], scales, corner_von[code])
         inside += abs(von) <= ZVS_WINDOW_V
         codes.append(code)
     return 100.0 * inside / dies, np.bincount(codes, minlength=len(spice.CODES))
+
+
+def optimum_spread(production_de, capacitance, scales=SCALES, dies=DIES, seed=SEED):
+    """One sigma of the dies' optimum over the capacitor spread, in codes and in farads of the
+    nominal bank. The optimum is the vertex that the pick rounds."""
+    _, efficiencies = die_efficiencies(production_de, scales, dies, seed)
+    vertices = np.array([trim.fit_vertex(efficiency) for efficiency in efficiencies], dtype=float)
+    if np.any(np.isnan(vertices)):
+        raise ModelError("a modelled die's efficiency has no peak over the codes")
+    optimum_c = np.interp(vertices, spice.CODES, capacitance)
+    return float(np.std(vertices)), float(np.std(optimum_c))
+
+
+# Reach of the bank
+
+def bank_reach(capacitance, code):
+    """Drain capacitance (F) that the bank can take up from code: how much less than designed
+    (the codes above) and how much more (the codes below)."""
+    capacitance = np.asarray(capacitance, dtype=float)
+    if capacitance.shape != (len(spice.CODES),) or not np.all(np.isfinite(capacitance)):
+        raise ModelError(f"the bank needs a finite capacitance at each of the {len(spice.CODES)} codes")
+    if np.any(np.diff(capacitance) <= 0):
+        raise ModelError("the bank's capacitance does not rise with the code")
+    if code not in spice.CODES:
+        raise ModelError(f"code {code} is not a code of the bank")
+    return capacitance[-1] - capacitance[code], capacitance[code] - capacitance[0]
+
+
+def held_loss(efficiency, held):
+    """Points of efficiency that a die loses at the held code against its own pick, and that pick."""
+    efficiency = np.asarray(efficiency, dtype=float)
+    if efficiency.shape != (len(spice.CODES),):
+        raise ModelError(f"the held loss needs an efficiency at each of the {len(spice.CODES)} codes")
+    if held not in spice.CODES:
+        raise ModelError(f"code {held} is not a code of the bank")
+    own = trim.pick_code(efficiency)
+    return float(efficiency[own] - efficiency[held]), own
+
+
+def reach_figures(blocks, code):
+    """The bank's reach from code, and the efficiency that a die moved by it loses with code held."""
+    low, high = bank_reach(bank_capacitance(blocks), code)
+    figures = {"reach_low_ff": 1e15 * low, "reach_high_ff": 1e15 * high}
+    for side, extra in (("low", -low), ("high", high)):
+        de, _ = code_table(blocks, extra=extra)
+        loss, own = held_loss(de[:, 0], code)
+        figures[f"code_{side}"] = own
+        figures[f"held_loss_{side}_pp"] = loss
+    return figures
 
 
 # Characterisation
@@ -714,13 +784,17 @@ def command_bench(arguments):
     code = trim.pick_code(production_de[:, nominal])
     model = solve(at_corner, network(at_corner, code))
     yield_pct, codes = trim_yield(production_de, corner_von)
+    spread_codes, spread_c = optimum_spread(production_de, bank_capacitance(production))
 
     figures = {"code_model": code,
                "de_model_pct": model.de_pct,
                "pout_model_dbm": model.pout_dbm,
                "von_model": model.von,
                "vpeak_model": model.vpeak,
-               "yield_pct": yield_pct}
+               "yield_pct": yield_pct,
+               **reach_figures(production, code),
+               "spread_codes": spread_codes,
+               "spread_ff": 1e15 * spread_c}
     if setup:
         chain = chain_run(setup, corner, code)
         figures.update({"de_chain_pct": chain["de_pct"],
@@ -733,6 +807,8 @@ def command_bench(arguments):
     print("model at the corner, nominal capacitors: code, drain efficiency %, turn-on voltage V")
     for number in spice.CODES:
         print(f"  code {number:2d}: {corner_de[number, nominal]:7.3f} {corner_von[number, nominal]:+7.3f}")
+    print("bank's switched capacitance at the production point, fF: "
+          + " ".join(f"{value * 1e15:.1f}" for value in bank_capacitance(production)))
     print("codes the production trim gives the modelled dies: "
           + " ".join(f"{number}:{count}" for number, count in enumerate(codes) if count))
     return figures

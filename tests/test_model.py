@@ -107,17 +107,18 @@ def test_gate_held_still_gives_the_dc_divider():
     assert solution.pdc_mw == pytest.approx(1000 * 0.8 ** 2 / (feed_r + 1 / G_SWITCH), rel=1e-9)
 
 
-def test_gate_sine_through_cgd_gives_the_phasor_solution():
+@pytest.mark.parametrize("extra", [0.0, 150e-15, -150e-15])
+def test_gate_sine_through_cgd_gives_the_phasor_solution(extra):
     amplitude = 0.5
     edges = np.arange(model.SLICES + 1) / model.SLICES
     blocks = linear_blocks(1.0 + amplitude * np.sin(2 * math.pi * edges), vth=1.1)
-    net = model.network(blocks, 5)
+    net = model.network(blocks, 5, extra=extra)
     solution = model.solve(blocks, net)
 
     def series(*parts):
         return 1 / sum(parts)
 
-    admittance = (G_SWITCH + 1j * OMEGA * C_TOTAL + 1 / (FEED + model.BOND_OHM)
+    admittance = (G_SWITCH + 1j * OMEGA * (C_TOTAL + extra) + 1 / (FEED + model.BOND_OHM)
                   + series(OUT_R, 1j * OMEGA * OUT_L, 1 / (1j * OMEGA * OUT_C))
                   + series(1 / LOSS_G, 1 / (1j * OMEGA * model.LOSS_BLOCK_F))
                   + BANK_STEP)
@@ -132,6 +133,13 @@ def test_gate_sine_through_cgd_gives_the_phasor_solution():
 
     out = expected * series(OUT_R, 1j * OMEGA * OUT_L, 1 / (1j * OMEGA * OUT_C))
     assert solution.pout_mw == pytest.approx(1000 * 0.5 * abs(out) ** 2 * 40.0 ** 2 / 50, rel=5e-3)
+
+
+def test_extra_capacitance_cannot_take_the_drain_below_zero():
+    edges = np.arange(model.SLICES + 1) / model.SLICES
+    blocks = linear_blocks(1.0 + 0.5 * np.sin(2 * math.pi * edges), vth=1.1)
+    with pytest.raises(ModelError, match="drain capacitance falls to"):
+        model.solve(blocks, model.network(blocks, 5, extra=-1.1 * C_TOTAL))
 
 
 def test_gate_moves_with_the_drain_away_from_its_reference():
@@ -177,6 +185,110 @@ def test_yield_counts_dies_within_the_window():
     assert model.trim_yield(production_de, outside, dies=50)[0] == 0
     _, codes = model.trim_yield(production_de, inside, dies=50)
     assert codes[6] == 50
+
+
+def made_up_efficiency(capacitance, optimum, width=100e-15):
+    """Production table whose efficiency at each code and scale depends only on the switched
+    capacitance, peaking where it equals optimum."""
+    switched = capacitance[:, None] * model.SCALES[None, :]
+    return 40 - ((switched - optimum) / width) ** 2
+
+
+def test_capacitor_spread_moves_the_optimum_by_the_mim_sigma():
+    step = 35e-15
+    capacitance = step * np.arange(16)
+    spread_codes, spread_c = model.optimum_spread(made_up_efficiency(capacitance, 7.5 * step), capacitance)
+    # a die whose units are all s times larger peaks at 7.5 / s
+    assert spread_codes == pytest.approx(7.5 * model.MIM_GLOBAL_SIGMA, rel=0.08)
+    assert spread_c == pytest.approx(spread_codes * step, rel=1e-6)
+
+    low_codes, _ = model.optimum_spread(made_up_efficiency(capacitance, 2.5 * step), capacitance)
+    assert low_codes == pytest.approx(spread_codes / 3, rel=0.1)
+
+
+# Reach of the bank
+
+def stepped_blocks(capacitance, series_r=6.0):
+    """Linear blocks whose bank adds the given capacitance at each code through series_r."""
+    blocks = linear_blocks(1.0 + 0.5 * np.sin(2 * math.pi * np.arange(model.SLICES + 1) / model.SLICES),
+                           vth=1.1)
+    bank = tuple(complex(LOSS_G, 0.0) + (1 / complex(series_r, -1 / (OMEGA * value)) if value else 0)
+                 for value in capacitance)
+    return model.replace(blocks, bank=bank)
+
+
+def test_bank_capacitance_comes_back_from_its_admittance():
+    capacitance = 30e-15 * np.arange(16) + 2e-15 * (np.arange(16) >= 8)
+    assert model.bank_capacitance(stepped_blocks(capacitance)) == pytest.approx(capacitance, rel=1e-9)
+
+
+def test_bank_capacitance_refuses_a_step_that_is_no_capacitance():
+    blocks = stepped_blocks(30e-15 * np.arange(16))
+    bank = list(blocks.bank)
+    bank[4] = bank[0] + 1 / complex(6.0, 300.0)
+    with pytest.raises(ModelError, match="bank step to code 4 is no lossy capacitance"):
+        model.bank_capacitance(model.replace(blocks, bank=tuple(bank)))
+    bank[4] = bank[0]
+    with pytest.raises(ModelError, match="bank step to code 4 is no lossy capacitance"):
+        model.bank_capacitance(model.replace(blocks, bank=tuple(bank)))
+
+
+@pytest.mark.parametrize("code, low, high", [(7, 8 * 35e-15, 7 * 35e-15), (2, 13 * 35e-15, 2 * 35e-15),
+                                             (12, 3 * 35e-15, 12 * 35e-15)])
+def test_reach_of_a_bank_of_known_steps(code, low, high):
+    capacitance = 35e-15 * np.arange(16)
+    assert model.bank_reach(capacitance, code) == pytest.approx((low, high), rel=1e-12)
+
+
+def test_reach_follows_an_uneven_step():
+    capacitance = 30e-15 * np.arange(16)
+    capacitance[8:] += 15e-15
+    low, high = model.bank_reach(capacitance, 8)
+    assert (low, high) == pytest.approx((210e-15, 255e-15), rel=1e-12)
+    assert low + high == pytest.approx(capacitance[-1], rel=1e-12)
+
+
+@pytest.mark.parametrize("capacitance, code, message", [
+    (35e-15 * np.arange(15), 7, "each of the 16 codes"),
+    (np.where(np.arange(16) == 9, np.nan, 35e-15 * np.arange(16)), 7, "finite capacitance"),
+    (35e-15 * np.minimum(np.arange(16), 10), 7, "does not rise"),
+    (35e-15 * np.arange(16), 16, "code 16 is not a code"),
+])
+def test_reach_refuses_a_bank_it_cannot_read(capacitance, code, message):
+    with pytest.raises(ModelError, match=message):
+        model.bank_reach(capacitance, code)
+
+
+@pytest.mark.parametrize("peak, held, loss", [(9, 5, 4.0), (2, 6, 4.0), (9, 9, 0.0), (2, 0, 1.0)])
+def test_held_loss_on_a_parabola(peak, held, loss):
+    efficiency = 40 - (np.arange(16) - peak) ** 2 / 4
+    assert model.held_loss(efficiency, held) == (pytest.approx(loss, abs=1e-12), peak)
+
+
+def test_held_loss_of_a_die_whose_optimum_left_the_bank():
+    rising = 30 + np.arange(16) / 2
+    assert model.held_loss(rising, 7) == (pytest.approx(4.0, abs=1e-12), 15)
+    assert model.held_loss(rising[::-1], 7) == (pytest.approx(3.5, abs=1e-12), 0)
+
+
+def test_held_loss_refuses_a_missing_or_broken_efficiency():
+    with pytest.raises(ModelError, match="each of the 16 codes"):
+        model.held_loss(np.full(15, 40.0), 3)
+    with pytest.raises(ModelError, match="not a code"):
+        model.held_loss(np.full(16, 40.0), -1)
+    with pytest.raises(spice.SpiceError, match="not finite"):
+        model.held_loss(np.where(np.arange(16) == 3, np.nan, 40.0), 3)
+
+
+def test_reach_figures_move_the_die_by_the_reach():
+    capacitance = 35e-15 * np.arange(16)
+    blocks = stepped_blocks(capacitance)
+    figures = model.reach_figures(blocks, 6)
+    assert figures["reach_low_ff"] == pytest.approx(9 * 35, rel=1e-9)
+    assert figures["reach_high_ff"] == pytest.approx(6 * 35, rel=1e-9)
+    for side, extra in (("low", -9 * 35e-15), ("high", 6 * 35e-15)):
+        de, _ = model.code_table(blocks, extra=extra)
+        assert figures[f"held_loss_{side}_pp"] == pytest.approx(de[figures[f"code_{side}"], 0] - de[6, 0])
 
 
 # Block-run files
@@ -272,6 +384,61 @@ def test_bench_command_reports_a_garbled_file_and_fails(tmp_path, capsys):
     status = model.main(["bench", "--blocks", str(folder), "--vdd", "0.8", "--vdrv", "1.2", "--temp", "27"])
     assert status == 1
     assert "error:" in capsys.readouterr().err
+
+
+def chain_table_text(efficiency):
+    """Chain readings of a die whose estimate equals its efficiency (law_linear.csv, 0.8 V, 5 mA)."""
+    return "".join(f"table code={code} det_v={value / 250:.8g} ivdd_ma=5 de_pct={value:.8g} "
+                   f"von_signed=+1.2 bank_loss_pct=1.0 pout_dbm=4.0\n"
+                   for code, value in enumerate(efficiency))
+
+
+@pytest.mark.parametrize("peak, more, less, loss_more, loss_less", [
+    (5, 150, 300, "loses 6.25 points of drain efficiency against code 0",
+     "outside the table. At the table's edge, 150.0 fF less, it loses 6.25 points"),
+    (10, 300, 150, "outside the table. At the table's edge, 150.0 fF more, it loses 6.25 points",
+     "loses 6.25 points of drain efficiency against code 15"),
+])
+def test_code_table_reads_the_reach_off_the_table(peak, more, less, loss_more, loss_less):
+    from deltae import code_table
+    from test_trim import CASES
+
+    codes = np.arange(16)
+    efficiency = 40 - (codes - peak) ** 2 / 4
+    modelled = (efficiency, np.full(16, 1.25))
+    text = code_table.table(chain_table_text(efficiency), CASES / "law_linear.csv", modelled, 30e-15 * codes)
+    prose = " ".join(text.split())
+    assert f"takes up {more:.1f} fF more drain capacitance than extracted" in prose
+    assert f"and {less:.1f} fF less (code 15 less code {peak})" in prose
+    held_more = prose.split("fF more keeps")[1].split("fF less keeps")[0]
+    assert held_more.startswith(f" code {peak}, ") and loss_more in held_more
+    assert loss_less in prose.split("fF less keeps")[1]
+
+    rows = [line for line in text.splitlines() if line.startswith("  ")]
+    assert [float(row.split()[-1]) for row in rows] == pytest.approx(30 * codes)
+    rules = [line for line in text.splitlines() if line.startswith("====  ")]
+    assert len(rules) == 3 and all(len(rule) == len(rules[0]) for rule in rules)
+
+
+def test_code_table_interpolates_between_codes():
+    from deltae import code_table
+
+    capacitance = 30e-15 * np.arange(16)
+    efficiency = 40 - np.abs(np.arange(16) - 4.0)
+    # 45 fF more at code 4 runs at 165 fF, halfway between codes 5 and 6
+    assert code_table.held_loss(efficiency, capacitance, 4, 45e-15) == pytest.approx(1.5)
+    assert code_table.held_loss(efficiency, capacitance, 4, -45e-15) == pytest.approx(1.5)
+    assert code_table.held_loss(efficiency, capacitance, 4, -121e-15) is None
+    assert code_table.held_loss(efficiency, capacitance, 4, 331e-15) is None
+
+
+def test_code_table_refuses_a_bank_column_that_misses_a_code():
+    from deltae import code_table
+    from test_trim import CASES
+
+    efficiency = 40 - (np.arange(16) - 7) ** 2 / 4
+    with pytest.raises(ModelError, match="each of the 16 codes"):
+        code_table.table(chain_table_text(efficiency), CASES / "law_linear.csv", None, 30e-15 * np.arange(15))
 
 
 def test_code_table_sets_the_model_beside_the_chain():
