@@ -11,9 +11,11 @@ XCb load_mid rf_out cap_cmim w=82u l=82u
 XCout rf_out vss cparasitic c=15f
 .ends load_network
 
-* finite DC feed
+* finite DC feed: a shorter feed asks for more shunt capacitance, and
+* 5.5 nH puts the efficiency peak at code 7 or 8 of the drawn bank at
+* every corner; 7.5 nH left it at code 3 (design notes)
 .subckt dc_feed vdd drain
-XLf vdd drain coil l=7.5n
+XLf vdd drain coil l=5.5n
 .ends dc_feed
 
 * input match, driver load and interstage

@@ -6,11 +6,12 @@ XMH1 nh nh vss vss sg13_hv_nmos w=5u l=0.45u ng=1
 XMH2 nh nh vss vss sg13_hv_nmos w=5u l=0.45u ng=1
 XMH3 nh nh vss vss sg13_hv_nmos w=5u l=0.45u ng=1
 XMH4 nh nh vss vss sg13_hv_nmos w=5u l=0.45u ng=1
-* About 560 ohm: 0.4 mA, so the bias sits about 0.35 V above the switch
+* About 420 ohm: 0.46 mA, so the bias sits about 0.4 V above the switch
 * threshold and moves with it. The gate's capacitance collapses below
 * threshold, so the high bias buys the on-state overdrive that the driver
-* cannot give in swing, and the gate's lowest point stays near -0.2 V.
-XRH1 vdrv nh vss rppd w=2u l=4u
+* cannot give in swing, and it lifts the gate's lowest point, which sets
+* the drain-to-gate voltage into a mismatched load at code 0.
+XRH1 vdrv nh vss rppd w=2u l=2.8u
 * 1 pF against the replica's RF ripple
 XCH nh vss cap_cmim w=26u l=26u
 * 10 kohm feed: sw_gate recovers from the RF turn-on dip in about 25 ns
@@ -18,9 +19,12 @@ XRHF nh sw_gate vss rppd w=0.5u l=20u
 
 * driver replica, one 2 um finger
 XML1 nl nl vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-* about 27 kohm: 25 uA, so the 100-finger driver idles near 2.5 mA and
-* runs close to class C, its current rising with the drive
-XRL1 vdrv nl vss rppd w=0.5u l=80u
+* about 18 kohm from the switch replica's node: 25 uA, so the 100-finger
+* driver idles near 2.7 mA and runs close to class C, its current rising
+* with the drive. Fed from nh, which sits above the hv threshold, the
+* current follows process rather than vdrv, so the slow corners keep
+* their drive and the fast corners gain less of it.
+XRL1 nh nl vss rppd w=0.5u l=52u
 XCL nl vss cap_cmim w=26u l=26u
 * 20 kohm feed, light against the resonant driver gate
 XRLF nl drv_gate vss rppd w=0.5u l=44u
