@@ -4,6 +4,7 @@ import argparse
 import math
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -58,41 +59,94 @@ def pick_code(values):
 
 # Detector law
 
+LAW_HEADER = "det_v,pout_mw"
+FACTOR_HEADER = "code,factor"
+
+
+class Law(NamedTuple):
+    det_v: np.ndarray
+    pout_mw: np.ndarray
+    factors: tuple
+
+
+def check_factors(factors, where="the factor table"):
+    """(code, factor) pairs as a tuple by code: one finite, positive factor for each code."""
+    codes = [code for code, _ in factors]
+    doubled = sorted({code for code in codes if codes.count(code) > 1})
+    if doubled:
+        raise TrimError(f"{where}: code {doubled[0]} is given twice")
+    outside = [code for code in codes if code not in spice.CODES]
+    if outside:
+        raise TrimError(f"{where}: code {outside[0]} is outside 0..15")
+    missing = [code for code in spice.CODES if code not in codes]
+    if missing:
+        raise TrimError(f"{where}: {len(codes)} of 16 codes, missing {missing}")
+    by_code = dict(factors)
+    for code in spice.CODES:
+        if not (math.isfinite(by_code[code]) and by_code[code] > 0):
+            raise TrimError(f"{where}: the factor of code {code} is {by_code[code]:g}, "
+                            f"not finite and positive")
+    return tuple(float(by_code[code]) for code in spice.CODES)
+
+
+def table_rows(path, rows):
+    parsed = []
+    for row in rows:
+        try:
+            pair = tuple(float(field) for field in row.split(","))
+        except ValueError:
+            raise TrimError(f"{path}: unreadable row '{row}'") from None
+        if len(pair) != 2:
+            raise TrimError(f"{path}: unreadable row '{row}'")
+        parsed.append(pair)
+    return parsed
+
+
 def load_law(path=LAW_PATH):
+    """The law and its per-code factors from the detector table."""
     path = Path(path)
     if not path.is_file():
         raise TrimError(f"detector table {path} does not exist (python3 -m deltae.detector_law makes it)")
 
     rows = [line.strip() for line in path.read_text().splitlines()]
-    rows = [line for line in rows if line and not line.startswith("#")]
-    if not rows or rows[0].replace(" ", "") != "det_v,pout_mw":
-        raise TrimError(f"{path}: the first row must be the header det_v,pout_mw")
+    rows = [line.replace(" ", "") for line in rows if line and not line.startswith("#")]
+    if not rows or rows[0] != LAW_HEADER:
+        raise TrimError(f"{path}: the first row must be the header {LAW_HEADER}")
+    split = rows.index(FACTOR_HEADER) if FACTOR_HEADER in rows else len(rows)
 
-    pairs = []
-    for row in rows[1:]:
-        fields = row.split(",")
-        try:
-            pair = tuple(float(field) for field in fields)
-        except ValueError:
-            raise TrimError(f"{path}: unreadable row '{row}'") from None
-        if len(pair) != 2 or not all(math.isfinite(value) for value in pair):
+    pairs = table_rows(path, rows[1:split])
+    for row, pair in zip(rows[1:split], pairs):
+        if not all(math.isfinite(value) for value in pair):
             raise TrimError(f"{path}: unreadable row '{row}'")
-        pairs.append(pair)
-
     if len(pairs) < 2:
         raise TrimError(f"{path}: the table needs at least two rows")
     det_v, pout_mw = np.array(pairs).T
     if np.any(np.diff(det_v) <= 0) or np.any(np.diff(pout_mw) <= 0):
         raise TrimError(f"{path}: det_v and pout_mw must both rise strictly from row to row")
-    return det_v, pout_mw
+
+    if split == len(rows):
+        raise TrimError(f"{path}: no {FACTOR_HEADER} section, so the per-code detector "
+                        f"factors are missing")
+    factor_rows = []
+    for row, (code, factor) in zip(rows[split + 1:], table_rows(path, rows[split + 1:])):
+        if not (math.isfinite(code) and code == int(code)):
+            raise TrimError(f"{path}: unreadable row '{row}'")
+        factor_rows.append((int(code), factor))
+    return Law(det_v, pout_mw, check_factors(factor_rows, str(path)))
 
 
 def law_power(law, det_v):
-    table_det, table_pout = law
-    if not math.isfinite(det_v) or det_v < table_det[0] or det_v > table_det[-1]:
+    if not math.isfinite(det_v) or det_v < law.det_v[0] or det_v > law.det_v[-1]:
         raise TrimError(f"det_v = {det_v:g} V is outside the detector table "
-                        f"({table_det[0]:g} to {table_det[-1]:g} V)")
-    return float(np.interp(det_v, table_det, table_pout))
+                        f"({law.det_v[0]:g} to {law.det_v[-1]:g} V)")
+    return float(np.interp(det_v, law.det_v, law.pout_mw))
+
+
+def code_power(law, code, det_v):
+    # The detector's one-pole tap passes part of the harmonics, whose share moves with the code,
+    # so the law over-reads at low codes and under-reads at high ones. Each code's factor from tt
+    # takes that tilt out before the estimate is formed.
+    return law_power(law, det_v) / law.factors[code]
 
 
 def estimated_efficiency(pout_mw, vdd, ivdd_ma):
@@ -110,7 +164,7 @@ def sweep_estimates(readings, law, vdd):
     estimates = []
     for code in spice.CODES:
         try:
-            power = law_power(law, spice.reading(readings, code, "det_v"))
+            power = code_power(law, code, spice.reading(readings, code, "det_v"))
             estimates.append(estimated_efficiency(power, vdd, spice.reading(readings, code, "ivdd_ma")))
         except TrimError as error:
             raise TrimError(f"code {code}: {error}") from None
@@ -253,7 +307,8 @@ def parser():
                         help="trim: the procedure at the corner's own point; trimmed: the "
                              "production trim, then the chosen code at the row's point")
     spice.add_run_arguments(parser)
-    parser.add_argument("--law", default=str(LAW_PATH), help="detector table")
+    parser.add_argument("--law", default=str(LAW_PATH),
+                        help="detector table (law and per-code factors)")
     parser.add_argument("--readings", help="read 'sweep' and 'point' lines from this file "
                                            "instead of running ngspice")
     return parser
