@@ -94,6 +94,10 @@ def table(text, law_path=trim.LAW_PATH, modelled=None, capacitance=None):
              "",
              f"The procedure picks code {chosen} from the detector; the best true drain efficiency",
              f"is at code {best}. {verdict}",
+             "",
+             "The detector table's per-code factors come from a run of this chain at this point, so",
+             "at tt the estimate follows the true efficiency by construction; the corners are where",
+             "the estimate is tested.",
              ""]
     rule = "====  =========  ==========  ========  =========  ==========="
     heading = "code  pout dBm   true DE %   est. %    v_on V     bank loss %"
