@@ -12,7 +12,7 @@ temperature.
 The driver is an sg13_lv common-source stage under an sg13_lv cascode, tuned onto the switch gate
 through Ls. The switch is 400 um of sg13_hv_nmos. Its gate bias comes from a diode-connected
 replica, so the bias follows the switch threshold over process and temperature. The drain is fed
-through Lf = 7.5 nH and drives the 50 ohm load through Lo = 4.4 nH and a 10 pF block. The core
+through Lf = 5.5 nH and drives the 50 ohm load through Lo = 4.4 nH and a 10 pF block. The core
 (driver, switch and trim bank) is drawn and passes DRC and LVS; the coils, the bias and the
 detector are schematic blocks.
 

@@ -19,13 +19,15 @@ power in the load, so 3 dBm at slow_hot needs 6 to 8 mW from vdd, and the drain 
 (4.4 nH since the core was extracted, see "Output network").
 The ``load_network`` bench reads 55.5 + j46.2 ohm at the drain at tt, so the Q = 10 coil adds
 5.5 ohm to the load and the excess reactance is 0.83 times the load (see "Output network" for why
-it is not 1 to 1.5). The DC feed is finite, Lf = 7.5 nH. With this network the drain waveform is
+it is not 1 to 1.5). The DC feed is finite, Lf = 7.5 nH in the second cut and 5.5 nH since the
+bank was centred (see "Centring the bank"). With this network the drain waveform is
 class-E-like: it peaks at 1.67 V (2.1 times vdd) at code 8 and 1.89 V at code 0, where the first
 cut's network gave a flat top near 1.3 V, and the efficiency moves with the shunt capacitance
 (3.7 points over the 16 codes at tt, ``doc/code_table.rst``).
 
 The switch is 400 um of sg13_hv_nmos at L = 0.45 um (80 fingers of 5 um). Its gate is biased from
-a replica 0.34 V above the switch threshold (0.945 V at tt) and swings 0.95 V at tt, from
+a replica 0.34 V above the switch threshold (0.945 V at tt, 0.4 V and 1.006 V since the bank was
+centred) and swings 0.95 V at tt, from
 -0.22 V to 1.69 V at code 8. The gate's capacitance collapses below threshold, so the waveform
 dips further below the bias than it rises above it. The high bias buys the on-state overdrive
 that the driver cannot give in swing, and it keeps the gate's lowest point near -0.3 V, so the
@@ -36,7 +38,8 @@ whose gate sits on vdrv. Its load is Ld = 18 nH with a 0.5 pF MIM on the cascode
 interstage is Cc (5.4 pF) and Ls (11.2 nH) in series with the switch gate, which step the drain
 swing up about 1.1 times onto the gate. The driver's replica holds its gate near 0.52 V, just
 above threshold, so it idles near 2.5 mA and runs close to class C, its current rising with the
-drive to 4.5 mA at tt. The input is Cin and Lin = 5.5 nH in series into the driver gate; the
+drive to 4.5 mA at tt. Since the bank was centred the replica is fed from the switch replica's
+node rather than from vdrv (see "Centring the bank"). The input is Cin and Lin = 5.5 nH in series into the driver gate; the
 200 um gate with its Miller part needs no shunt MIM.
 
 The trim bank has four binary groups of units, each unit switched to ground by an 80 um
@@ -186,6 +189,10 @@ The turn-off overlap loss therefore falls faster with capacitance than the turn-
 ``zvs``, ``zvs_mismatch`` and ``zvs_untrimmed`` rows stay open with their figures. A design that
 reaches ZVS at the efficiency peak would need a much faster gate edge than a tuned sine gives,
 for example a gate network that adds the third harmonic.
+
+Each of the four attempts has its own record in ``doc/attempts/`` (``zvs_1`` to ``zvs_4``), and the
+locked turn-on voltage rows carry them as out of reach. The model's own record is
+``doc/attempts/trim_yield_model.rst``.
 
 Layout
 ------
@@ -350,6 +357,121 @@ and the ``code_best_inside`` row catches it, because the best code moves to 15 a
 switch replica's resistor at twice its value left ``bias_overdrive`` at 206.8 mV at slow_cold,
 inside its 200 mV limit, and the halved Lf left ``supply_power`` at 13.97 mW at tt, inside 14 mW.
 
+Centring the bank
+-----------------
+
+On the extracted core with Lf = 7.5 nH the best code was 3 at every corner and the procedure
+picked 2. A die with two steps (about 70 fF) more drain capacitance than extracted would then
+have had its optimum below code 0, while twelve codes above stood unused, and the first drawing
+of the core had moved the drain by 174 fF. The bank is there to absorb errors of that size, so
+the optimum was moved to the middle of the bank. A shorter DC feed asks for more shunt
+capacitance, because the drain network moves toward the parallel-tuned form of class E, whose
+optimum shunt susceptance is larger. Three recorded attempts:
+
+1. Lf swept at tt with the ``trim`` bench, the core extracted and the other blocks on the
+   schematic:
+
+   =========  =========  =========  =======  =======
+   Lf         best code  procedure  peak DE  de_span
+   =========  =========  =========  =======  =======
+   7.5 nH     3          2          42.90 %  7.66
+   6.0 nH     6          5          41.03 %  3.99
+   5.75 nH    7          6          40.61 %  3.93
+   5.5 nH     8          7          40.25 %  4.69
+   5.0 nH     9          8          39.15 %  6.12
+   =========  =========  =========  =======  =======
+
+   The peak efficiency falls by about 1.3 points for each nH, because the feed carries more
+   ripple current and the peak flattens (at 5.75 nH codes 6 to 8 lie within 0.04 points).
+2. Lf = 5.5 nH at every corner: the best code is 8 at tt, slow_hot, fast_cold and fast_hot and
+   7 at slow_cold, and the procedure picks 7 everywhere. After trim the chain gives 4.61 dBm,
+   40.1 % and 13.08 mW at tt and 3.15 dBm and 33.8 % at slow_hot. The locked output row kept only
+   0.15 dB at slow_hot, against 0.29 dB before, and the switch's drain-to-gate voltage at
+   fast_cold rose from 2.72 to 2.96 V, at code 0, now eight codes below the peak.
+3. The drive retuned for the margin at slow_hot, with Lf = 5.5 nH (``trimmed`` at slow_hot and
+   tt):
+
+   ================================================  ================  ===============
+   Change                                            slow_hot, 0.8 V   tt supply power
+   ================================================  ================  ===============
+   none (replica resistors 4 um and 80 um)           3.15 dBm, 33.8 %  13.08 mW
+   switch replica resistor 3.6 um                    3.19 dBm, 33.8 %  not run
+   switch replica resistor 3.2 um                    3.22 dBm, 33.9 %  not run
+   driver replica resistor 70 um                     3.26 dBm, 34.3 %  not run
+   3.2 um and 70 um                                  3.32 dBm, 34.3 %  13.48 mW
+   switch replica resistor 2.8 um                    3.25 dBm, 33.9 %  13.24 mW
+   3.2 um, driver replica from nh at 52 um           3.33 dBm, 34.4 %  13.30 mW
+   3.2 um, driver replica from nh at 46 um           3.41 dBm, 34.8 %  13.57 mW
+   2.8 um, driver replica from nh at 52 um (kept)    3.41 dBm, 34.2 %  13.45 mW
+   ================================================  ================  ===============
+
+   The switch replica's resistor sets the switch bias. At 2.8 um the bias sits 0.4 V above the
+   threshold at tt and 0.56 V at fast_hot (``bias_overdrive``, at most 0.6 V), and the gate's
+   low point rises with it, which the load mismatch rows need (see "Load mismatch"). The driver
+   replica's current was set by vdrv less its threshold, so the fast corners, at 1.32 V, drew
+   1.6 times the current of the slow ones. Fed from the switch replica's node, which sits a
+   fixed overdrive above the hv threshold, it follows process instead: the driver idles at
+   2.09 mA at slow_hot, 2.68 mA at tt and 3.37 mA at fast_cold (``gate_bias_check``).
+
+The kept point has the best code at 7 or 8 at every corner. The planted fault that entered Lf at
+half its value now moves the optimum so far above code 15 that the procedure refuses the die,
+and a refusal is a crash of the ``trim`` bench, not a failed row. The fault is now the feed coil
+left at its old 7.5 nH, which puts the best code back at 2 or 3 at every corner, where
+``code_best_inside`` fails, and moves the model's code with it.
+
+Detector correction across the codes
+------------------------------------
+
+Centring flattened the efficiency peak, and the procedure's estimate then peaked 0.8 to 1.2
+codes below the true one at every corner (at tt the vertex of the estimate was at 6.32 against
+7.15). The cause is the detector's reading, not the current. The load voltage carries more 2nd
+harmonic at the low codes, and the detector's one-pole tap passes part of it, so the law read
+2.6 % more power than the fundamental at code 0 and 0.7 % less at code 15, a tilt of about
+0.2 % a code. With a peak that moves only 0.05 to 0.2 points over three codes, that tilt is
+enough to move the vertex by a code.
+
+``deltae/detector_law.py`` now also runs the 16 codes at tt, 0.8 V, 1.2 V and 27 C and writes a
+factor for each code, the law's power at that code's reading over the chain's fundamental, in a
+second section of ``deltae/detector_law.csv``. The procedure divides each code's law power by
+its factor. The factors come from tt only, yet offline on the corner runs' logs they put the
+estimate's vertex within 0.17 codes of the true one at every corner, and the ``trim`` runs at
+slow_cold and slow_hot with the new table picked the best code (7) at both.
+
+Harmonics
+---------
+
+The load network is a low-pass L section, so the drain's harmonics reach the 50 ohm load. The
+chain's measure block reads the 2nd and 3rd harmonic of v(rf_out) over the last ten periods in
+the same way as the fundamental, and ``chain`` and ``trimmed`` print them as ``h2_dbm`` and
+``h3_dbm``. A short test runs the deck's own lines in ngspice on a wave with known components.
+The datasheet gives both at every corner after trim, beside the restricted-band figure.
+
+Load mismatch
+-------------
+
+A body-worn antenna detunes, so the ``load_mismatch`` bench drives the chain at fast_cold and
+0.9 V into a VSWR of 3:1 at eight phases (45 degree steps), at code 7, the best code at
+fast_cold, and at code 0. The antenna is the chain testbench's load resistor altered to the
+parallel resistance, with an ideal L or C across it for the susceptance, outside the rf_out pad.
+The output power is the fundamental of v(rf_out) across that resistance.
+
+Code 0 sets every maximum. There the drain has far less capacitance than its optimum, so into the
+low-resistance phases (135 to 225 degrees) it peaks near 3.0 V and pulls the switch gate down to
+about -0.6 to -0.7 V through Cgd. The gate then carries the disturbance back through Ls to the cascode
+drain, which rings up to vdrv plus 1.34 V while the driver is off, with the middle node at vdrv
+less the cascode's threshold.
+
+Before the bank was centred the bench read 3.17 V from drain to gate and 1.6497 V on the stack.
+Centring put code 0 eight codes below the peak and raised them to 3.38 V and 1.69 V. The higher
+switch bias (the 2.8 um replica resistor) lifts the gate's low point and meets
+``mismatch_gate_drain``. The stack stays about 0.05 V over its 1.65 V, and three recorded
+attempts (``doc/attempts/mismatch_stack_*.rst``) found no mend that keeps the locked output row at
+slow_hot: the bias currents move it by 0.02 V at most, a swamping MIM on the switch gate helps
+only with the interstage detuned far enough to cut the gate swing, and a clamp on the cascode
+drain meets it but overstresses its own upper diode. At the best code the stack stays within
+1.60 V at every phase, so a die trimmed near mid-scale is inside its ratings. ``mismatch_stack``
+is listed in ``signoff/pending``.
+
 Design failures
 ---------------
 
@@ -488,3 +610,28 @@ their fix, the row says so. The rows after it are from the second cut.
      - ``ac lin 2 2.44e9 4.88e9`` gave ngspice one frequency, not two. The cause was not looked
        into.
      - Three frequencies from 2.44 to 7.32 GHz; a missing point still stops the deck.
+   * - With the extracted core the best code was 3 at every corner and the procedure picked 2,
+       so 70 fF more drain capacitance than extracted would have left the optimum outside the
+       bank.
+     - The 7.5 nH feed asked for little shunt capacitance, and the drawn drain's wiring already
+       carried most of it.
+     - Lf of 5.5 nH, which puts the best code at 7 or 8 (see "Centring the bank").
+   * - Centring left the locked output row at slow_hot only 0.15 dB.
+     - The shorter feed flattens the peak and costs about 2.6 points of efficiency at tt.
+     - A higher switch bias and the driver replica fed from the switch replica's node: 3.41 dBm
+       at slow_hot in exploration.
+   * - The procedure picked two codes below the best one at slow_cold after centring.
+     - The detector over-reads the low codes, whose load voltage carries more 2nd harmonic, and
+       the flatter peak turned that tilt into a code.
+     - A per-code factor in the detector table (see "Detector correction across the codes").
+   * - The planted fault with Lf at half its value stopped the ``trim`` bench instead of failing
+       a row.
+     - The procedure now refuses an estimate that peaks at code 15, and a refusal is a crash of
+       the bench.
+     - The fault enters the feed coil at its old 7.5 nH, which ``code_best_inside`` catches.
+   * - Into a VSWR of 3:1 at fast_cold the switch's drain-to-gate voltage reached 3.38 V and the
+       cascode's drain to source 1.69 V, both at code 0.
+     - Code 0 lies eight codes below the peak since centring, so the drain peaks near 3.0 V into
+       the low-resistance phases and pulls the gate down through Cgd.
+     - The higher switch bias meets the drain-to-gate row. The stack is not fixed: three recorded
+       attempts, and ``mismatch_stack`` stays pending (see "Load mismatch").

@@ -6,11 +6,19 @@ concrete cases through it by hand calculation and reported only faults they coul
 first cut was then reviewed in its turn (its netlists, the chain's waveforms at tt, the 16-code
 table and the pending list), and the revised plan read again. Cases 1 to 12 are from the first
 review, 13 from the second reading of the plan, 14 to 17 from the review of the first cut and 18
-to 22 from the reading of the revised plan. The table keeps each fault, what was done about it
-and the run or test that now covers it. Runs named here are benches of ``signoff/deltae.toml``
-unless a file is given; figures are from the run with the core (driver, switch and bank)
-extracted from its layout and the other blocks on the schematic (README), unless a case says
-schematic.
+to 22 from the reading of the revised plan. The built macro was reviewed in a third round (its
+netlists, the chain's waveforms at tt, slow_cold and fast_cold, the 16-code table, the pending
+list and a clean-clone CI run), and the plan's new parts were read again. Cases 23 to 27 are the
+review's findings on the built macro and 28 to 32 the reading of the new parts. Cases 23, 24,
+25, 27 and 30 are covered below. Case 26 (the drawn bias and detector) and cases 28, 29, 31 and
+32 (the differential mode) concern parts that are not built yet and are listed in
+``signoff/pending``.
+
+The table keeps each fault, what was done about it and the run or test that now covers it. Runs
+named here are benches of ``signoff/deltae.toml`` unless a file is given. Figures of cases 1 to
+22 are from the sign-off run made before the bank was centred (Lf = 7.5 nH), and those of cases
+23 to 30 from the run in the README, both with the core (driver, switch and bank) extracted from
+its layout and the other blocks on the schematic, unless a case says schematic.
 
 .. list-table::
    :header-rows: 1

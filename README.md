@@ -5,11 +5,13 @@ SG13G2. From a 0.8 V supply it delivers 3 dBm or more into 50 ohm with -9 dBm of
 shunt capacitance of a low-power class-E stage is small and moves with process, so a 4-bit MIM
 bank on the drain is trimmed once per die. The trim procedure (`deltae/trim.py`) steps the code,
 reads the on-chip detector and the supply current, and keeps the code of best estimated drain
-efficiency.
+efficiency. The efficiency peak sits at code 7 or 8, in the middle of the bank, so a die whose
+drain capacitance is about 250 fF off either way can still be trimmed to its peak, and a die
+that cannot be trimmed is refused.
 
 The output stage is a class-E stage: a series coil and DC block leave the drain an inductive
 load, so the drain waveform peaks at twice the supply and the efficiency moves with the shunt
-capacitance. The driver has an sg13_lv cascode, and every device stays inside its rating. The core
+capacitance. The driver has an sg13_lv cascode, and every device stays inside its rating into 50 ohm. The core
 (driver, switch and trim bank) is drawn by `layout/core.py` and passes DRC and LVS, and every row
 of the chain runs on its extracted netlist at every corner. The gate bias, the detector and the
 coils stay on the schematic. The output-stage model (`deltae/model.py`) takes its parts from block
@@ -41,56 +43,58 @@ rf_in -Cin-Lin-+- driver gate   cascode drain -Cc-Ls-+- switch gate    switch dr
 
 ## Results
 
-The figures below are from one whole run of `signoff run` on `signoff/core.toml` and
-`signoff/deltae.toml`, the one that `.ci/run` made on a clean clone (its
-`build/signoff/deltae/spec/values.csv`). The core is simulated from its layout: Magic's
-capacitance extraction with the fingers folded back into the schematic's devices
-(`deltae/fold.py`). The bias, the detector and the coils are on the schematic, and signoff marks
-such a run "on the schematic" because part of it is. The worst value is over the five corners
-(tt, slow_hot, slow_cold, fast_cold, fast_hot); rows marked tt are judged there only. The rows
-after trim are at 0.8 V at every corner.
+The figures below are from one whole run of `.ci/run` on a clean clone of commit 98fbb09, with
+an empty HOME (its `build/signoff/deltae/spec/values.csv` and the benches' logs beside it). The
+core is simulated from its layout: Magic's capacitance extraction with the fingers folded back
+into the schematic's devices (`deltae/fold.py`). The bias, the detector and the coils are on the
+schematic, and signoff marks such a run "on the schematic" because part of it is. The worst
+value is over the five corners (tt, slow_hot, slow_cold, fast_cold, fast_hot); rows marked tt
+are judged there only. The rows after trim are at 0.8 V at every corner.
 
 | Row | Limit | tt | Worst, where | Status |
 |---|---|---|---|---|
-| `function_tt`, output power at code 8 | 3 dBm min | 4.33 dBm | | met, core extracted |
-| `function`, output power at code 8, corner supply | 0 dBm min | 4.33 dBm | 1.98 dBm, slow_hot 0.7 V | met, core extracted |
-| `pout`, output power after trim, 0.8 V | 3 dBm min | 4.59 dBm | 3.29 dBm, slow_hot | met, core extracted |
-| `drain_efficiency`, after trim, 0.8 V | 30 % min | 42.8 % | 37.5 %, slow_hot | met, core extracted |
-| `zvs`, turn-on drain voltage after trim | 0.1 V max | 1.34 V | 1.67 V, fast_hot | open |
-| `zvs_mismatch`, five samples | 0.1 V max | | 1.39 V | open |
-| `zvs_untrimmed` (stretch), code 8 | 0.1 V max | 1.59 V | 1.90 V, fast_cold | missed |
-| `peak_drain`, 0.9 V, fast_cold | 3.6 V max | | 2.20 V | met, core extracted |
-| `trim_code`, procedure against best code | 1 code max | 1 | 1, tt and the slow corners | met, core extracted |
-| `supply_power`, both supplies after trim | 14 mW max | 12.52 mW | | met, core extracted |
-| `stability`, late over early ringing | 0.05 max | 0.0017 | 0.0035, fast_hot | met, core extracted |
-| `pae` (stretch) | 30 % min | 22.0 % | | missed |
-| `pout_high_supply` (stretch), 0.9 V | 4.5 dBm min | 5.53 dBm | | met |
-| `trim_yield`, model | 99 % min | 0 % | 0 %, every corner | open |
-| `model_agreement`, model against the extracted chain | 3 points max | 0.41 | 1.24, slow_hot | met, model |
+| `function_tt`, output power at code 8 | 3 dBm min | 4.66 dBm | | met, core extracted |
+| `function`, output power at code 8, corner supply | 0 dBm min | 4.66 dBm | 2.31 dBm, slow_hot 0.7 V | met, core extracted |
+| `pout`, output power after trim, 0.8 V | 3 dBm min | 4.70 dBm | 3.35 dBm, slow_hot | met, core extracted |
+| `drain_efficiency`, after trim, 0.8 V | 30 % min | 40.1 % | 34.6 %, slow_hot | met, core extracted |
+| `zvs`, turn-on drain voltage after trim | 0.1 V max | 1.45 V | 1.81 V, fast_cold | open, out of reach |
+| `zvs_mismatch`, five samples | 0.1 V max | | 1.45 V | open, out of reach |
+| `zvs_untrimmed` (stretch), code 8 | 0.1 V max | 1.51 V | 1.81 V, fast_cold | missed |
+| `peak_drain`, 0.9 V, fast_cold | 3.6 V max | | 2.21 V | met, core extracted |
+| `trim_code`, procedure against best code | 1 code max | 0 | 0 at every corner | met, core extracted |
+| `supply_power`, both supplies after trim | 14 mW max | 13.42 mW | | met, core extracted |
+| `stability`, late over early ringing | 0.05 max | 0.0019 | 0.0036, fast_hot | met, core extracted |
+| `pae` (stretch) | 30 % min | 21.0 % | | missed |
+| `pout_high_supply` (stretch), 0.9 V | 4.5 dBm min | 5.63 dBm | | met |
+| `trim_yield`, model | 99 % min | 0 % | 0 %, every corner | open, out of reach |
+| `model_agreement`, model against the extracted chain | 3 points max | 0.37 | 1.66, slow_hot | met, model |
 
 Rows of our own. The `switch` and `load_network` benches are block benches on the schematic; the
 rest run the chain with the core extracted.
 
 | Row | Limit | tt | Worst, where | Status |
 |---|---|---|---|---|
-| `switch_gate_drain`, codes 0, 8 and 15 | 3.3 V max | 2.23 V | 2.72 V, fast_cold | met |
-| `switch_gate_source` | 3.3 V max | 1.72 V | 1.84 V, fast_cold | met |
-| `bank_switch_off`, codes 8 and 0 | 3.3 V max | 1.98 V | 2.27 V, fast_cold | met |
+| `switch_gate_drain`, codes 0, 8 and 15 | 3.3 V max | 2.39 V | 2.87 V, fast_cold | met |
+| `switch_gate_source` | 3.3 V max | 1.79 V | 1.90 V, fast_cold | met |
+| `bank_switch_off`, codes 8 and 0 | 3.3 V max | 2.09 V | 2.41 V, fast_cold | met |
 | `driver_drain`, lower device | 1.65 V max | 0.82 V | 1.04 V, fast_hot | met |
 | `driver_gate_drain`, lower device | 1.65 V max | 0.60 V | 0.89 V, fast_hot | met |
-| `cascode_drain` | 1.65 V max | 1.27 V | 1.48 V, fast_cold | met |
-| `cascode_gate_drain` | 1.65 V max | 0.87 V | 1.14 V, fast_cold | met |
-| `stack_headroom`, cascode drain's lowest point, slow_cold | 0.55 V min | | 0.24 V | open |
+| `cascode_drain` | 1.65 V max | 1.32 V | 1.53 V, fast_cold | met |
+| `cascode_gate_drain` | 1.65 V max | 0.94 V | 1.20 V, fast_cold | met |
+| `mismatch_gate_drain`, VSWR 3:1, eight phases, codes 7 and 0, fast_cold | 3.3 V max | | 3.27 V, 180 degrees, code 0 | met |
+| `mismatch_bank_off`, the same | 3.3 V max | | 2.68 V, 180 degrees, code 0 | met |
+| `mismatch_stack`, the same, both sg13_lv devices | 1.65 V max | | 1.70 V, 180 degrees, code 0 | open, out of reach |
+| `stack_headroom`, cascode drain's lowest point, slow_cold | 0.55 V min | | 0.22 V | open, out of reach |
 | `switch_share`, switch over switch and bank at code 1 (schematic) | 0.7 max | 0.43 | 0.44, slow_hot | met |
 | `load_reactance`, drain's X over R (schematic) | 1 to 1.5 | 1.03 | 1.02, fast_cold | met |
-| `bank_q`, switched part of the bank, slow_hot (schematic) | 30 min | | 7.6 | open |
-| `code_best_inside`, best code within 1 to 14 | 1 | 1 | 1 | met |
-| `de_span`, peak less worse end code, tt | 3 points min | 7.66 | | met |
-| `trim_code_mismatch`, five samples at tt | 1 code max | | 1 | met |
-| `settling`, vdd power between windows | 0.5 % max | 0.17 % | 0.19 %, slow_cold | met |
+| `bank_q`, switched part of the bank, slow_hot (schematic) | 30 min | | 7.6 | open, out of reach |
+| `code_best_inside`, best code within 4 to 11 | 1 | 1 | 1 | met |
+| `de_span`, peak less worse end code, tt | 3 points min | 4.15 | | met |
+| `trim_code_mismatch`, five samples at tt | 1 code max | | 0 | met |
+| `settling`, vdd power between windows | 0.5 % max | 0.13 % | 0.16 %, slow_cold | met |
 | `same_die`, `same_die_mismatch` | 0.001 mV max | 0 | 0 | met |
-| `bias_overdrive`, switch bias above threshold | 200 to 600 mV | 367 mV | 251 mV slow_cold, 514 mV fast_hot | met |
-| `bias_rf_shift` | 20 mV max | 1.9 mV | 3.3 mV, slow_cold | met |
+| `bias_overdrive`, switch bias above threshold | 200 to 600 mV | 396 mV | 269 mV slow_cold, 555 mV fast_hot | met |
+| `bias_rf_shift` | 20 mV max | 1.7 mV | 3.1 mV, slow_cold | met |
 | `detector_monotonic` | 1 | 1 | 1 | met |
 | `detector_load`, at 0.5 V | 1 % max | 0.83 % | 0.86 %, fast_cold | met |
 
@@ -106,20 +110,61 @@ The core measures about 200 by 160 um (`core.area_um2` = 31974 um^2). Its layout
 
 ![The drawn core](doc/core_layout.png)
 
-The best code is 3 at every corner, and the procedure picks within one code of it. The
-trim's gain over code 8 (`trim_gain_pp` of the `trimmed` bench) is small, because the optimum
-barely moves over the corners: the bank's range is wider than the corners need.
+### The trim and what it earns
+
+The DC feed is 5.5 nH, which puts the efficiency peak in the middle of the bank: the best code is
+7 at tt, slow_hot, slow_cold and fast_cold and 8 at fast_hot (`trim` bench), and the procedure
+picks it at every corner. The production trim at 0.8 V, 1.2 V and 27 C picks 7 on the tt and slow
+dies and 8 on the fast ones. Around the peak the efficiency moves only 0.05 to 0.2 points over
+three codes, so near mid-scale the trim gains little on a die that is as extracted
+(`trim_gain_pp` of the `trimmed` bench, -0.27 to 0 points against code 8).
+
+The trim is there for the dies that are not as extracted. From the 16-code table at tt
+(`doc/code_table.rst`, chain with the core extracted) the bank takes up 253 fF more drain
+capacitance than extracted and 282 fF less from the best code, 7. A die with 253 fF more that
+kept code 7 would lose 2.6 points of drain efficiency, and one with 253 fF less (the edge of the
+table) 4.1 points. The model at tt (`model` bench) puts its own optimum at code 6 and gives a
+reach of 225 fF more and 310 fF less, and losses of 2.8 and 6.9 points for a die held at code 6.
+The first drawing of the core moved the drain by 174 fF, so errors of this size are what the
+bank must absorb. The kit's MIM spread alone (3.3 % one sigma, moving only the units that are
+on) moves the model's optimum by 0.36 code (10 fF) at tt, so on its own it would hardly need a
+trim.
+
+The procedure refuses a die that it cannot trim: an estimate that peaks at code 0 or 15, and a
+detector reading that moves by less than 1 mV over the 16 codes (a working one moved 4 to 10
+mV in the `trim` runs made while designing). Its detector table carries a factor for each code, taken from the chain at tt, because the
+detector reads the 2nd harmonic that moves with the code (design notes, "Detector correction
+across the codes"). At tt the estimate therefore follows the true efficiency by construction,
+and the corners test it.
+
+### Harmonics and a mismatched antenna
+
+The load network is a low-pass L section, so the 2nd harmonic reaches the load at -15.1 to
+-7.5 dBm after trim at 0.8 V (fast_cold the largest) and the 3rd at -43.3 to -24.6 dBm
+(`trimmed`). 4.88 and 7.32 GHz lie in restricted bands, where the field limit of 54 dBuV/m at
+3 m is about -41.2 dBm EIRP with a 0 dBi antenna, so the radio needs an external filter with at
+least 34.3 dB of rejection at 4.88 GHz (the 2nd harmonic is -6.9 dBm at fast_cold with its own
+0.9 V) and 16.6 dB at 7.32 GHz. The datasheet has the figures at every corner.
+
+Into a VSWR of 3:1 at eight phases at fast_cold and 0.9 V (`load_mismatch`), the switch and the
+bank stay within their 3.3 V, and the driver's cascode reaches 1.70 V against 1.65 V at code 0
+with the load at 180 degrees (16.7 ohm). At the best code it stays within 1.60 V. Three recorded
+attempts found no mend that keeps the locked output row at slow_hot (design notes, "Load
+mismatch"), and `mismatch_stack` is listed as out of reach.
+
+### Open rows
 
 Open rows are listed with their reasons in `signoff/pending`, with the plan's schematic budgets
-that are not met (4.0 dBm at slow_hot, 12.5 mW at tt, 3 to 4.5 mW of drive). Lo is 4.4 nH, which
-meets `load_reactance` with the output margin that the extracted core gave at slow_hot. The turn-on voltage
-rows are the ones the design cannot reach as drawn up: the efficiency peak of this sine-driven
-switch sits at 1.1 to 1.7 V of turn-on voltage (see the design notes and `doc/code_table.rst`).
-The driver swings 0.91 V at tt, not the plan's 0.45 V, because the drive that the locked output
-rows need at slow_hot costs too much supply power otherwise; its devices stay within their
-ratings. `doc/crossings.rst` holds the deck benches at the crossings of the ranges, run once
-outside CI with `make crossings`; `function_tt`, a tt-only row, reads 2.28 to 2.95 dBm at three
-crossings with a 0.7 V supply, where `function` is met.
+that are not met (4.0 dBm at slow_hot, 12.5 mW at tt, 3 to 4.5 mW of drive) and the parts not
+built yet (the drawn bias and detector, the differential mode). The turn-on voltage rows are the
+ones the design cannot reach as drawn up: the efficiency peak of this sine-driven switch sits at
+1.1 to 1.8 V of turn-on voltage (see the design notes and `doc/code_table.rst`). These rows,
+`stack_headroom`, `bank_q` and `mismatch_stack` each carry three or more records of attempts in
+`doc/attempts/` as out of reach. The driver swings 0.95 V at tt, not the plan's 0.45 V, because
+the drive that the locked output rows need at slow_hot costs too much supply power otherwise;
+its devices stay within their ratings into 50 ohm. `doc/crossings.rst` holds the deck benches at
+the crossings of the ranges, run once outside CI with `make crossings`; `function_tt`, a tt-only
+row, reads 2.56 and 2.95 dBm at two crossings with a 0.7 V supply, where `function` is met.
 
 ## Using it
 
@@ -132,7 +177,8 @@ Magic (`build/magic/core.spice`) and folds the fingers into `build/extracted/cor
 the netlist the rows simulate, and `make picture` renders `doc/core_layout.png`. `make table`
 writes the 16-code table at tt, with the model's efficiency and turn-on voltage beside the
 chain's, to `doc/code_table.rst`, `make plots` makes the datasheet's curves (`doc/plot_*.png`,
-which needs matplotlib) from fresh runs, `make detector-law` regenerates the detector table `deltae/detector_law.csv` from the chain at tt, and `make crossings` runs every
+which needs matplotlib) from fresh runs, `make detector-law` regenerates the detector table `deltae/detector_law.csv` (the law over
+supply at code 8 and a factor for each code) from the chain at tt, and `make crossings` runs every
 deck bench at the crossings of the ranges and writes `doc/crossings.rst`.
 
 The project needs these tools: `signoff`, the sign-off command installed on the design machines
@@ -144,21 +190,24 @@ of its own.
 
 What is not met yet is listed in `signoff/pending`, a row each with its figure and reason, and CI
 prints that list. The design notes (`doc/design_notes.rst`) explain the sizing and the layout and
-keep each design failure. The review of the plan is kept in `doc/design_review.rst`.
+keep each design failure. The review of the plan is kept in `doc/design_review.rst`, and the
+records of the attempts behind each row that is out of reach in `doc/attempts/`.
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block: `switch`, `driver`, `trim_bank`, `gate_bias`, `detector`, `core` (the drawn part, made of the first three), `coil`, `deltae` |
 | `layout/` | `core.py`, which draws the core with the kit's PCells, and `picture.py` |
-| `benches/` | ngspice decks: `chain`, `stability`, `switch`, `load_network`, `core_bank`, the block checks of `gate_bias` and `detector`, and the model's block runs (`model_tb.sp`) |
+| `benches/` | ngspice decks: `chain`, `load_mismatch`, `stability`, `switch`, `load_network`, `core_bank`, the block checks of `gate_bias` and `detector`, and the model's block runs (`model_tb.sp`) |
 | `deltae/` | trim procedure (`trim.py`), the ngspice runner they share (`spice.py`), output-stage model (`model.py`), finger folding of the extracted core, detector-law generator, 16-code table generator, crossings runner, datasheet curves (`plots.py`) |
 | `signoff/` | configurations (`deltae.toml` for the macro, `core.toml` for the drawn core), the locked limits, the pending list |
 | `crossings/` | the configuration of the crossings, which includes `signoff/deltae.toml` |
+| `doc/` | datasheet, design notes, design review, the 16-code table, the crossings, run times, curves, and the attempt records in `doc/attempts/` |
 | `tests/` | pytest for the procedure, the model and the folding, with cases in `tests/cases/`, and the planted faults in `tests/faults/` |
 
 Three faults are planted by `signoff run`, each a patch applied to a copy of the project:
 `tests/faults/msb_unit_on_lsb_line.patch` wires a bit-3 unit of the array to the bit-0 line in
 the layout script, which LVS must find, `tests/faults/replica_length.patch` draws the switch
 bias replica at twice the switch's length, which the `bias_overdrive` row must find, and
-`tests/faults/feed_coil_half.patch` enters the DC-feed coil at half its value, which moves the
-model's efficiency and code and which the `code_best_inside` row must find.
+`tests/faults/feed_coil_stale.patch` enters the DC-feed coil at 7.5 nH, its value before the
+bank was centred, which moves the model's efficiency and code and puts the best code back at 2
+or 3, where the `code_best_inside` row must find it.
