@@ -106,8 +106,8 @@ Characteristics
 ---------------
 
 Every figure below comes from the sign-off run of ``signoff/deltae.toml`` and
-``signoff/core.toml`` that ``.ci/run`` made on a clean clone (its ``spec/values.csv``). The Run
-column names the bench of that run. "Extracted" means the chain with the core simulated from
+``signoff/core.toml`` that ``.ci/run`` made on a clean clone of commit 98fbb09 (its
+``spec/values.csv`` and the benches' logs). The Run column names the bench of that run. "Extracted" means the chain with the core simulated from
 its layout (Magic's capacitance extraction, fingers folded back into the schematic's devices)
 and the bias, detector and coils on the schematic; signoff labels such a run schematic because
 part of it is. "Schematic" is a block bench on the schematic, and "model" is
@@ -127,92 +127,92 @@ trim are at 0.8 V unless a supply is given.
      - Run, status
    * - ``function_tt``: output power at code 8
      - 3 dBm min
-     - 4.33 dBm
+     - 4.66 dBm
      - tt only
      - extracted
      - ``chain``, met
    * - ``function``: output power at code 8, corner supply
      - 0 dBm min
-     - 4.33 dBm
-     - 1.98 dBm, slow_hot 0.7 V
+     - 4.66 dBm
+     - 2.31 dBm, slow_hot 0.7 V
      - extracted
      - ``chain``, met
    * - ``pout``: output power after trim
      - 3 dBm min
-     - 4.59 dBm
-     - 3.29 dBm, slow_hot
+     - 4.70 dBm
+     - 3.35 dBm, slow_hot
      - extracted
      - ``trimmed``, met
    * - ``drain_efficiency``: after trim
      - 30 % min
-     - 42.8 %
-     - 37.5 %, slow_hot
+     - 40.1 %
+     - 34.6 %, slow_hot
      - extracted
      - ``trimmed``, met
    * - ``supply_power``: both supplies after trim
      - 14 mW max
-     - 12.52 mW
+     - 13.42 mW
      - tt only
      - extracted
      - ``trimmed``, met
    * - ``peak_drain``: 0.9 V
      - 3.6 V max
      -
-     - 2.20 V, fast_cold
+     - 2.21 V, fast_cold
      - extracted
      - ``trimmed``, met
    * - ``trim_code``: procedure against best code
      - 1 code max
-     - 1
-     - 1, tt and the slow corners
+     - 0
+     - 0, every corner
      - extracted
      - ``trim``, met
    * - ``stability``: late over early ringing
      - 0.05 max
-     - 0.0017
-     - 0.0035, fast_hot
+     - 0.0019
+     - 0.0036, fast_hot
      - extracted
      - ``stability``, met
    * - ``model_agreement``: model against transistors, drain efficiency at the model's trimmed
        code
      - 3 points max
-     - 0.41
-     - 1.24, slow_hot
+     - 0.37
+     - 1.66, slow_hot
      - model, extracted
      - ``model``, met
    * - ``zvs``: turn-on drain voltage after trim
      - 0.1 V max
-     - 1.34 V
-     - 1.67 V, fast_hot
+     - 1.45 V
+     - 1.81 V, fast_cold
      - extracted
-     - ``trimmed``, unmet
+     - ``trimmed``, unmet, out of reach
    * - ``zvs_mismatch``: five samples
      - 0.1 V max
      -
-     - 1.39 V, tt
+     - 1.45 V, tt
      - extracted
-     - ``trimmed``, unmet
+     - ``trimmed``, unmet, out of reach
    * - ``trim_yield``: dies within 0.1 V of ZVS
      - 99 % min
      - 0 %
      - 0 %, every corner
      - model
-     - ``model``, unmet
+     - ``model``, unmet, out of reach
    * - ``zvs_untrimmed`` (stretch): code 8
      - 0.1 V max
-     - 1.59 V
-     - 1.90 V, fast_cold
+     - 1.51 V
+     - 1.81 V, fast_cold
      - extracted
      - ``trimmed``, missed
    * - ``pae`` (stretch)
      - 30 % min
-     - 22.0 %
+     - 21.0 %
      - tt only
      - extracted
      - ``trimmed``, missed
    * - ``pout_high_supply`` (stretch): 0.9 V
      - 4.5 dBm min
-     - 5.53 dBm
+     - 5.63 dBm
      - tt only
      - extracted
      - ``trimmed``, met
@@ -231,20 +231,20 @@ The rows of the project's own check the devices' ratings, the blocks and the tri
      - Run, status
    * - ``switch_gate_drain``: codes 0, 8 and 15
      - 3.3 V max
-     - 2.23 V
-     - 2.72 V, fast_cold
+     - 2.39 V
+     - 2.87 V, fast_cold
      - extracted
      - ``chain``, met
    * - ``switch_gate_source``
      - 3.3 V max
-     - 1.72 V
-     - 1.84 V, fast_cold
+     - 1.79 V
+     - 1.90 V, fast_cold
      - extracted
      - ``chain``, met
    * - ``bank_switch_off``: codes 8 and 0
      - 3.3 V max
-     - 1.98 V
-     - 2.27 V, fast_cold
+     - 2.09 V
+     - 2.41 V, fast_cold
      - extracted
      - ``chain``, met
    * - ``driver_drain``: lower device
@@ -261,26 +261,44 @@ The rows of the project's own check the devices' ratings, the blocks and the tri
      - ``chain``, met
    * - ``cascode_drain``
      - 1.65 V max
-     - 1.27 V
-     - 1.48 V, fast_cold
+     - 1.32 V
+     - 1.53 V, fast_cold
      - extracted
      - ``chain``, met
    * - ``cascode_gate_drain``
      - 1.65 V max
-     - 0.87 V
-     - 1.14 V, fast_cold
+     - 0.94 V
+     - 1.20 V, fast_cold
      - extracted
      - ``chain``, met
+   * - ``mismatch_gate_drain``: switch, VSWR 3:1, eight phases, codes 7 and 0
+     - 3.3 V max
+     -
+     - 3.27 V, fast_cold, 180 degrees, code 0
+     - extracted
+     - ``load_mismatch``, met
+   * - ``mismatch_bank_off``: the same
+     - 3.3 V max
+     -
+     - 2.68 V, fast_cold, 180 degrees, code 0
+     - extracted
+     - ``load_mismatch``, met
+   * - ``mismatch_stack``: the same, both sg13_lv driver devices
+     - 1.65 V max
+     -
+     - 1.70 V, fast_cold, 180 degrees, code 0
+     - extracted
+     - ``load_mismatch``, unmet, out of reach
    * - ``stack_headroom``: cascode drain's lowest point
      - 0.55 V min
      -
-     - 0.24 V, slow_cold
+     - 0.22 V, slow_cold
      - extracted
-     - ``chain``, unmet
+     - ``chain``, unmet, out of reach
    * - ``settling``: vdd power between windows
      - 0.5 % max
-     - 0.17 %
-     - 0.19 %, slow_cold
+     - 0.13 %
+     - 0.16 %, slow_cold
      - extracted
      - ``chain``, met
    * - ``switch_share``: switch over switch and bank at code 1
@@ -294,7 +312,7 @@ The rows of the project's own check the devices' ratings, the blocks and the tri
      -
      - 7.6, slow_hot
      - schematic
-     - ``switch``, unmet
+     - ``switch``, unmet, out of reach
    * - ``load_reactance``: drain's X over R
      - 1 to 1.5
      - 1.03
@@ -303,14 +321,14 @@ The rows of the project's own check the devices' ratings, the blocks and the tri
      - ``load_network``, met
    * - ``bias_overdrive``: switch bias above threshold
      - 200 to 600 mV
-     - 367 mV
-     - 251 mV slow_cold, 514 mV fast_hot
+     - 396 mV
+     - 269 mV slow_cold, 555 mV fast_hot
      - schematic
      - ``gate_bias_check``, met
    * - ``bias_rf_shift``
      - 20 mV max
-     - 1.9 mV
-     - 3.3 mV, slow_cold
+     - 1.7 mV
+     - 3.1 mV, slow_cold
      - schematic
      - ``gate_bias_check``, met
    * - ``detector_monotonic``
@@ -325,7 +343,7 @@ The rows of the project's own check the devices' ratings, the blocks and the tri
      - 0.86 %, fast_cold
      - schematic
      - ``detector_check``, met
-   * - ``code_best_inside``: best code within 1 to 14
+   * - ``code_best_inside``: best code within 4 to 11
      - 1
      - 1
      - 1
@@ -333,14 +351,14 @@ The rows of the project's own check the devices' ratings, the blocks and the tri
      - ``trim``, met
    * - ``de_span``: peak less worse end code
      - 3 points min
-     - 7.66
+     - 4.15
      - tt only
      - extracted
      - ``trim``, met
    * - ``trim_code_mismatch``: five samples
      - 1 code max
      -
-     - 1, tt
+     - 0, tt
      - extracted
      - ``trim``, met
    * - ``same_die``, ``same_die_mismatch``
@@ -356,9 +374,10 @@ The rows of the project's own check the devices' ratings, the blocks and the tri
      - extracted core alone
      - ``core_bank``, met
 
-The unmet rows are listed in ``signoff/pending`` with their records. The turn-on voltage rows
+The unmet rows are listed in ``signoff/pending`` with their records, and each carries three or
+more records of attempts in ``doc/attempts/`` as out of reach. The turn-on voltage rows
 (``zvs``, ``zvs_mismatch``, ``trim_yield``) cannot be met as the stage is built: the efficiency
-peak of this sine-driven switch sits at 1.1 to 1.7 V of turn-on voltage, so the trim that the
+peak of this sine-driven switch sits at 1.1 to 1.8 V of turn-on voltage, so the trim that the
 procedure makes lands there, and four recorded attempts found no operating point that reaches ZVS
 with useful efficiency (design notes, "Why the efficiency peak is not at ZVS"). The yield counts
 the modelled dies whose turn-on voltage stays within 0.1 V after trim, so it is 0 %.
@@ -366,14 +385,58 @@ the modelled dies whose turn-on voltage stays within 0.1 V after trim, so it is 
 the cascode drain lower than the plan allowed, with both driver devices inside their ratings
 (design notes, "Drive"). ``bank_q`` is open because a switch wide enough for a Q of 30 at slow_hot
 shrinks the code step until the trim no longer matters (design notes, "Trim bank").
+``mismatch_stack`` is open because the cascode rings 0.05 V over its rating at code 0 into a
+low-resistance load, and no mend found keeps the locked output row at slow_hot (design notes,
+"Load mismatch").
 
-Trim and model
---------------
+Trim
+----
 
-The procedure picks code 2 at tt and slow_hot and code 3 at fast_cold, where the best true drain
-efficiency is at code 3 (``doc/code_table.rst`` holds the 16 codes at tt). The efficiency peak is
-flat over codes 1 to 5, and the procedure's pick is within one code of the best one at every
-corner.
+The DC feed of 5.5 nH puts the efficiency peak in the middle of the bank. At each corner's own
+supply and temperature the best true drain efficiency is at code 7 (tt, slow_hot, slow_cold,
+fast_cold) or 8 (fast_hot), and the procedure picks that code (``trim`` bench). The production
+trim at 0.8 V, 1.2 V and 27 C picks 7 on the tt and slow dies and 8 on the fast ones
+(``trimmed``), and the code is held over supply and temperature. ``doc/code_table.rst`` holds the
+16 codes at tt.
+
+The procedure refuses a die whose estimate peaks at code 0 or 15, whose optimum therefore lies
+outside the bank, and a detector reading that moves by less than 1 mV over the 16 codes. Its
+detector table carries a factor for each code, measured on the chain at tt, which removes the
+detector's tilt with the code; at tt the estimate follows the true efficiency by construction,
+and the other corners test it.
+
+The trim earns little on a die that is as extracted, because the peak is flat: against code 8
+the trimmed code gains -0.27 to 0 points (``trim_gain_pp``). It is there for a die whose drain
+capacitance is not as extracted, and the reach of the bank says how large an error it absorbs.
+
+.. list-table:: Reach of the bank from the tt optimum, and the loss of a die that keeps the tt code
+   :header-rows: 1
+
+   * - Source
+     - Best code
+     - More capacitance taken up
+     - Loss if held
+     - Less capacitance taken up
+     - Loss if held
+   * - 16-code table at tt (chain, core extracted)
+     - 7
+     - 253 fF
+     - 2.6 points
+     - 282 fF
+     - 4.1 points at 253 fF, the table's edge
+   * - model at tt (``model``)
+     - 6
+     - 225 fF
+     - 2.8 points
+     - 310 fF
+     - 6.9 points
+
+The first drawing of the core moved the drain by 174 fF, which is the size of error the bank is
+for. The kit's MIM spread alone (3.3 % one sigma, on the units that are on) moves the model's
+optimum by 0.36 code, or 10 fF, at tt, so the spread by itself would hardly call for a trim.
+
+Model
+-----
 
 .. list-table:: Model against transistors at the model's trimmed code (``model`` bench)
    :header-rows: 1
@@ -387,55 +450,188 @@ corner.
      - Model pout
      - Chain pout
    * - tt
-     - 2
-     - 42.4 %
-     - 42.8 %
+     - 6
+     - 40.4 %
+     - 40.0 %
      - 1.43 V
-     - 1.34 V
-     - 4.34 dBm
-     - 4.59 dBm
+     - 1.41 V
+     - 4.54 dBm
+     - 4.72 dBm
    * - slow_hot
-     - 2
-     - 39.6 %
-     - 38.4 %
-     - 1.21 V
-     - 1.08 V
-     - 2.07 dBm
-     - 2.29 dBm
+     - 6
+     - 36.9 %
+     - 35.2 %
+     - 1.20 V
+     - 1.12 V
+     - 2.21 dBm
+     - 2.37 dBm
    * - slow_cold
-     - 2
-     - 42.3 %
-     - 42.8 %
+     - 6
+     - 40.0 %
+     - 39.7 %
      - 1.18 V
-     - 1.10 V
-     - 2.80 dBm
-     - 3.11 dBm
+     - 1.15 V
+     - 2.98 dBm
+     - 3.22 dBm
    * - fast_cold
-     - 2
-     - 43.5 %
-     - 44.4 %
-     - 1.63 V
-     - 1.59 V
-     - 5.93 dBm
-     - 6.18 dBm
+     - 7
+     - 41.8 %
+     - 41.8 %
+     - 1.66 V
+     - 1.74 V
+     - 6.15 dBm
+     - 6.31 dBm
    * - fast_hot
-     - 2
-     - 41.3 %
-     - 41.0 %
-     - 1.70 V
-     - 1.62 V
-     - 5.44 dBm
-     - 5.62 dBm
+     - 7
+     - 39.1 %
+     - 38.1 %
+     - 1.72 V
+     - 1.73 V
+     - 5.61 dBm
+     - 5.73 dBm
 
-The model reads the output power 0.2 to 0.3 dB low and the drain peak 0.17 to 0.26 V low. Its
-trimmed code is the one its own efficiency peaks at with the production point's block runs, with
-the detector taken as exact.
+The model reads the output power 0.1 to 0.25 dB low. Its trimmed code is the one its own
+efficiency peaks at with the production point's block runs, with the detector taken as exact, and
+it lies one code below the chain's best.
+
+Harmonics
+---------
+
+The load network is a low-pass L section, so the drain's harmonics reach the load. The table
+gives them into 50 ohm after trim (``trimmed``), beside the FCC Part 15 restricted-band field
+limit of 54 dBuV/m at 3 m, about -41.2 dBm EIRP with a 0 dBi antenna (4.88 and 7.32 GHz both lie
+in restricted bands). The rejection column is what an external filter must add to bring the
+larger of the two supplies' figures to -41.2 dBm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 2nd, 0.8 V
+     - 3rd, 0.8 V
+     - 2nd, corner supply
+     - 3rd, corner supply
+   * - tt
+     - -9.8 dBm
+     - -29.4 dBm
+     - -9.8 dBm
+     - -29.4 dBm
+   * - slow_hot
+     - -15.1 dBm
+     - -25.2 dBm
+     - -15.4 dBm
+     - -26.6 dBm
+   * - slow_cold
+     - -12.6 dBm
+     - -24.6 dBm
+     - -13.2 dBm
+     - -26.2 dBm
+   * - fast_cold
+     - -7.5 dBm
+     - -43.3 dBm
+     - -6.9 dBm
+     - -39.2 dBm
+   * - fast_hot
+     - -8.7 dBm
+     - -38.7 dBm
+     - -8.1 dBm
+     - -35.5 dBm
+   * - tt, 0.9 V
+     -
+     -
+     - -9.3 dBm
+     - -27.3 dBm
+
+The external filter must therefore reject the 2nd harmonic by at least 34.3 dB (fast_cold at
+0.9 V) and the 3rd by at least 16.6 dB (slow_cold at 0.8 V). The differential mode, which is not
+built yet, carries its own filter.
+
+Load mismatch
+-------------
+
+The ``load_mismatch`` bench drives the macro at fast_cold and 0.9 V into a VSWR of 3:1 at eight
+phases of the reflection coefficient, at code 7 (the best code there) and code 0. The antenna is
+an ideal parallel R with an ideal L or C, outside the rf_out pad, and the output power is the
+fundamental across its resistance. The device voltages are the largest over both codes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Load
+     - Code 7 pout, DE
+     - Code 0 pout, DE
+     - Switch drain to gate
+     - Off bank switch
+     - Driver stack
+   * - 0
+     - 150 ohm
+     - 5.34 dBm, 37.5 %
+     - 5.65 dBm, 43.0 %
+     - 2.50 V
+     - 2.22 V
+     - 1.53 V
+   * - 45
+     - 130.5 ohm, 9.03 nH
+     - 3.71 dBm, 33.4 %
+     - 4.00 dBm, 34.3 %
+     - 2.82 V
+     - 2.42 V
+     - 1.59 V
+   * - 90
+     - 83.3 ohm, 4.08 nH
+     - 2.96 dBm, 29.4 %
+     - 3.19 dBm, 25.0 %
+     - 3.08 V
+     - 2.57 V
+     - 1.65 V
+   * - 135
+     - 36.2 ohm, 2.50 nH
+     - 3.13 dBm, 26.9 %
+     - 3.28 dBm, 20.2 %
+     - 3.25 V
+     - 2.67 V
+     - 1.69 V
+   * - 180
+     - 16.7 ohm
+     - 4.18 dBm, 26.8 %
+     - 4.25 dBm, 19.9 %
+     - 3.27 V
+     - 2.68 V
+     - 1.70 V
+   * - 225
+     - 36.2 ohm, 1.70 pF
+     - 6.04 dBm, 30.0 %
+     - 5.99 dBm, 23.6 %
+     - 3.07 V
+     - 2.56 V
+     - 1.66 V
+   * - 270
+     - 83.3 ohm, 1.04 pF
+     - 7.77 dBm, 36.7 %
+     - 7.72 dBm, 33.2 %
+     - 2.58 V
+     - 2.24 V
+     - 1.56 V
+   * - 315
+     - 130.5 ohm, 0.47 pF
+     - 7.50 dBm, 42.5 %
+     - 7.68 dBm, 44.7 %
+     - 2.38 V
+     - 2.11 V
+     - 1.51 V
+
+Every maximum is at code 0, which lies eight codes below the peak, so the drain peaks near 3.0 V
+into the low-resistance phases. The driver stack's figure is the cascode's drain to source, and
+it exceeds the 1.65 V rating at 135 and 180 degrees (``mismatch_stack``, out of reach). At code
+7 the stack stays within 1.60 V at every phase, so the rating holds on a die trimmed near the
+middle of the bank.
 
 Curves
 ------
 
 Each plot is made by ``make plots`` (``deltae/plots.py``) from fresh runs on the extracted core,
-and its title names the runs.
+after the bank was centred, and its title names the runs.
 
 .. figure:: plot_code.png
 
@@ -444,13 +640,13 @@ and its title names the runs.
 
 .. figure:: plot_waveforms.png
 
-   Drain and switch gate over the last two periods at tt and the procedure's code (2), from one
+   Drain and switch gate over the last two periods at tt and the procedure's code (7), from one
    chain transient. The gate rises through the threshold while the drain is still above 1 V.
 
 .. figure:: plot_supply.png
 
    Output power and drain efficiency against vdd at tt, the code held at the production pick,
-   from one ngspice run of the chain: 3.52 dBm at 0.7 V, 4.59 dBm at 0.8 V and 5.53 dBm at
+   from one ngspice run of the chain: 3.63 dBm at 0.7 V, 4.70 dBm at 0.8 V and 5.63 dBm at
    0.9 V.
 
 .. figure:: plot_model.png

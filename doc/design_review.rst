@@ -209,3 +209,56 @@ its layout and the other blocks on the schematic, unless a case says schematic.
        vdrv at tt, above the plan's 3 to 4.5 mW; the total is 12.52 mW against 12.5 mW. Listed
        in ``signoff/pending``.
      - ``chain`` at tt (``pvdrv_mw``)
+   * - 23
+     - The load network is a low-pass L section, so the drain's harmonics reach the load (2nd
+       harmonic 13 to 17 dB below the carrier), and no document gave them.
+     - high
+     - Printed at every corner after trim: the 2nd harmonic is -15.1 to -7.5 dBm at 0.8 V and
+       -6.9 dBm at fast_cold with its own 0.9 V, the 3rd -43.3 to -24.6 dBm. The datasheet
+       states that an external filter must add 34.3 dB at 4.88 GHz and 16.6 dB at 7.32 GHz to
+       reach the -41.2 dBm restricted-band figure.
+     - ``chain`` and ``trimmed`` (``h2_dbm``, ``h3_dbm``); a test that runs the deck's harmonic
+       lines on a wave with known components
+   * - 24
+     - Into a resistive 16.7 ohm load (VSWR 3:1) at fast_cold and 0.9 V the switch's
+       drain-to-gate voltage was 3.02 V and the cascode's drain to source 1.62 V, and no bench
+       tried a mismatched load.
+     - high
+     - Bench built: eight phases at VSWR 3:1, codes 7 and 0. Centring raised code 0's stress to
+       3.38 and 1.69 V. A higher switch bias brings the drain to gate to 3.27 V (met) and the
+       off bank switch is at 2.68 V. The cascode reaches 1.70 V at code 0 and 180 degrees
+       against 1.65 V, and three recorded attempts found no mend that keeps the locked output
+       row at slow_hot, so ``mismatch_stack`` is listed as out of reach. At code 7 the stack
+       stays within 1.60 V.
+     - ``load_mismatch`` at fast_cold (rows ``mismatch_gate_drain``, ``mismatch_bank_off``,
+       ``mismatch_stack``)
+   * - 25
+     - A stuck detector made the procedure pick code 0 and exit 0, and an estimate rising to
+       code 15 was picked at 15 with an exit of 0.
+     - high
+     - Fixed: the procedure stops with an error and a non-zero exit on an estimate whose largest
+       value or rounded pick is at code 0 or 15, and on a detector that moves less than 1 mV
+       over the 16 codes.
+     - pytest cases with known answers in both orders (stuck detector and its mirror, estimate
+       rising and falling, picks rounding onto either end, 0.95 and 1.05 mV of movement)
+   * - 27
+     - The README said the trim's gain over code 8 was small because the optimum barely moved,
+       while the run gave 1.2 to 2.5 points, and neither said what the trim earns.
+     - medium
+     - The README and datasheet give the bank's reach from the tt optimum and the efficiency
+       that a die with an error of that size loses at the held tt code: 253 fF more and 282 fF
+       less from the table, 2.6 and 4.1 points, and from the model 225 and 310 fF, 2.8 and 6.9
+       points. ``trim_gain_pp`` is printed beside it (-0.27 to 0 points now that the peak is at
+       code 7 or 8), and the MIM spread alone moves the model's optimum by 0.36 code.
+     - ``make table`` (``doc/code_table.rst``); ``model`` (``reach_*_ff``, ``held_loss_*_pp``,
+       ``spread_codes``); ``trimmed`` (``trim_gain_pp``)
+   * - 30
+     - The trim had two codes of room below the optimum (best code 3, estimate peaking at 2)
+       and twelve unused above.
+     - high
+     - Fixed: Lf of 5.5 nH puts the best code at 7 at tt, slow_hot, slow_cold and fast_cold and
+       8 at fast_hot, and ``code_best_inside`` now asks for 4 to 11. Every locked row stays met
+       except the three out of reach. The peak is flatter, so the detector table carries a
+       factor for each code, and the procedure picks the best code at every corner.
+     - ``trim`` at every corner (rows ``code_best_inside``, ``trim_code``); ``make table``; the
+       planted fault with the feed at its old 7.5 nH
