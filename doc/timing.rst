@@ -27,6 +27,14 @@ times and include loading the kit's models.
    * - ``.ci/run`` on a clean clone with the ``model`` bench and three planted faults (spec
        check 818 s, faults 362 s)
      - 20 min 11 s (``make check`` 1200 s of it)
+   * - ``.ci/run`` on a clean clone of 98fbb09, with the ``load_mismatch`` bench, the centred
+       bank and the per-code detector table (spec check 876 s, faults 358 s). It ended in
+       SIGNOFF FAIL only because the replica fault's patch no longer applied to the edited bias
+       cell; the patch was rebased and the rows' figures are those in the README.
+     - 21 min 14 s
+   * - ``signoff sim signoff/deltae.toml load_mismatch --corner fast_cold`` (16 chain transients
+       of 64 ns, eight load phases at codes 7 and 0)
+     - about 3 min 30 s
    * - ``signoff sim signoff/deltae.toml model --corner tt`` (block runs at two points, two gate
        runs, the model over 16 codes and 13 capacitor scales at both, one chain transient)
      - 2 min 37 s
