@@ -34,7 +34,7 @@ times and include loading the kit's models.
      - 21 min 14 s
    * - ``signoff sim signoff/deltae.toml load_mismatch --corner fast_cold`` (16 chain transients
        of 64 ns, eight load phases at codes 7 and 0)
-     - about 3 min 30 s
+     - about 3 min
    * - ``signoff sim signoff/deltae.toml model --corner tt`` (block runs at two points, two gate
        runs, the model over 16 codes and 13 capacitor scales at both, one chain transient)
      - 2 min 37 s
