@@ -413,7 +413,10 @@ optimum shunt susceptance is larger. Three recorded attempts:
    fixed overdrive above the hv threshold, it follows process instead: the driver idles at
    2.09 mA at slow_hot, 2.68 mA at tt and 3.37 mA at fast_cold (``gate_bias_check``).
 
-The kept point has the best code at 7 or 8 at every corner. The planted fault that entered Lf at
+The kept point has the best code at 7 or 8 at every corner. The figures in the table above were
+made with the old detector table, whose production trim picked code 5 or 6 on the slow dies. With
+the per-code table (next section) it picks 7, and the sign-off run gives 3.35 dBm and 34.6 % at
+slow_hot and 13.42 mW at tt (README). The planted fault that entered Lf at
 half its value now moves the optimum so far above code 15 that the procedure refuses the die,
 and a refusal is a crash of the ``trim`` bench, not a failed row. The fault is now the feed coil
 left at its old 7.5 nH, which puts the best code back at 2 or 3 at every corner, where
@@ -435,7 +438,8 @@ factor for each code, the law's power at that code's reading over the chain's fu
 second section of ``deltae/detector_law.csv``. The procedure divides each code's law power by
 its factor. The factors come from tt only, yet offline on the corner runs' logs they put the
 estimate's vertex within 0.17 codes of the true one at every corner, and the ``trim`` runs at
-slow_cold and slow_hot with the new table picked the best code (7) at both.
+slow_cold and slow_hot with the new table picked the best code (7) at both. In the sign-off run
+the procedure's code equals the best code at all five corners.
 
 Harmonics
 ---------
