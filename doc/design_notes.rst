@@ -338,7 +338,10 @@ With the third, the ``model`` bench reads the drain efficiency within 0.41 point
 transient at the model's code at tt, 1.24 at slow_hot, 0.48 at slow_cold, 0.94 at fast_cold and
 0.36 at fast_hot, and the turn-on voltage within 0.04 to 0.13 V. The output power reads 0.2 to
 0.3 dB low and the drain peak 0.17 to 0.26 V low. The model's code is 2 at every corner; the
-procedure picks 2 at tt and slow_hot and 3 at fast_cold.
+procedure picks 2 at tt and slow_hot and 3 at fast_cold. These figures are from the run with the
+7.5 nH feed. Since the bank was centred the model's code is 6 at tt and the slow corners and 7 at
+the fast ones, and its drain efficiency lies within 0.02 to 1.66 points of the chain (the
+sign-off run in the README, 1.66 at slow_hot).
 
 The yield draws 2000 dies with a fixed seed: one global MIM factor each (one sigma 3.3 %) and one
 local factor a unit (one sigma 1 % over the square root of the unit's 38.4 um\ :sup:`2`, so
@@ -351,9 +354,11 @@ voltage at its trimmed code is 1.18 to 1.70 V over the corners, no modelled die 
 0.1 V, and the yield is 0 % at every corner, for the reason given in "Why the efficiency peak is
 not at ZVS".
 
-The third planted fault moves the model. Lf entered at half its value moves the model's code
-at tt from 2 to 15 and its efficiency there from 42.4 to 36.7 % (its block runs read the coil),
-and the ``code_best_inside`` row catches it, because the best code moves to 15 as well. Two other candidates were tried first and not kept: the
+The third planted fault moves the model. On the 7.5 nH design, Lf entered at half its value
+moved the model's code at tt from 2 to 15 and its efficiency there from 42.4 to 36.7 % (its block
+runs read the coil), and the ``code_best_inside`` row caught it, because the best code moved to 15
+as well. Since the bank was centred the fault is the feed left at 7.5 nH (see "Centring the
+bank"). Two other candidates were tried first and not kept: the
 switch replica's resistor at twice its value left ``bias_overdrive`` at 206.8 mV at slow_cold,
 inside its 200 mV limit, and the halved Lf left ``supply_power`` at 13.97 mW at tt, inside 14 mW.
 
