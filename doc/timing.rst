@@ -32,6 +32,10 @@ times and include loading the kit's models.
        SIGNOFF FAIL only because the replica fault's patch no longer applied to the edited bias
        cell; the patch was rebased and the rows' figures are those in the README.
      - 21 min 14 s
+   * - ``.ci/run`` on a clean clone of 8065621, with an empty HOME, the replica fault rebased
+       (spec check 796 s, faults 333 s): SIGNOFF PASS for the core, SIGNOFF OPEN for deltae, and
+       every figure in ``values.csv`` equal to the run on 98fbb09
+     - 19 min 29 s (``make check`` 1157 s of it)
    * - ``signoff sim signoff/deltae.toml load_mismatch --corner fast_cold`` (16 chain transients
        of 64 ns, eight load phases at codes 7 and 0)
      - about 3 min

@@ -44,7 +44,8 @@ rf_in -Cin-Lin-+- driver gate   cascode drain -Cc-Ls-+- switch gate    switch dr
 ## Results
 
 The figures below are from one whole run of `.ci/run` on a clean clone of commit 98fbb09, with
-an empty HOME (its `build/signoff/deltae/spec/values.csv` and the benches' logs beside it). The
+an empty HOME (its `build/signoff/deltae/spec/values.csv` and the benches' logs beside it). A
+second run on 8065621, after a planted fault's patch was rebased, gave the same `values.csv`. The
 core is simulated from its layout: Magic's capacitance extraction with the fingers folded back
 into the schematic's devices (`deltae/fold.py`). The bias, the detector and the coils are on the
 schematic, and signoff marks such a run "on the schematic" because part of it is. The worst
