@@ -74,7 +74,7 @@ def table(text, law_path=trim.LAW_PATH, modelled=None, capacitance=None):
     spice.check_sweep(readings)
     law = trim.load_law(law_path)
     estimates = trim.sweep_estimates(readings, law, spice.PRODUCTION.vdd)
-    chosen = trim.pick_code(estimates)
+    chosen = trim.procedure_code(readings, law, spice.PRODUCTION.vdd)
     best = trim.pick_code(trim.true_efficiencies(readings))
 
     von = [spice.reading(readings, code, "von_signed") for code in spice.CODES]

@@ -784,7 +784,8 @@ def command_bench(arguments):
     code = trim.pick_code(production_de[:, nominal])
     model = solve(at_corner, network(at_corner, code))
     yield_pct, codes = trim_yield(production_de, corner_von)
-    spread_codes, spread_c = optimum_spread(production_de, bank_capacitance(production))
+    capacitance = bank_capacitance(production)
+    spread_codes, spread_c = optimum_spread(production_de, capacitance)
 
     figures = {"code_model": code,
                "de_model_pct": model.de_pct,
@@ -808,7 +809,7 @@ def command_bench(arguments):
     for number in spice.CODES:
         print(f"  code {number:2d}: {corner_de[number, nominal]:7.3f} {corner_von[number, nominal]:+7.3f}")
     print("bank's switched capacitance at the production point, fF: "
-          + " ".join(f"{value * 1e15:.1f}" for value in bank_capacitance(production)))
+          + " ".join(f"{value * 1e15:.1f}" for value in capacitance))
     print("codes the production trim gives the modelled dies: "
           + " ".join(f"{number}:{count}" for number, count in enumerate(codes) if count))
     return figures
