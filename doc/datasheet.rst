@@ -624,7 +624,7 @@ fundamental across its resistance. The device voltages are the largest over both
 Every maximum is at code 0, which lies eight codes below the peak, so the drain peaks near 3.0 V
 into the low-resistance phases. The driver stack's figure is the cascode's drain to source, and
 it exceeds the 1.65 V rating at 135 and 180 degrees (``mismatch_stack``, out of reach). At code
-7 the stack stays within 1.60 V at every phase, so the rating holds on a die trimmed near the
+7 the stack stays within 1.61 V at every phase, so the rating holds on a die trimmed near the
 middle of the bank.
 
 Curves

@@ -478,7 +478,7 @@ attempts (``doc/attempts/mismatch_stack_*.rst``) found no mend that keeps the lo
 slow_hot: the bias currents move it by 0.02 V at most, a swamping MIM on the switch gate helps
 only with the interstage detuned far enough to cut the gate swing, and a clamp on the cascode
 drain meets it but overstresses its own upper diode. At the best code the stack stays within
-1.60 V at every phase, so a die trimmed near mid-scale is inside its ratings. ``mismatch_stack``
+1.61 V at every phase, so a die trimmed near mid-scale is inside its ratings. ``mismatch_stack``
 is listed in ``signoff/pending``.
 
 Design failures

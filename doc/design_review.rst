@@ -229,7 +229,7 @@ its layout and the other blocks on the schematic, unless a case says schematic.
        off bank switch is at 2.68 V. The cascode reaches 1.70 V at code 0 and 180 degrees
        against 1.65 V, and three recorded attempts found no mend that keeps the locked output
        row at slow_hot, so ``mismatch_stack`` is listed as out of reach. At code 7 the stack
-       stays within 1.60 V.
+       stays within 1.61 V.
      - ``load_mismatch`` at fast_cold (rows ``mismatch_gate_drain``, ``mismatch_bank_off``,
        ``mismatch_stack``)
    * - 25

@@ -132,8 +132,8 @@ on) moves the model's optimum by 0.36 code (10 fF) at tt, so on its own it would
 trim.
 
 The procedure refuses a die that it cannot trim: an estimate that peaks at code 0 or 15, and a
-detector reading that moves by less than 1 mV over the 16 codes (a working one moved 4 to 10
-mV in the `trim` runs made while designing). Its detector table carries a factor for each code, taken from the chain at tt, because the
+detector reading that moves by less than 1 mV over the 16 codes (a working one moves 3.4 to
+7.4 mV in the `trim` searches of the sign-off run). Its detector table carries a factor for each code, taken from the chain at tt, because the
 detector reads the 2nd harmonic that moves with the code (design notes, "Detector correction
 across the codes"). At tt the estimate therefore follows the true efficiency by construction,
 and the corners test it.
@@ -149,7 +149,7 @@ least 34.3 dB of rejection at 4.88 GHz (the 2nd harmonic is -6.9 dBm at fast_col
 
 Into a VSWR of 3:1 at eight phases at fast_cold and 0.9 V (`load_mismatch`), the switch and the
 bank stay within their 3.3 V, and the driver's cascode reaches 1.70 V against 1.65 V at code 0
-with the load at 180 degrees (16.7 ohm). At the best code it stays within 1.60 V. Three recorded
+with the load at 180 degrees (16.7 ohm). At the best code it stays within 1.61 V. Three recorded
 attempts found no mend that keeps the locked output row at slow_hot (design notes, "Load
 mismatch"), and `mismatch_stack` is listed as out of reach.
 
