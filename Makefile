@@ -5,7 +5,10 @@ CONFIG := signoff/deltae.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all chain trim check test signoff pending table detector-law crossings timing clean layout extracted picture plots
+.PHONY: all chain trim check test signoff release pending table detector-law crossings timing clean layout extracted picture plots
+
+# drawn blocks, each with its own analog configuration
+BLOCKS := core gate_bias detector
 
 all: chain trim
 
@@ -22,8 +25,16 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: extracted
-	set -o pipefail; signoff run signoff/core.toml 2>&1 | tee build/signoff_core.log
+	set -o pipefail; for block in $(BLOCKS); do \
+	  signoff run signoff/$$block.toml 2>&1 | tee build/signoff_$$block.log || exit 1; done
 	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log
+
+# the release bars on every configuration, outside CI; each verdict is kept in build/release_*.log
+release: extracted
+	status=0; for config in $(BLOCKS) deltae; do \
+	  signoff run signoff/$$config.toml --release 2>&1 | tee build/release_$$config.log; \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; done; \
+	grep -H '^SIGNOFF' build/release_*.log; exit $$status
 
 pending:
 	@echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending
@@ -45,14 +56,17 @@ crossings: extracted
 clean:
 	rm -rf build
 
-# the drawn core, its Magic extraction and the folded netlist the rows simulate
+# the drawn blocks and their Magic extraction; the core's fingers are folded back for speed,
+# while the bias replicas stay separate devices with their own mismatch draws
 layout:
-	$(PYTHON_EXE) layout/core.py build/gds/core.gds
+	for block in $(BLOCKS); do $(PYTHON_EXE) layout/$$block.py build/gds/$$block.gds || exit 1; done
 
 extracted: layout
 	signoff extract signoff/core.toml core -D folded= --to build/magic
 	$(PYTHON) -m deltae.fold build/magic/core.spice build/extracted/core_folded.spice
+	signoff extract signoff/gate_bias.toml gate_bias
+	signoff extract signoff/detector.toml detector
 
-# picture of the drawn core for the documents
+# pictures of the drawn blocks for the documents
 picture: layout
-	$(PYTHON_EXE) layout/picture.py build/gds/core.gds doc/core_layout.png
+	for block in $(BLOCKS); do $(PYTHON_EXE) layout/picture.py build/gds/$$block.gds doc/$${block}_layout.png || exit 1; done

@@ -316,7 +316,7 @@ def plot_code(searches):
     efficiency_axis.legend(loc="lower left", ncol=2)
     for axis in (power_axis, efficiency_axis):
         axis.grid(alpha=0.3)
-    power_axis.set_title("Trim search, extracted core, signoff sim trim at " + ", ".join(searches))
+    power_axis.set_title("Trim search, extracted blocks, signoff sim trim at " + ", ".join(searches))
     figure.tight_layout()
 
     source = "; ".join(search["command"] for search in searches.values())
@@ -341,7 +341,7 @@ def plot_waveforms(waveforms):
     axis.grid(alpha=0.3)
     axis.legend(loc="upper center", ncol=3)
     axis.set_title(f"Last two periods at code {code}, tt, 0.8 V, vdrv 1.2 V, 27 C, "
-                   f"extracted core, ngspice")
+                   f"extracted blocks, ngspice")
     figure.tight_layout()
 
     source = (f"one ngspice run of the chain testbench at tt, 0.8 V, 1.2 V, 27 C, code {code} "
@@ -367,7 +367,7 @@ def plot_supply(supply, pout_limit, limit_at):
     power_axis.legend(loc="lower right")
     for axis in (power_axis, efficiency_axis):
         axis.grid(alpha=0.3)
-    power_axis.set_title(f"Supply sweep, code {code} held, tt, vdrv 1.2 V, 27 C, extracted core, ngspice")
+    power_axis.set_title(f"Supply sweep, code {code} held, tt, vdrv 1.2 V, 27 C, extracted blocks, ngspice")
     figure.tight_layout()
 
     source = (f"one ngspice run of the chain testbench at tt, 1.2 V, 27 C, vdd 0.7 to 0.9 V, "

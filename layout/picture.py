@@ -1,4 +1,4 @@
-"""Renders build/gds/core.gds to a small PNG for the documents."""
+"""Renders a block's GDS to a small PNG for the documents."""
 import os
 import sys
 
