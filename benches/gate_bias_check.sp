@@ -1,5 +1,4 @@
 gate_bias_check: switch gate bias against its threshold, driver current, RF disturbance
-.include cells/switch.spice
 * block supply alone on Vb; the real driver on its own supply Vdd2
 Vb vdrv 0 {vdrv}
 Vdd2 dd 0 {vdrv}
@@ -16,9 +15,10 @@ Bt vgth 0 V=0.75+0.75*tanh(300*(v(dt)-v(t01)))
 Vrf rf 0 sin(0 0.85 2.44G)
 Rrf rf rfs 50
 Crf rfs sw_gate 1p
-* the same with the switch's gate on the node, source raised to give about 0.85 V there
+* the same with the drawn core's switch gate on the node, source raised to give about 0.85 V
+* there; its driver idles with the cascode drain on vdrv and the bank at code 0
 X2 vdrv sw_gate2 drv_gate2 0 gate_bias
-XS2 dsw sw_gate2 0 switch
+Xcore 0 vdrv 0 sw_gate2 dsw 0 0 0 0 vdrv 0 core
 Vsw dsw 0 {vdd}
 Vrf2 rf2 0 sin(0 1.3 2.44G)
 Rrf2 rf2 rfs2 50

@@ -1,4 +1,4 @@
-deltae switch block: charge-based share of the drain capacitance, bank Q, conductance
+deltae switch block: charge-based share of the drain capacitance, bank Q on the drawn core, conductance
 .include cells/switch.spice
 .include cells/trim_bank.spice
 * The drain peak and the gate's off level follow the chain at tt: the drain
@@ -21,11 +21,12 @@ X3 db1 0 0 0 t_on vb 0 trim_bank
 Vdb8 db8 0 pwl(0 0 0.1n 0 0.3n {vpeak})
 X4 db8 t_on 0 0 0 vb 0 trim_bank
 
-* bank at codes 15 and 0, for the Q of the switched part at 2.44 GHz
+* Q of the switched part at 2.44 GHz, on the drawn core at codes 15 and 0: the switch is held
+* off and the driver idles, so the difference between the two drains is the bank's step alone
 Vdq15 dq15 0 dc {vdd} ac 1
-X5 dq15 t_on t_on t_on t_on vb 0 trim_bank
+X5 0 vb 0 0 dq15 t_on t_on t_on t_on vb 0 core
 Vdq0 dq0 0 dc {vdd} ac 1
-X6 dq0 0 0 0 0 vb 0 trim_bank
+X6 0 vb 0 0 dq0 0 0 0 0 vb 0 core
 
 * DC conductance, same cell
 Vdc dd 0 0.05
