@@ -275,6 +275,55 @@ the extracted core does not have. It now takes each bit node's voltage times the
 bit's units, from the units' capacitance (a lone unit in the testbench, charged by a ramp) and the
 voltage across them.
 
+The gate bias and the detector drawn
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``layout/gate_bias.py`` and ``layout/detector.py`` draw the two leaf blocks with the same
+primitives as the core (``layout/drawing.py``), and each has a configuration of its own,
+``signoff/gate_bias.toml`` and ``signoff/detector.toml``, with DRC, LVS, extraction and one row
+on the extracted block at the five corners. ``signoff/deltae.toml`` lists both with their layouts
+and Magic's netlists, so every transistor of the macro is simulated from its layout. The two
+netlists are not folded. They are small, and the bias replica's four fingers must stay four
+devices so that each draws its own mismatch.
+
+The gate bias is 37.8 by 67.8 um (``gate_bias.area_um2`` 2564). The two 26 um MIMs take most of
+it, stacked on the left over a vss spine on Metal3. The switch replica's four fingers sit in one
+row under them, drawn as the switch's fingers are (unrotated, gates vertical, source on the left
+of each finger), with a dummy finger of the same PCell at each end and one substrate tie under
+the row. Each finger's drain strip meets the gate bar through one Via1, so the four are wired
+alike. LVS drops both dummies as shorted devices. The three long feeds stand upright in a column
+on the right, and the driver replica sits at its top. The replica node carries 17 fF of wiring,
+under 2 % of its 1 pF decoupling, and the block row ``block_overdrive`` reads the same 269 to
+555 mV above one switch finger's threshold as the schematic did.
+
+The detector is 55.1 by 67.6 um (``detector.area_um2`` 3725). The reference half is the
+rectifier half moved 26.4 um to the right, not mirrored, so both see the same surroundings: a
+column of MIMs on the left (tap bypass, tap, and the two filter capacitors) and the resistors
+upright beside it. The 300 um bias resistor is drawn as six straight 50 um pieces in series,
+which LVS merges back. Magic gives the six pieces 155.0 kohm against the schematic's 154.3 kohm
+(0.45 % more, from the extra end contacts). The two diodes sit below the halves in one row of
+five devices of the same PCell and orientation (dummy, XMP, dummy, XMN, dummy) over one substrate
+tie, so each diode has the same dummy at the same distance on both sides. The two ap routes come
+down to them as mirror images of one length. With no RF the extracted difference is below 1 nV
+at every corner.
+
+The drawn detector reads about 15 % less than the schematic at the same RF, because its tap
+nodes carry wiring. The rectifier's ap node has 4.1 fF (of which about 1.2 fF is Magic's
+charge for the bypass MIM's own plates) and tp 3.1 fF, mostly the tap MIM's bottom plate. In a
+schematic test, 4.9 fF on ap cost 14 % of the reading. The trim procedure reads the detector
+through its table, so ``make detector-law`` was run again on the drawn detector. Its readings
+end at 84 mV at vdd = 1.3 V (96 mV on the schematic), and the per-code factors moved by less
+than 0.2 %. With the new table the procedure still picks the best code at all five corners
+(``trim``).
+
+Two block benches still run on schematic devices. ``switch`` judges the switch's share of the
+shunt capacitance on the schematic switch and bank, because the switch's own charge cannot be
+told apart from the bank's at the drawn core's drain. Extraction adds wiring to the drain and
+nothing to the switch, so the schematic's share is the higher of the two. The bank's Q in the
+same bench is now read on the drawn core, from the difference between codes 15 and 0 with the
+switch held off (7.66 at slow_hot, against 7.6 on the schematic). ``gate_bias_check`` loads the
+bias with the drawn core's switch gate.
+
 Output-stage model
 ------------------
 
@@ -644,3 +693,36 @@ their fix, the row says so. The rows after it are from the second cut.
        the low-resistance phases and pulls the gate down through Cgd.
      - The higher switch bias meets the drain-to-gate row. The stack is not fixed: three recorded
        attempts, and ``mismatch_stack`` stays pending (see "Load mismatch").
+   * - DRC V1.c1 at the last replica finger's diode via, and at the driver replica's.
+     - The gate bar ends at the last gate, while the last drain strip lies past it, so that
+       Via1 had no Metal1 around it.
+     - A small Metal1 patch over each crossing, started at the bar's end to avoid an M1.b notch
+       of 0.035 um.
+   * - The driver replica's single 2 um finger had a gate bar narrower than a contact.
+     - The row's gate bar is as wide as the finger's poly, 0.13 um.
+     - A wider poly and Metal1 pad on that one device.
+   * - The replica fault passed the block row unchanged.
+     - Its patch changed the schematic only, while the rows now simulate the extracted block.
+     - The patch draws and netlists the replica at 0.9 um together, so LVS passes and only the
+       row can catch it.
+   * - LVS found the detector's tap MIM top plate open, with DRC errors MIM.e and TM1.b.
+     - At 8 um the cmim PCell draws its TopMetal1 0.22 um inside the MIM (at 5 um it overhangs by
+       0.02 um), and the rf_out strap stopped at the MIM's edge.
+     - The strap runs 0.9 um into the plate.
+   * - DRC M5.b between the detector's halves.
+     - The 5.2 um MIM's Metal5 plate is 6.4 um wide.
+     - A wider gap between the halves, and later that MIM moved into the MIM column.
+   * - The reference diode's source saw 0.12 fF from a filter MIM's top plate, the rectifier's
+       8 aF.
+     - Magic does not treat a MIM's bottom plate as a shield, and the MIM sat beside the diode
+       row.
+     - Every part of both halves kept away from the diode row.
+   * - The vdrv strap coupled 0.53 fF to the reference's tap node and 0.27 fF to the
+       rectifier's.
+     - The strap crossed only the reference half's drop to its diode.
+     - The diode row turned so that both drops come from above and vdrv runs below.
+   * - The first detector drawing read 20 % below the schematic.
+     - 5.9 fF of wiring on the rectifier's tap node.
+     - Shorter drops, a minimum TopVia1 landing for the bypass MIM, one Metal2 run to the diode
+       and 2 um more between the tap MIM and the bypass MIM brought it to 4.1 fF, about 15 %.
+       The detector table was made again on the drawn detector.

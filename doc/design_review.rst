@@ -9,16 +9,16 @@ review, 13 from the second reading of the plan, 14 to 17 from the review of the 
 to 22 from the reading of the revised plan. The built macro was reviewed in a third round (its
 netlists, the chain's waveforms at tt, slow_cold and fast_cold, the 16-code table, the pending
 list and a clean-clone CI run), and the plan's new parts were read again. Cases 23 to 27 are the
-review's findings on the built macro and 28 to 32 the reading of the new parts. Cases 23, 24,
-25, 27 and 30 are covered below. Case 26 (the drawn bias and detector) and cases 28, 29, 31 and
-32 (the differential mode) concern parts that are not built yet and are listed in
-``signoff/pending``.
+review's findings on the built macro and 28 to 32 the reading of the new parts. Cases 23 to 27
+and 30 are covered below. Cases 28, 29, 31 and 32 (the differential mode) concern a part that is
+not built yet and are listed in ``signoff/pending``.
 
 The table keeps each fault, what was done about it and the run or test that now covers it. Runs
 named here are benches of ``signoff/deltae.toml`` unless a file is given. Figures of cases 1 to
 22 are from the sign-off run made before the bank was centred (Lf = 7.5 nH), and those of cases
-23 to 30 from the run in the README, both with the core (driver, switch and bank) extracted from
-its layout and the other blocks on the schematic, unless a case says schematic.
+23 to 25, 27 and 30 from the clean-clone run on 8065621, both with the core (driver, switch and
+bank) extracted from its layout and the bias and detector on the schematic, unless a case says
+schematic. Case 26 is covered by the run named in the README, with every block extracted.
 
 .. list-table::
    :header-rows: 1
@@ -241,6 +241,20 @@ its layout and the other blocks on the schematic, unless a case says schematic.
        over the 16 codes.
      - pytest cases with known answers in both orders (stuck detector and its mirror, estimate
        rising and falling, picks rounding onto either end, 0.95 and 1.05 mV of movement)
+   * - 26
+     - signoff marked every row "on the schematic", because the bias and the detector had no
+       layout, while the binding rows are on extracted transistors.
+     - medium
+     - Fixed: both blocks are drawn (``layout/gate_bias.py``, ``layout/detector.py``), each with
+       a configuration of its own that runs DRC, LVS, extraction and one row on the block alone
+       at the five corners, and ``signoff/deltae.toml`` lists them with their extracted
+       netlists. No row of the macro is now marked "on the schematic". The coils and the
+       top-level passives of ``deltae`` stay in the schematic, and the ``switch`` bench still
+       judges the switch's share on the schematic switch and bank (design notes, "The gate bias
+       and the detector drawn").
+     - ``signoff run`` of ``signoff/gate_bias.toml`` (row ``block_overdrive``) and
+       ``signoff/detector.toml`` (row ``detector_reading``); every row of ``signoff/deltae.toml``
+       in the CI run named in the README
    * - 27
      - The README said the trim's gain over code 8 was small because the optimum barely moved,
        while the run gave 1.2 to 2.5 points, and neither said what the trim earns.

@@ -11,10 +11,12 @@ that cannot be trimmed is refused.
 
 The output stage is a class-E stage: a series coil and DC block leave the drain an inductive
 load, so the drain waveform peaks at twice the supply and the efficiency moves with the shunt
-capacitance. The driver has an sg13_lv cascode, and every device stays inside its rating into 50 ohm. The core
-(driver, switch and trim bank) is drawn by `layout/core.py` and passes DRC and LVS, and every row
-of the chain runs on its extracted netlist at every corner. The gate bias, the detector and the
-coils stay on the schematic. The output-stage model (`deltae/model.py`) takes its parts from block
+capacitance. The driver has an sg13_lv cascode, and every device stays inside its rating into 50 ohm. Every
+transistor of the macro is drawn: the core (driver, switch and trim bank) by `layout/core.py`, the
+gate bias by `layout/gate_bias.py` and the detector by `layout/detector.py`. Each block passes
+DRC and LVS in a configuration of its own, and every row of the macro runs on the three extracted
+netlists at every corner. The coils and the top-level passives of `deltae` (Cin, Cb and the
+decoupling) stay on the schematic. The output-stage model (`deltae/model.py`) takes its parts from block
 runs on the extracted core, predicts output power, drain efficiency and turn-on voltage against
 code, supply and capacitor spread, and gives the trim yield. The datasheet is
 `doc/datasheet.rst`.
@@ -170,12 +172,16 @@ row, reads 2.56 and 2.95 dBm at two crossings with a 0.7 V supply, where `functi
 ## Using it
 
 `make` runs the chain and the trim procedure at tt and prints their figures. `make check` is the
-test command: it runs the Python tests, prints `signoff/pending`, draws and extracts the core
-(`make extracted`), and runs `signoff run` whole on `signoff/core.toml` and then on
-`signoff/deltae.toml`. It fails on SIGNOFF FAIL or SIGNOFF ERROR from either. Other targets:
-`make layout` writes `build/gds/core.gds`, `make extracted` also has signoff extract it with
-Magic (`build/magic/core.spice`) and folds the fingers into `build/extracted/core_folded.spice`,
-the netlist the rows simulate, and `make picture` renders `doc/core_layout.png`. `make table`
+test command: it runs the Python tests, prints `signoff/pending`, draws and extracts the three
+blocks (`make extracted`), and runs `signoff run` whole on `signoff/core.toml`,
+`signoff/gate_bias.toml`, `signoff/detector.toml` and then `signoff/deltae.toml`. It fails on
+SIGNOFF FAIL or SIGNOFF ERROR from any of them. Other targets: `make layout` writes
+`build/gds/core.gds`, `gate_bias.gds` and `detector.gds`, `make extracted` also has signoff
+extract them with Magic and folds the core's fingers into `build/extracted/core_folded.spice`
+(the bias and the detector are simulated from Magic's own netlists in `build/extracted/`), and
+`make picture` renders `doc/core_layout.png`, `doc/gate_bias_layout.png` and
+`doc/detector_layout.png`. `make release` runs `signoff run --release` on the four
+configurations, outside CI, and keeps each verdict in `build/release_*.log`. `make table`
 writes the 16-code table at tt, with the model's efficiency and turn-on voltage beside the
 chain's, to `doc/code_table.rst`, `make plots` makes the datasheet's curves (`doc/plot_*.png`,
 which needs matplotlib) from fresh runs, `make detector-law` regenerates the detector table `deltae/detector_law.csv` (the law over
@@ -184,7 +190,7 @@ deck bench at the crossings of the ranges and writes `doc/crossings.rst`.
 
 The project needs these tools: `signoff`, the sign-off command installed on the design machines
 (its last line is the verdict, and only SIGNOFF PASS is signed off; it runs KLayout, Magic and
-Netgen for the drawn core), ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11
+Netgen for the drawn blocks), ngspice 45 with the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11
 with numpy and pytest (and matplotlib for `make plots`), and a Python with the `klayout` module for the layout script
 (`$PYTHON_EXE`, else `python3`). `.ci/run` installs the Python packages in a virtual environment
 of its own.
@@ -197,18 +203,19 @@ records of the attempts behind each row that is out of reach in `doc/attempts/`.
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block: `switch`, `driver`, `trim_bank`, `gate_bias`, `detector`, `core` (the drawn part, made of the first three), `coil`, `deltae` |
-| `layout/` | `core.py`, which draws the core with the kit's PCells, and `picture.py` |
-| `benches/` | ngspice decks: `chain`, `load_mismatch`, `stability`, `switch`, `load_network`, `core_bank`, the block checks of `gate_bias` and `detector`, and the model's block runs (`model_tb.sp`) |
+| `layout/` | `core.py`, `gate_bias.py` and `detector.py`, which draw the blocks with the kit's PCells, the drawing primitives they share (`drawing.py`), and `picture.py` |
+| `benches/` | ngspice decks: `chain`, `load_mismatch`, `stability`, `switch`, `load_network`, `core_bank`, the block checks of `gate_bias` and `detector` in the macro (`*_check.sp`) and alone (`*_block.sp`), and the model's block runs (`model_tb.sp`) |
 | `deltae/` | trim procedure (`trim.py`), the ngspice runner they share (`spice.py`), output-stage model (`model.py`), finger folding of the extracted core, detector-law generator, 16-code table generator, crossings runner, datasheet curves (`plots.py`) |
-| `signoff/` | configurations (`deltae.toml` for the macro, `core.toml` for the drawn core), the locked limits, the pending list |
+| `signoff/` | configurations (`deltae.toml` for the macro, `core.toml`, `gate_bias.toml` and `detector.toml` for the drawn blocks), the locked limits, the pending list |
 | `crossings/` | the configuration of the crossings, which includes `signoff/deltae.toml` |
 | `doc/` | datasheet, design notes, design review, the 16-code table, the crossings, run times, curves, and the attempt records in `doc/attempts/` |
 | `tests/` | pytest for the procedure, the model and the folding, with cases in `tests/cases/`, and the planted faults in `tests/faults/` |
 
-Three faults are planted by `signoff run`, each a patch applied to a copy of the project:
-`tests/faults/msb_unit_on_lsb_line.patch` wires a bit-3 unit of the array to the bit-0 line in
-the layout script, which LVS must find, `tests/faults/replica_length.patch` draws the switch
-bias replica at twice the switch's length, which the `bias_overdrive` row must find, and
-`tests/faults/feed_coil_stale.patch` enters the DC-feed coil at 7.5 nH, its value before the
-bank was centred, which moves the model's efficiency and code and puts the best code back at 2
-or 3, where the `code_best_inside` row must find it.
+Four faults are planted by `signoff run`, each a patch applied to a copy of the project:
+
+| Patch | Configuration | What it plants | Caught by |
+|---|---|---|---|
+| `msb_unit_on_lsb_line.patch` | `core.toml` | a bit-3 unit of the array wired to the bit-0 line in the layout script | LVS |
+| `replica_length.patch` | `gate_bias.toml` | the switch bias replica drawn and netlisted at twice the switch's length, so LVS passes | row `block_overdrive` (668 mV at fast_hot) |
+| `detector_dummy_on_ap.patch` | `detector.toml` | the dummy beside the rectifier diode strapped to the tap node instead of the substrate tie; LVS drops it as a shorted dummy | row `detector_reading` (17.8 mV at slow_hot) |
+| `feed_coil_stale.patch` | `deltae.toml` | the DC-feed coil at 7.5 nH, its value before the bank was centred, so the best code falls back to 2 or 3 | row `code_best_inside` |
