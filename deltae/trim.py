@@ -14,7 +14,7 @@ LAW_PATH = Path(__file__).resolve().with_name("detector_law.csv")
 FIT_POINTS = 5
 
 # A detector that moves less than this over the 16 codes is taken as stuck or saturated.
-# A working one moves 3.4 mV (slow_hot, 0.7 V) to 7.4 mV (fast_cold, 0.9 V) in the trim searches.
+# A working one moves 2.9 mV (slow_hot, 0.7 V) to 6.7 mV (fast_cold, 0.9 V) in the trim searches.
 DETECTOR_RESOLUTION_V = 1e-3
 
 # room for the optimum inside the bank

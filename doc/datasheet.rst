@@ -13,8 +13,9 @@ The driver is an sg13_lv common-source stage under an sg13_lv cascode, tuned ont
 through Ls. The switch is 400 um of sg13_hv_nmos. Its gate bias comes from a diode-connected
 replica, so the bias follows the switch threshold over process and temperature. The drain is fed
 through Lf = 5.5 nH and drives the 50 ohm load through Lo = 4.4 nH and a 10 pF block. The core
-(driver, switch and trim bank) is drawn and passes DRC and LVS; the coils, the bias and the
-detector are schematic blocks.
+(driver, switch and trim bank), the gate bias and the detector are drawn and pass DRC and LVS,
+so every transistor of the macro is simulated from its layout. The coils and the top-level
+passives (Cin, Cb and the decoupling) are schematic parts.
 
 ::
 
@@ -106,14 +107,15 @@ Characteristics
 ---------------
 
 Every figure below comes from the sign-off run of ``signoff/deltae.toml`` and
-``signoff/core.toml`` that ``.ci/run`` made on a clean clone of commit 98fbb09 (its
-``spec/values.csv`` and the benches' logs). The Run column names the bench of that run. "Extracted" means the chain with the core simulated from
-its layout (Magic's capacitance extraction, fingers folded back into the schematic's devices)
-and the bias, detector and coils on the schematic; signoff labels such a run schematic because
-part of it is. "Schematic" is a block bench on the schematic, and "model" is
-``deltae/model.py`` with its parameters from block runs on the extracted core. Typical is tt;
-the worst value is over the five corners, and rows marked tt are judged there only. Rows after
-trim are at 0.8 V unless a supply is given.
+the three block configurations that ``.ci/run`` made on a clean clone of commit 9dbaa29 (its
+``spec/values.csv`` and the benches' logs). The Run column names the bench of that run.
+"Extracted" means that every transistor is simulated from its layout: the core from Magic's
+capacitance extraction with its fingers folded back into the schematic's devices, and the gate
+bias and the detector from Magic's own netlists. The coils and the top-level passives are on the
+schematic, and signoff marks no row of the run "on the schematic". "Schematic" is a block bench on
+schematic parts, and "model" is ``deltae/model.py`` with its parameters from block runs on the
+extracted blocks. Typical is tt; the worst value is over the five corners, and rows marked tt
+are judged there only. Rows after trim are at 0.8 V unless a supply is given.
 
 .. list-table::
    :header-rows: 1
@@ -151,7 +153,7 @@ trim are at 0.8 V unless a supply is given.
      - ``trimmed``, met
    * - ``supply_power``: both supplies after trim
      - 14 mW max
-     - 13.42 mW
+     - 13.43 mW
      - tt only
      - extracted
      - ``trimmed``, met
@@ -177,7 +179,7 @@ trim are at 0.8 V unless a supply is given.
        code
      - 3 points max
      - 0.37
-     - 1.66, slow_hot
+     - 1.65, slow_hot
      - model, extracted
      - ``model``, met
    * - ``zvs``: turn-on drain voltage after trim
@@ -212,7 +214,7 @@ trim are at 0.8 V unless a supply is given.
      - ``trimmed``, missed
    * - ``pout_high_supply`` (stretch): 0.9 V
      - 4.5 dBm min
-     - 5.63 dBm
+     - 5.64 dBm
      - tt only
      - extracted
      - ``trimmed``, met
@@ -232,7 +234,7 @@ The rows of the project's own check the devices' ratings, the blocks and the tri
    * - ``switch_gate_drain``: codes 0, 8 and 15
      - 3.3 V max
      - 2.39 V
-     - 2.87 V, fast_cold
+     - 2.86 V, fast_cold
      - extracted
      - ``chain``, met
    * - ``switch_gate_source``
@@ -286,7 +288,7 @@ The rows of the project's own check the devices' ratings, the blocks and the tri
    * - ``mismatch_stack``: the same, both sg13_lv driver devices
      - 1.65 V max
      -
-     - 1.70 V, fast_cold, 180 degrees, code 0
+     - 1.71 V, fast_cold, 180 degrees, code 0
      - extracted
      - ``load_mismatch``, unmet, out of reach
    * - ``stack_headroom``: cascode drain's lowest point
@@ -310,8 +312,8 @@ The rows of the project's own check the devices' ratings, the blocks and the tri
    * - ``bank_q``: switched part of the bank
      - 30 min
      -
-     - 7.6, slow_hot
-     - schematic
+     - 7.7, slow_hot
+     - extracted core
      - ``switch``, unmet, out of reach
    * - ``load_reactance``: drain's X over R
      - 1 to 1.5
@@ -323,25 +325,25 @@ The rows of the project's own check the devices' ratings, the blocks and the tri
      - 200 to 600 mV
      - 396 mV
      - 269 mV slow_cold, 555 mV fast_hot
-     - schematic
+     - extracted
      - ``gate_bias_check``, met
    * - ``bias_rf_shift``
      - 20 mV max
      - 1.7 mV
-     - 3.1 mV, slow_cold
-     - schematic
+     - 3.2 mV, slow_cold
+     - extracted
      - ``gate_bias_check``, met
    * - ``detector_monotonic``
      - 1
      - 1
      - 1
-     - schematic
+     - extracted
      - ``detector_check``, met
    * - ``detector_load``: at 0.5 V
      - 1 % max
-     - 0.83 %
-     - 0.86 %, fast_cold
-     - schematic
+     - 0.79 %
+     - 0.82 %, fast_cold
+     - extracted
      - ``detector_check``, met
    * - ``code_best_inside``: best code within 4 to 11
      - 1
@@ -370,9 +372,21 @@ The rows of the project's own check the devices' ratings, the blocks and the tri
    * - ``msb_step``: drain capacitance step from code 7 to 8, in mean steps
      - 0.5 to 1.5
      - 1.33
-     - tt, slow_hot, fast_cold
+     - 1.37, slow_hot (tt, slow_hot and fast_cold only)
      - extracted core alone
      - ``core_bank``, met
+   * - ``block_overdrive``: sw_gate above one switch finger's threshold
+     - 200 to 600 mV
+     - 396 mV
+     - 269 mV slow_cold, 555 mV fast_hot
+     - extracted gate bias alone
+     - ``gate_bias_block``, met
+   * - ``detector_reading``: det_p - det_n, 0.45 V on rf_out from 50 ohm
+     - 20 to 55 mV
+     - 31.3 mV
+     - 23.0 mV slow_hot, 39.0 mV fast_cold
+     - extracted detector alone
+     - ``detector_block``, met
 
 The unmet rows are listed in ``signoff/pending`` with their records, and each carries three or
 more records of attempts in ``doc/attempts/`` as out of reach. The turn-on voltage rows
@@ -385,7 +399,7 @@ the modelled dies whose turn-on voltage stays within 0.1 V after trim, so it is 
 the cascode drain lower than the plan allowed, with both driver devices inside their ratings
 (design notes, "Drive"). ``bank_q`` is open because a switch wide enough for a Q of 30 at slow_hot
 shrinks the code step until the trim no longer matters (design notes, "Trim bank").
-``mismatch_stack`` is open because the cascode rings 0.05 V over its rating at code 0 into a
+``mismatch_stack`` is open because the cascode rings 0.06 V over its rating at code 0 into a
 low-resistance load, and no mend found keeps the locked output row at slow_hot (design notes,
 "Load mismatch").
 
@@ -418,7 +432,7 @@ capacitance is not as extracted, and the reach of the bank says how large an err
      - Loss if held
      - Less capacitance taken up
      - Loss if held
-   * - 16-code table at tt (chain, core extracted)
+   * - 16-code table at tt (chain, blocks extracted)
      - 7
      - 253 fF
      - 2.6 points
@@ -433,7 +447,7 @@ capacitance is not as extracted, and the reach of the bank says how large an err
 
 The first drawing of the core moved the drain by 174 fF, which is the size of error the bank is
 for. The kit's MIM spread alone (3.3 % one sigma, on the units that are on) moves the model's
-optimum by 0.36 code, or 10 fF, at tt, so the spread by itself would hardly call for a trim.
+optimum by 0.35 code, or 10 fF, at tt, so the spread by itself would hardly call for a trim.
 
 Model
 -----
@@ -452,43 +466,43 @@ Model
    * - tt
      - 6
      - 40.4 %
-     - 40.0 %
-     - 1.43 V
+     - 40.1 %
+     - 1.42 V
      - 1.41 V
-     - 4.54 dBm
-     - 4.72 dBm
+     - 4.55 dBm
+     - 4.73 dBm
    * - slow_hot
      - 6
      - 36.9 %
      - 35.2 %
      - 1.20 V
      - 1.12 V
-     - 2.21 dBm
-     - 2.37 dBm
+     - 2.22 dBm
+     - 2.38 dBm
    * - slow_cold
      - 6
      - 40.0 %
      - 39.7 %
      - 1.18 V
-     - 1.15 V
-     - 2.98 dBm
-     - 3.22 dBm
+     - 1.14 V
+     - 2.99 dBm
+     - 3.23 dBm
    * - fast_cold
      - 7
-     - 41.8 %
+     - 41.9 %
      - 41.8 %
      - 1.66 V
-     - 1.74 V
-     - 6.15 dBm
-     - 6.31 dBm
+     - 1.73 V
+     - 6.16 dBm
+     - 6.32 dBm
    * - fast_hot
      - 7
      - 39.1 %
      - 38.1 %
      - 1.72 V
      - 1.73 V
-     - 5.61 dBm
-     - 5.73 dBm
+     - 5.62 dBm
+     - 5.74 dBm
 
 The model reads the output power 0.1 to 0.25 dB low. Its trimmed code is the one its own
 efficiency peaks at with the production point's block runs, with the detector taken as exact, and
@@ -525,12 +539,12 @@ larger of the two supplies' figures to -41.2 dBm.
      - -12.6 dBm
      - -24.6 dBm
      - -13.2 dBm
-     - -26.2 dBm
+     - -26.1 dBm
    * - fast_cold
      - -7.5 dBm
-     - -43.3 dBm
+     - -43.4 dBm
      - -6.9 dBm
-     - -39.2 dBm
+     - -39.0 dBm
    * - fast_hot
      - -8.7 dBm
      - -38.7 dBm
@@ -540,7 +554,7 @@ larger of the two supplies' figures to -41.2 dBm.
      -
      -
      - -9.3 dBm
-     - -27.3 dBm
+     - -27.2 dBm
 
 The external filter must therefore reject the 2nd harmonic by at least 34.3 dB (fast_cold at
 0.9 V) and the 3rd by at least 16.6 dB (slow_cold at 0.8 V). The differential mode, which is not
@@ -566,72 +580,72 @@ fundamental across its resistance. The device voltages are the largest over both
      - Driver stack
    * - 0
      - 150 ohm
-     - 5.34 dBm, 37.5 %
-     - 5.65 dBm, 43.0 %
+     - 5.36 dBm, 37.6 %
+     - 5.67 dBm, 43.0 %
      - 2.50 V
      - 2.22 V
      - 1.53 V
    * - 45
      - 130.5 ohm, 9.03 nH
-     - 3.71 dBm, 33.4 %
-     - 4.00 dBm, 34.3 %
+     - 3.73 dBm, 33.4 %
+     - 4.02 dBm, 34.4 %
      - 2.82 V
-     - 2.42 V
+     - 2.41 V
      - 1.59 V
    * - 90
      - 83.3 ohm, 4.08 nH
-     - 2.96 dBm, 29.4 %
-     - 3.19 dBm, 25.0 %
+     - 2.98 dBm, 29.5 %
+     - 3.20 dBm, 25.1 %
      - 3.08 V
      - 2.57 V
      - 1.65 V
    * - 135
      - 36.2 ohm, 2.50 nH
      - 3.13 dBm, 26.9 %
-     - 3.28 dBm, 20.2 %
+     - 3.29 dBm, 20.3 %
      - 3.25 V
      - 2.67 V
      - 1.69 V
    * - 180
      - 16.7 ohm
-     - 4.18 dBm, 26.8 %
+     - 4.19 dBm, 26.8 %
      - 4.25 dBm, 19.9 %
      - 3.27 V
      - 2.68 V
-     - 1.70 V
+     - 1.71 V
    * - 225
      - 36.2 ohm, 1.70 pF
-     - 6.04 dBm, 30.0 %
-     - 5.99 dBm, 23.6 %
+     - 6.03 dBm, 30.0 %
+     - 5.98 dBm, 23.6 %
      - 3.07 V
-     - 2.56 V
+     - 2.57 V
      - 1.66 V
    * - 270
      - 83.3 ohm, 1.04 pF
-     - 7.77 dBm, 36.7 %
-     - 7.72 dBm, 33.2 %
+     - 7.76 dBm, 36.7 %
+     - 7.71 dBm, 33.1 %
      - 2.58 V
      - 2.24 V
      - 1.56 V
    * - 315
      - 130.5 ohm, 0.47 pF
-     - 7.50 dBm, 42.5 %
-     - 7.68 dBm, 44.7 %
-     - 2.38 V
+     - 7.52 dBm, 42.5 %
+     - 7.70 dBm, 44.7 %
+     - 2.37 V
      - 2.11 V
      - 1.51 V
 
 Every maximum is at code 0, which lies eight codes below the peak, so the drain peaks near 3.0 V
 into the low-resistance phases. The driver stack's figure is the cascode's drain to source, and
-it exceeds the 1.65 V rating at 135 and 180 degrees (``mismatch_stack``, out of reach). At code
+it exceeds the 1.65 V rating at 135, 180 and 225 degrees (``mismatch_stack``, out of reach). At code
 7 the stack stays within 1.61 V at every phase, so the rating holds on a die trimmed near the
 middle of the bank.
 
 Curves
 ------
 
-Each plot is made by ``make plots`` (``deltae/plots.py``) from fresh runs on the extracted core,
-after the bank was centred, and its title names the runs.
+Each plot is made by ``make plots`` (``deltae/plots.py``) from fresh runs on the extracted
+blocks, and its title names the runs.
 
 .. figure:: plot_code.png
 
@@ -646,7 +660,7 @@ after the bank was centred, and its title names the runs.
 .. figure:: plot_supply.png
 
    Output power and drain efficiency against vdd at tt, the code held at the production pick,
-   from one ngspice run of the chain: 3.63 dBm at 0.7 V, 4.70 dBm at 0.8 V and 5.63 dBm at
+   from one ngspice run of the chain: 3.64 dBm at 0.7 V, 4.70 dBm at 0.8 V and 5.64 dBm at
    0.9 V.
 
 .. figure:: plot_model.png
@@ -658,3 +672,15 @@ after the bank was centred, and its title names the runs.
 
    The drawn core, about 200 by 160 um (31974 um\ :sup:`2`), made by ``make picture`` from the
    GDS of ``layout/core.py``.
+
+.. figure:: gate_bias_layout.png
+
+   The drawn gate bias, 37.8 by 67.8 um (2564 um\ :sup:`2`), from ``layout/gate_bias.py``: the
+   two decoupling MIMs on the left, the switch replica's row under them and the feeds on the
+   right.
+
+.. figure:: detector_layout.png
+
+   The drawn detector, 55.1 by 67.6 um (3725 um\ :sup:`2`), from ``layout/detector.py``: the
+   rectifier half on the left, the reference half as its copy on the right, and the diode row
+   below them.

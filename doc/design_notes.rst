@@ -286,6 +286,9 @@ and Magic's netlists, so every transistor of the macro is simulated from its lay
 netlists are not folded. They are small, and the bias replica's four fingers must stay four
 devices so that each draws its own mismatch.
 
+The row figures and areas in this part are from the CI run named in the README, and the wiring
+capacitances from the netlists that ``make extracted`` writes.
+
 The gate bias is 37.8 by 67.8 um (``gate_bias.area_um2`` 2564). The two 26 um MIMs take most of
 it, stacked on the left over a vss spine on Metal3. The switch replica's four fingers sit in one
 row under them, drawn as the switch's fingers are (unrotated, gates vertical, source on the left
@@ -389,8 +392,8 @@ transient at the model's code at tt, 1.24 at slow_hot, 0.48 at slow_cold, 0.94 a
 0.3 dB low and the drain peak 0.17 to 0.26 V low. The model's code is 2 at every corner; the
 procedure picks 2 at tt and slow_hot and 3 at fast_cold. These figures are from the run with the
 7.5 nH feed. Since the bank was centred the model's code is 6 at tt and the slow corners and 7 at
-the fast ones, and its drain efficiency lies within 0.02 to 1.66 points of the chain (the
-sign-off run in the README, 1.66 at slow_hot).
+the fast ones, and its drain efficiency lies within 0.02 to 1.65 points of the chain (the
+sign-off run in the README, 1.65 at slow_hot).
 
 The yield draws 2000 dies with a fixed seed: one global MIM factor each (one sigma 3.3 %) and one
 local factor a unit (one sigma 1 % over the square root of the unit's 38.4 um\ :sup:`2`, so
@@ -470,7 +473,7 @@ optimum shunt susceptance is larger. Three recorded attempts:
 The kept point has the best code at 7 or 8 at every corner. The figures in the table above were
 made with the old detector table, whose production trim picked code 5 or 6 on the slow dies. With
 the per-code table (next section) it picks 7, and the sign-off run gives 3.35 dBm and 34.6 % at
-slow_hot and 13.42 mW at tt (README). The planted fault that entered Lf at
+slow_hot and 13.43 mW at tt (README). The planted fault that entered Lf at
 half its value now moves the optimum so far above code 15 that the procedure refuses the die,
 and a refusal is a crash of the ``trim`` bench, not a failed row. The fault is now the feed coil
 left at its old 7.5 nH, which puts the best code back at 2 or 3 at every corner, where
@@ -522,7 +525,7 @@ less the cascode's threshold.
 Before the bank was centred the bench read 3.17 V from drain to gate and 1.6497 V on the stack.
 Centring put code 0 eight codes below the peak and raised them to 3.38 V and 1.69 V. The higher
 switch bias (the 2.8 um replica resistor) lifts the gate's low point and meets
-``mismatch_gate_drain``. The stack stays about 0.05 V over its 1.65 V, and three recorded
+``mismatch_gate_drain``. The stack stays about 0.06 V over its 1.65 V, and three recorded
 attempts (``doc/attempts/mismatch_stack_*.rst``) found no mend that keeps the locked output row at
 slow_hot: the bias currents move it by 0.02 V at most, a swamping MIM on the switch gate helps
 only with the interstage detuned far enough to cut the gate swing, and a clamp on the cascode

@@ -36,6 +36,21 @@ times and include loading the kit's models.
        (spec check 796 s, faults 333 s): SIGNOFF PASS for the core, SIGNOFF OPEN for deltae, and
        every figure in ``values.csv`` equal to the run on 98fbb09
      - 19 min 29 s (``make check`` 1157 s of it)
+   * - ``signoff sim signoff/deltae.toml chain --corner tt`` with the core, the gate bias and the
+       detector all extracted
+     - 53.6 s
+   * - ``signoff run signoff/gate_bias.toml`` and ``signoff/detector.toml``, whole (DRC, LVS,
+       extraction, the block row at five corners, the layout fault), from the checks' times in
+       the CI log below
+     - about 10 s and 15 s
+   * - ``.ci/run`` on a clean clone of 9dbaa29, with an empty HOME, every block drawn and
+       extracted (deltae's spec check 1222 s, faults 275 s): SIGNOFF PASS for core, gate_bias
+       and detector, SIGNOFF OPEN for deltae
+     - 25 min 52 s (``make check`` 1544 s of it)
+   * - ``make release`` in the working tree at 9dbaa29 (redraw and extraction, then
+       ``signoff run --release`` on the four configurations one after another; deltae's spec
+       check 1140 s, faults 281 s)
+     - 24 min 16 s
    * - ``signoff sim signoff/deltae.toml load_mismatch --corner fast_cold`` (16 chain transients
        of 64 ns, eight load phases at codes 7 and 0)
      - about 3 min
@@ -58,3 +73,48 @@ for ``.ci/run``.
 The second cut on the schematic took 38.9 s for the chain at tt, about 17 min for the whole run
 and 15 min 9 s for ``.ci/run`` (``make check`` 901 s). The folded core has 7 transistors against
 the schematic's 18; how much of the shorter run that accounts for was not measured.
+
+Drawing the bias and the detector made the chain transient about 60 % slower, and with it the
+trim searches that dominate the run. Single chain transients at tt in a scratch copy took 33 s
+with the drawn bias and the schematic detector, 44 s with the schematic bias and the drawn
+detector, and 50 s with both drawn. Part of it is the 26 floating nets of resistor bodies that
+Magic writes with 1e15 ohm to ground (18 of them in the detector): with 1e12 ohm instead, one run
+gave the same output power and detector reading to six digits in 41 s against 49 s. The
+netlists are simulated as Magic writes them, and CI stays within its 30 minutes.
+
+Release run
+-----------
+
+``make release`` was run once, on 9dbaa29 in the working tree, where the lock is at hand. Every
+figure it printed equals the CI run's ``values.csv`` for all four configurations. Its verdicts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Verdict
+     - Items it names
+   * - ``signoff/core.toml``
+     - SIGNOFF PASS
+     - none; lock, DRC, LVS, extraction, ``msb_step`` and the layout fault pass
+   * - ``signoff/gate_bias.toml``
+     - SIGNOFF PASS
+     - none; lock, DRC, LVS, extraction, ``block_overdrive`` and the replica fault pass
+   * - ``signoff/detector.toml``
+     - SIGNOFF PASS
+     - none; lock, DRC, LVS, extraction, ``detector_reading`` and the dummy fault pass
+   * - ``signoff/deltae.toml``
+     - SIGNOFF OPEN (release), exit 0
+     - six open rows, each recorded as out of reach: ``zvs`` (1.81 V at fast_cold),
+       ``zvs_mismatch`` (1.45 V), ``trim_yield`` (0 %), ``mismatch_stack`` (1.71 V),
+       ``stack_headroom`` (0.22 V) and ``bank_q`` (7.66). Two stretch rows are printed as
+       missed and gate nothing: ``zvs_untrimmed`` (1.81 V, the same cause as ``zvs``) and
+       ``pae`` (21.1 % at tt against 30 %, because the driver takes 6.0 mW of vdrv, see
+       ``budget_drive`` in ``signoff/pending``). The lock and the feed-coil fault pass.
+
+signoff lets a row recorded as out of reach stand at a release, so the release is not refused,
+and it is not signed off either: SIGNOFF PASS is given only to the three drawn blocks. The six
+rows stay in ``signoff/pending`` with their records in ``doc/attempts/``. ``zvs``,
+``zvs_mismatch`` and ``trim_yield`` are the locked rows that the lock itself records as out of
+reach. ``mismatch_stack``, ``stack_headroom`` and ``bank_q`` are rows of our own with three
+recorded attempts each. The release names nothing else.

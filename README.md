@@ -14,8 +14,8 @@ load, so the drain waveform peaks at twice the supply and the efficiency moves w
 capacitance. The driver has an sg13_lv cascode, and every device stays inside its rating into 50 ohm. Every
 transistor of the macro is drawn: the core (driver, switch and trim bank) by `layout/core.py`, the
 gate bias by `layout/gate_bias.py` and the detector by `layout/detector.py`. Each block passes
-DRC and LVS in a configuration of its own, and every row of the macro runs on the three extracted
-netlists at every corner. The coils and the top-level passives of `deltae` (Cin, Cb and the
+DRC and LVS in a configuration of its own, and the chain, the trim searches and the model run on
+the three extracted netlists at every corner. The coils and the top-level passives of `deltae` (Cin, Cb and the
 decoupling) stay on the schematic. The output-stage model (`deltae/model.py`) takes its parts from block
 runs on the extracted core, predicts output power, drain efficiency and turn-on voltage against
 code, supply and capacitor spread, and gives the trim yield. The datasheet is
@@ -45,39 +45,45 @@ rf_in -Cin-Lin-+- driver gate   cascode drain -Cc-Ls-+- switch gate    switch dr
 
 ## Results
 
-The figures below are from one whole run of `.ci/run` on a clean clone of commit 98fbb09, with
-an empty HOME (its `build/signoff/deltae/spec/values.csv` and the benches' logs beside it). A
-second run on 8065621, after a planted fault's patch was rebased, gave the same `values.csv`. The
-core is simulated from its layout: Magic's capacitance extraction with the fingers folded back
-into the schematic's devices (`deltae/fold.py`). The bias, the detector and the coils are on the
-schematic, and signoff marks such a run "on the schematic" because part of it is. The worst
-value is over the five corners (tt, slow_hot, slow_cold, fast_cold, fast_hot); rows marked tt
-are judged there only. The rows after trim are at 0.8 V at every corner.
+The figures below are from one whole run of `.ci/run` on a clean clone of commit 9dbaa29, with
+an empty HOME (its `build/signoff/deltae/spec/values.csv`, the block configurations' reports and
+the benches' logs beside it). Every transistor is simulated from its layout: the core from
+Magic's capacitance extraction with the fingers folded back into the schematic's devices
+(`deltae/fold.py`), and the gate bias and the detector from Magic's own netlists. The coils and
+the top-level passives of `deltae` are on the schematic, and signoff marks no row "on the
+schematic" (its netlist column reads "configured" for every figure). The worst value is over the
+five corners (tt, slow_hot, slow_cold, fast_cold, fast_hot); rows marked tt are judged there
+only. The rows after trim are at 0.8 V at every corner. Against the last run with the bias and
+the detector on the schematic (8065621), the printed figures moved by one in their last digit at
+most, except in the rows whose benches now hold the drawn blocks: `detector_load` (0.83 to 0.79 %
+at tt), `bias_rf_shift` (3.1 to 3.2 mV at slow_cold) and `bank_q` (7.6 to 7.7).
 
 | Row | Limit | tt | Worst, where | Status |
 |---|---|---|---|---|
-| `function_tt`, output power at code 8 | 3 dBm min | 4.66 dBm | | met, core extracted |
-| `function`, output power at code 8, corner supply | 0 dBm min | 4.66 dBm | 2.31 dBm, slow_hot 0.7 V | met, core extracted |
-| `pout`, output power after trim, 0.8 V | 3 dBm min | 4.70 dBm | 3.35 dBm, slow_hot | met, core extracted |
-| `drain_efficiency`, after trim, 0.8 V | 30 % min | 40.1 % | 34.6 %, slow_hot | met, core extracted |
+| `function_tt`, output power at code 8 | 3 dBm min | 4.66 dBm | | met, extracted |
+| `function`, output power at code 8, corner supply | 0 dBm min | 4.66 dBm | 2.31 dBm, slow_hot 0.7 V | met, extracted |
+| `pout`, output power after trim, 0.8 V | 3 dBm min | 4.70 dBm | 3.35 dBm, slow_hot | met, extracted |
+| `drain_efficiency`, after trim, 0.8 V | 30 % min | 40.1 % | 34.6 %, slow_hot | met, extracted |
 | `zvs`, turn-on drain voltage after trim | 0.1 V max | 1.45 V | 1.81 V, fast_cold | open, out of reach |
 | `zvs_mismatch`, five samples | 0.1 V max | | 1.45 V | open, out of reach |
 | `zvs_untrimmed` (stretch), code 8 | 0.1 V max | 1.51 V | 1.81 V, fast_cold | missed |
-| `peak_drain`, 0.9 V, fast_cold | 3.6 V max | | 2.21 V | met, core extracted |
-| `trim_code`, procedure against best code | 1 code max | 0 | 0 at every corner | met, core extracted |
-| `supply_power`, both supplies after trim | 14 mW max | 13.42 mW | | met, core extracted |
-| `stability`, late over early ringing | 0.05 max | 0.0019 | 0.0036, fast_hot | met, core extracted |
+| `peak_drain`, 0.9 V, fast_cold | 3.6 V max | | 2.21 V | met, extracted |
+| `trim_code`, procedure against best code | 1 code max | 0 | 0 at every corner | met, extracted |
+| `supply_power`, both supplies after trim | 14 mW max | 13.43 mW | | met, extracted |
+| `stability`, late over early ringing | 0.05 max | 0.0019 | 0.0036, fast_hot | met, extracted |
 | `pae` (stretch) | 30 % min | 21.0 % | | missed |
-| `pout_high_supply` (stretch), 0.9 V | 4.5 dBm min | 5.63 dBm | | met |
+| `pout_high_supply` (stretch), 0.9 V | 4.5 dBm min | 5.64 dBm | | met |
 | `trim_yield`, model | 99 % min | 0 % | 0 %, every corner | open, out of reach |
-| `model_agreement`, model against the extracted chain | 3 points max | 0.37 | 1.66, slow_hot | met, model |
+| `model_agreement`, model against the extracted chain | 3 points max | 0.37 | 1.65, slow_hot | met, model |
 
-Rows of our own. The `switch` and `load_network` benches are block benches on the schematic; the
-rest run the chain with the core extracted.
+Rows of our own. `switch_share` (the `switch` bench) is judged on the schematic switch and bank,
+because the switch's own charge cannot be told apart from the bank's at the drawn core's drain,
+and `load_reactance` (`load_network`) on the schematic coils and DC block. The rest run on the
+drawn blocks, the chain rows with all three extracted.
 
 | Row | Limit | tt | Worst, where | Status |
 |---|---|---|---|---|
-| `switch_gate_drain`, codes 0, 8 and 15 | 3.3 V max | 2.39 V | 2.87 V, fast_cold | met |
+| `switch_gate_drain`, codes 0, 8 and 15 | 3.3 V max | 2.39 V | 2.86 V, fast_cold | met |
 | `switch_gate_source` | 3.3 V max | 1.79 V | 1.90 V, fast_cold | met |
 | `bank_switch_off`, codes 8 and 0 | 3.3 V max | 2.09 V | 2.41 V, fast_cold | met |
 | `driver_drain`, lower device | 1.65 V max | 0.82 V | 1.04 V, fast_hot | met |
@@ -86,32 +92,49 @@ rest run the chain with the core extracted.
 | `cascode_gate_drain` | 1.65 V max | 0.94 V | 1.20 V, fast_cold | met |
 | `mismatch_gate_drain`, VSWR 3:1, eight phases, codes 7 and 0, fast_cold | 3.3 V max | | 3.27 V, 180 degrees, code 0 | met |
 | `mismatch_bank_off`, the same | 3.3 V max | | 2.68 V, 180 degrees, code 0 | met |
-| `mismatch_stack`, the same, both sg13_lv devices | 1.65 V max | | 1.70 V, 180 degrees, code 0 | open, out of reach |
+| `mismatch_stack`, the same, both sg13_lv devices | 1.65 V max | | 1.71 V, 180 degrees, code 0 | open, out of reach |
 | `stack_headroom`, cascode drain's lowest point, slow_cold | 0.55 V min | | 0.22 V | open, out of reach |
 | `switch_share`, switch over switch and bank at code 1 (schematic) | 0.7 max | 0.43 | 0.44, slow_hot | met |
 | `load_reactance`, drain's X over R (schematic) | 1 to 1.5 | 1.03 | 1.02, fast_cold | met |
-| `bank_q`, switched part of the bank, slow_hot (schematic) | 30 min | | 7.6 | open, out of reach |
+| `bank_q`, switched part of the bank, slow_hot (drawn core) | 30 min | | 7.7 | open, out of reach |
 | `code_best_inside`, best code within 4 to 11 | 1 | 1 | 1 | met |
 | `de_span`, peak less worse end code, tt | 3 points min | 4.15 | | met |
 | `trim_code_mismatch`, five samples at tt | 1 code max | | 0 | met |
 | `settling`, vdd power between windows | 0.5 % max | 0.13 % | 0.16 %, slow_cold | met |
 | `same_die`, `same_die_mismatch` | 0.001 mV max | 0 | 0 | met |
 | `bias_overdrive`, switch bias above threshold | 200 to 600 mV | 396 mV | 269 mV slow_cold, 555 mV fast_hot | met |
-| `bias_rf_shift` | 20 mV max | 1.7 mV | 3.1 mV, slow_cold | met |
+| `bias_rf_shift`, the drawn core's switch gate on the node | 20 mV max | 1.7 mV | 3.2 mV, slow_cold | met |
 | `detector_monotonic` | 1 | 1 | 1 | met |
-| `detector_load`, at 0.5 V | 1 % max | 0.83 % | 0.86 %, fast_cold | met |
+| `detector_load`, at 0.5 V | 1 % max | 0.79 % | 0.82 %, fast_cold | met |
 
-The drawn core (`signoff/core.toml`) passes DRC, LVS and extraction, and holds one row of its own
-on the extracted core alone, the `core_bank` bench at tt, slow_hot and fast_cold:
+Each drawn block has a configuration of its own, of kind analog, that runs DRC, LVS and
+extraction and one row on the extracted block alone. All three end in SIGNOFF PASS in the same
+CI run. The core's row runs at tt, slow_hot and fast_cold, and the other two at the five corners:
 
-| Row | Limit | tt | Worst, where | Status |
-|---|---|---|---|---|
-| `msb_step`, drain capacitance step from code 7 to 8, in mean steps | 0.5 to 1.5 | 1.33 | | met, extracted |
+| Block | Row | Limit | tt | Worst, where | Status |
+|---|---|---|---|---|---|
+| core | `msb_step`, drain capacitance step from code 7 to 8, in mean steps | 0.5 to 1.5 | 1.33 | 1.37, slow_hot | met |
+| gate_bias | `block_overdrive`, sw_gate above one switch finger's threshold | 200 to 600 mV | 396 mV | 269 mV slow_cold, 555 mV fast_hot | met |
+| detector | `detector_reading`, det_p - det_n with 0.45 V on rf_out from 50 ohm | 20 to 55 mV | 31.3 mV | 23.0 mV slow_hot, 39.0 mV fast_cold | met |
 
-The core measures about 200 by 160 um (`core.area_um2` = 31974 um^2). Its layout, made by
-`make picture` from the GDS:
+With no RF the drawn detector's two halves differ by less than 1 nV at every corner, so the
+extraction adds no offset of its own. Its reading is about 15 % below the schematic's, from the
+wiring on its tap nodes, and the detector table of the trim procedure was made on the drawn
+detector (design notes, "The gate bias and the detector drawn").
+
+| Block | Size | Area (signoff) | Wiring capacitance (Magic) |
+|---|---|---|---|
+| core | about 200 by 160 um | 31974 um^2 | 874 fF |
+| gate_bias | 37.8 by 67.8 um | 2564 um^2 | 43.5 fF |
+| detector | 55.1 by 67.6 um | 3725 um^2 | 147 fF |
+
+The layouts, made by `make picture` from the GDS:
 
 ![The drawn core](doc/core_layout.png)
+
+![The drawn gate bias](doc/gate_bias_layout.png)
+
+![The drawn detector](doc/detector_layout.png)
 
 ### The trim and what it earns
 
@@ -123,19 +146,19 @@ three codes, so near mid-scale the trim gains little on a die that is as extract
 (`trim_gain_pp` of the `trimmed` bench, -0.27 to 0 points against code 8).
 
 The trim is there for the dies that are not as extracted. From the 16-code table at tt
-(`doc/code_table.rst`, chain with the core extracted) the bank takes up 253 fF more drain
+(`doc/code_table.rst`, chain with the blocks extracted) the bank takes up 253 fF more drain
 capacitance than extracted and 282 fF less from the best code, 7. A die with 253 fF more that
 kept code 7 would lose 2.6 points of drain efficiency, and one with 253 fF less (the edge of the
 table) 4.1 points. The model at tt (`model` bench) puts its own optimum at code 6 and gives a
 reach of 225 fF more and 310 fF less, and losses of 2.8 and 6.9 points for a die held at code 6.
 The first drawing of the core moved the drain by 174 fF, so errors of this size are what the
 bank must absorb. The kit's MIM spread alone (3.3 % one sigma, moving only the units that are
-on) moves the model's optimum by 0.36 code (10 fF) at tt, so on its own it would hardly need a
+on) moves the model's optimum by 0.35 code (10 fF) at tt, so on its own it would hardly need a
 trim.
 
 The procedure refuses a die that it cannot trim: an estimate that peaks at code 0 or 15, and a
-detector reading that moves by less than 1 mV over the 16 codes (a working one moves 3.4 to
-7.4 mV in the `trim` searches of the sign-off run). Its detector table carries a factor for each code, taken from the chain at tt, because the
+detector reading that moves by less than 1 mV over the 16 codes (a working one moves 2.9 to
+6.7 mV in the `trim` searches of the sign-off run). Its detector table carries a factor for each code, taken from the chain at tt, because the
 detector reads the 2nd harmonic that moves with the code (design notes, "Detector correction
 across the codes"). At tt the estimate therefore follows the true efficiency by construction,
 and the corners test it.
@@ -143,14 +166,14 @@ and the corners test it.
 ### Harmonics and a mismatched antenna
 
 The load network is a low-pass L section, so the 2nd harmonic reaches the load at -15.1 to
--7.5 dBm after trim at 0.8 V (fast_cold the largest) and the 3rd at -43.3 to -24.6 dBm
+-7.5 dBm after trim at 0.8 V (fast_cold the largest) and the 3rd at -43.4 to -24.6 dBm
 (`trimmed`). 4.88 and 7.32 GHz lie in restricted bands, where the field limit of 54 dBuV/m at
 3 m is about -41.2 dBm EIRP with a 0 dBi antenna, so the radio needs an external filter with at
 least 34.3 dB of rejection at 4.88 GHz (the 2nd harmonic is -6.9 dBm at fast_cold with its own
 0.9 V) and 16.6 dB at 7.32 GHz. The datasheet has the figures at every corner.
 
 Into a VSWR of 3:1 at eight phases at fast_cold and 0.9 V (`load_mismatch`), the switch and the
-bank stay within their 3.3 V, and the driver's cascode reaches 1.70 V against 1.65 V at code 0
+bank stay within their 3.3 V, and the driver's cascode reaches 1.71 V against 1.65 V at code 0
 with the load at 180 degrees (16.7 ohm). At the best code it stays within 1.61 V. Three recorded
 attempts found no mend that keeps the locked output row at slow_hot (design notes, "Load
 mismatch"), and `mismatch_stack` is listed as out of reach.
@@ -158,8 +181,8 @@ mismatch"), and `mismatch_stack` is listed as out of reach.
 ### Open rows
 
 Open rows are listed with their reasons in `signoff/pending`, with the plan's schematic budgets
-that are not met (4.0 dBm at slow_hot, 12.5 mW at tt, 3 to 4.5 mW of drive) and the parts not
-built yet (the drawn bias and detector, the differential mode). The turn-on voltage rows are the
+that are not met (4.0 dBm at slow_hot, 12.5 mW at tt, 3 to 4.5 mW of drive) and the part not
+built yet (the differential mode). The turn-on voltage rows are the
 ones the design cannot reach as drawn up: the efficiency peak of this sine-driven switch sits at
 1.1 to 1.8 V of turn-on voltage (see the design notes and `doc/code_table.rst`). These rows,
 `stack_headroom`, `bank_q` and `mismatch_stack` each carry three or more records of attempts in
@@ -167,7 +190,14 @@ ones the design cannot reach as drawn up: the efficiency peak of this sine-drive
 the drive that the locked output rows need at slow_hot costs too much supply power otherwise;
 its devices stay within their ratings into 50 ohm. `doc/crossings.rst` holds the deck benches at
 the crossings of the ranges, run once outside CI with `make crossings`; `function_tt`, a tt-only
-row, reads 2.56 and 2.95 dBm at two crossings with a 0.7 V supply, where `function` is met.
+row, reads 2.57 and 2.96 dBm at two crossings with a 0.7 V supply, where `function` is met.
+`bank_q` is met at one crossing (33.2 at ff_wcs_cold).
+
+`make release` was run once, outside CI, on the same commit. It gives SIGNOFF PASS for the three
+drawn blocks and SIGNOFF OPEN for `signoff/deltae.toml`, whose six open rows (`zvs`,
+`zvs_mismatch`, `trim_yield`, `mismatch_stack`, `stack_headroom`, `bank_q`) are all recorded as
+out of reach, with the same figures as the CI run. The verdicts and every item named are in
+`doc/timing.rst`.
 
 ## Using it
 
