@@ -69,7 +69,8 @@ schematic. Case 26 is covered by the run named in the README, with every block e
      - high
      - The switch bias comes from an rppd-fed replica at the threshold current density.
      - ``trimmed`` at slow_cold and fast_hot (row ``zvs``); ``gate_bias_check`` (row
-       ``bias_overdrive``, which the planted fault ``tests/faults/replica_length.patch`` must
+       ``bias_overdrive``); ``gate_bias_block`` in ``signoff/gate_bias.toml`` (row
+       ``block_overdrive``, which the planted fault ``tests/faults/replica_length.patch`` must
        fail); ``doc/crossings.rst`` (``make crossings``, outside CI)
    * - 7
      - The shunt budget counted the grounded-gate output capacitance, not the in-circuit one.

@@ -241,7 +241,8 @@ records of the attempts behind each row that is out of reach in `doc/attempts/`.
 | `doc/` | datasheet, design notes, design review, the 16-code table, the crossings, run times, curves, and the attempt records in `doc/attempts/` |
 | `tests/` | pytest for the procedure, the model and the folding, with cases in `tests/cases/`, and the planted faults in `tests/faults/` |
 
-Four faults are planted by `signoff run`, each a patch applied to a copy of the project:
+Four faults are planted by `signoff run`, each a patch applied to a copy of the project. The
+figures in the last column are the faulty copies' in the CI run named under Results:
 
 | Patch | Configuration | What it plants | Caught by |
 |---|---|---|---|
