@@ -75,7 +75,8 @@ and 15 min 9 s for ``.ci/run`` (``make check`` 901 s). The folded core has 7 tra
 the schematic's 18; how much of the shorter run that accounts for was not measured.
 
 Drawing the bias and the detector made the chain transient about 60 % slower, and with it the
-trim searches that dominate the run. Single chain transients at tt in a scratch copy took 33 s
+trim searches that dominate the run (about 6 minutes each in the ``trim`` runs at the five
+corners made while drawing, five at a time). Single chain transients at tt in a scratch copy took 33 s
 with the drawn bias and the schematic detector, 44 s with the schematic bias and the drawn
 detector, and 50 s with both drawn. Part of it is the 26 floating nets of resistor bodies that
 Magic writes with 1e15 ohm to ground (18 of them in the detector): with 1e12 ohm instead, one run
