@@ -166,15 +166,19 @@ def read_measure_block(chain_deck):
     return setup, lines[tran_index].strip(), block
 
 
+def defined_name(line):
+    """The vector or measure that a line of the measure block sets, else None."""
+    words = line.replace("=", " = ").split()
+    if len(words) >= 2 and words[0].lower() == "let":
+        return words[1]
+    if len(words) >= 3 and words[0].lower() in ("meas", "measure"):
+        return words[2]
+    return None
+
+
 def check_defined(measure, names, chain_deck):
     _, _, block = measure
-    defined = set()
-    for line in block:
-        words = line.replace("=", " = ").split()
-        if len(words) >= 2 and words[0].lower() == "let":
-            defined.add(words[1])
-        elif len(words) >= 3 and words[0].lower() in ("meas", "measure"):
-            defined.add(words[2])
+    defined = {defined_name(line) for line in block}
     missing = [name for name in names if name not in defined]
     if missing:
         raise SpiceError(f"the measure block of {chain_deck} defines no {', '.join(missing)}")

@@ -463,20 +463,10 @@ Rload rf_out 0 50
 
 def needed_lines(block, names):
     """Lines of the measure block that the named figures depend on, in their order."""
-    defined = []
-    for line in block:
-        words = line.replace("=", " = ").split()
-        if len(words) >= 2 and words[0].lower() == "let":
-            defined.append(words[1])
-        elif len(words) >= 3 and words[0].lower() in ("meas", "measure"):
-            defined.append(words[2])
-        else:
-            defined.append(None)
-
     needed = set(names)
     kept = []
-    for line, name in reversed(list(zip(block, defined))):
-        if name in needed:
+    for line in reversed(block):
+        if spice.defined_name(line) in needed:
             kept.append(line)
             needed |= set(re.findall(r"[A-Za-z_]\w*", line))
     return kept[::-1]
