@@ -705,9 +705,10 @@ def held_loss(efficiency, held):
     return float(efficiency[own] - efficiency[held]), own
 
 
-def reach_figures(blocks, code):
-    """The bank's reach from code, and the efficiency that a die moved by it loses with code held."""
-    low, high = bank_reach(bank_capacitance(blocks), code)
+def reach_figures(blocks, code, capacitance):
+    """The bank's reach from code, given the bank's capacitance at each code (bank_capacitance),
+    and the efficiency that a die moved by it loses with code held."""
+    low, high = bank_reach(capacitance, code)
     figures = {"reach_low_ff": 1e15 * low, "reach_high_ff": 1e15 * high}
     for side, extra in (("low", -low), ("high", high)):
         de, _ = code_table(blocks, extra=extra)
@@ -793,7 +794,7 @@ def command_bench(arguments):
                "von_model": model.von,
                "vpeak_model": model.vpeak,
                "yield_pct": yield_pct,
-               **reach_figures(production, code),
+               **reach_figures(production, code, capacitance),
                "spread_codes": spread_codes,
                "spread_ff": 1e15 * spread_c}
     if setup:

@@ -283,7 +283,7 @@ def test_held_loss_refuses_a_missing_or_broken_efficiency():
 def test_reach_figures_move_the_die_by_the_reach():
     capacitance = 35e-15 * np.arange(16)
     blocks = stepped_blocks(capacitance)
-    figures = model.reach_figures(blocks, 6)
+    figures = model.reach_figures(blocks, 6, model.bank_capacitance(blocks))
     assert figures["reach_low_ff"] == pytest.approx(9 * 35, rel=1e-9)
     assert figures["reach_high_ff"] == pytest.approx(6 * 35, rel=1e-9)
     for side, extra in (("low", -9 * 35e-15), ("high", 6 * 35e-15)):
