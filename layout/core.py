@@ -181,9 +181,7 @@ def draw():
     ry = -64.0
     for b in range(4):
         xr = rx + 2.0 * (3 - b)
-        core.place('rppd', {'w': '0.5u', 'l': '100u', 'b': '0'}, xr, ry)
-        low = (xr + 0.02, ry - 0.43, xr + 0.48, ry - 0.13)
-        high = (xr + 0.02, ry + 100.13, xr + 0.48, ry + 100.43)
+        low, high = core.rppd(0.5, 100, xr, ry)
         for t in (low, high):
             core.cuts('Via1', *t, 0.19, 0.29, 0.05)
             R('Metal2', t[0] - 0.2, t[1] - 0.9, t[2] + 0.2, t[3])

@@ -13,12 +13,6 @@ SEGMENTS = 6        # the 300 um bias resistor in 50 um pieces
 ROUTE = (-3.0, -2.7)  # ap routes from the halves to the diodes
 
 
-def resistor(d, length, x, y):
-    d.place('rppd', {'w': '0.5u', 'l': f'{length}u', 'b': '0'}, x, y)
-    # Metal1 heads, bottom then top
-    return (x + 0.02, y - 0.43, x + 0.48, y - 0.13), (x + 0.02, y + length + 0.13, x + 0.48, y + length + 0.43)
-
-
 def half(d, x0, reference):
     """One half at x0. The reference half's tap MIM has its top plate on vss."""
     R = d.rect
@@ -41,7 +35,7 @@ def half(d, x0, reference):
         d.cuts('TopVia1', spine[0], 12.0, spine[2], 16.0, 0.42, 0.42, 0.29)
 
     # tap resistor, bottom end on ap, top end on tp
-    resistor(d, 9.5, x0 + 10.6, 1.0)
+    d.rppd(0.5, 9.5, x0 + 10.6, 1.0)
     d.stack(*at((10.4, 10.63, 11.3, 11.63)), 'Metal1', 'Metal5')
     R('Metal5', *at((9.0, 10.63, 11.3, 11.63)))
 
@@ -50,7 +44,7 @@ def half(d, x0, reference):
     R('TopMetal1', *at((8.0, 0.98, 10.63, 2.62)))
     R('TopVia1', *at((9.79, 1.45, 10.21, 1.87)))
     d.stack(*at((9.69, 1.35, 10.31, 1.97)), 'Metal1', 'Metal5')
-    _, rf1_high = resistor(d, 48, x0 + 10.6 + PITCH, 1.0)
+    _, rf1_high = d.rppd(0.5, 48, x0 + 10.6 + PITCH, 1.0)
     R('Metal1', *at((9.69, 0.57, 10.31, 1.97)))
     R('Metal1', *at((9.69, 0.57, 12.68, 0.87)))
     drop = at((9.85, ROUTE[0], 10.15, 1.97))
@@ -58,7 +52,7 @@ def half(d, x0, reference):
 
     # bias resistor in series pieces, fp at the top of the first, vss at the top of the last
     x = x0 + 10.6 + 2 * PITCH
-    ends = [resistor(d, 300 // SEGMENTS, x + k * PITCH, -1.0) for k in range(SEGMENTS)]
+    ends = [d.rppd(0.5, 300 // SEGMENTS, x + k * PITCH, -1.0) for k in range(SEGMENTS)]
     for k in range(SEGMENTS - 1):
         a, b = ends[k][k % 2 == 1], ends[k + 1][k % 2 == 1]
         R('Metal1', a[0], a[1], b[2], b[3])
@@ -67,7 +61,7 @@ def half(d, x0, reference):
     d.stack(vss_end[0] - 0.2, TOP - 2.0, vss_end[2] + 0.2, TOP - 1.0, 'Metal1', 'Metal5')
 
     # fp: first filter resistor, bias resistor, second filter resistor, CF1
-    rf2_low, rf2_high = resistor(d, 48, x + SEGMENTS * PITCH, 1.0)
+    rf2_low, rf2_high = d.rppd(0.5, 48, x + SEGMENTS * PITCH, 1.0)
     fp = ends[0][1]
     R('Metal1', rf1_high[0], fp[1], fp[2], fp[3])
     R('Metal2', x0 + 9.6, 49.0, rf2_high[2], 49.56)

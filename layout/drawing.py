@@ -137,6 +137,12 @@ class Drawing:
         self.stack(*box, 'Metal1', top_metal)
         return box
 
+    def rppd(self, w, l, x, y):
+        """A straight rppd; returns its two Metal1 heads, low then high."""
+        self.place('rppd', {'w': f'{w}u', 'l': f'{l}u', 'b': '0'}, x, y)
+        return ((x + 0.02, y - 0.43, x + w - 0.02, y - 0.13),
+                (x + 0.02, y + l + 0.13, x + w - 0.02, y + l + 0.43))
+
     def mim(self, side, x, y):
         self.place('cmim', {'w': f'{side}u', 'l': f'{side}u'}, x, y)
         # MIM, its TopMetal1 plate and its Metal5 plate

@@ -35,11 +35,10 @@ def dummy(drawing, x, y, length, bar):
 
 def resistor(drawing, w, l, x, y):
     """Straight rppd with Metal2 on both end contacts; returns the low and high pads."""
-    drawing.place('rppd', {'w': f'{w}u', 'l': f'{l}u', 'b': '0'}, x, y)
     pads = []
-    for y1, y2 in ((y - 0.43, y - 0.13), (y + l + 0.13, y + l + 0.43)):
-        drawing.cuts('Via1', x + 0.02, y1, x + w - 0.02, y2, 0.19, 0.29, 0.05)
-        pad = (x - 0.1, y1 - 0.1, x + w + 0.1, y2 + 0.1)
+    for head in drawing.rppd(w, l, x, y):
+        drawing.cuts('Via1', *head, 0.19, 0.29, 0.05)
+        pad = (x - 0.1, head[1] - 0.1, x + w + 0.1, head[3] + 0.1)
         drawing.rect('Metal2', *pad)
         pads.append(pad)
     return pads
