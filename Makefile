@@ -5,7 +5,7 @@ CONFIG := signoff/deltae.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all chain trim check test signoff release pending table detector-law crossings timing clean layout extracted picture plots
+.PHONY: all chain trim check test signoff release pending table detector-law crossings timing clean layout extracted picture plots compare settling
 
 # drawn blocks, each with its own analog configuration
 BLOCKS := core gate_bias detector
@@ -52,6 +52,14 @@ plots: extracted
 # every deck bench at the corner crossings, outside CI
 crossings: extracted
 	$(PYTHON) -m deltae.crossings
+
+# the stepped search against restarted 2 ps searches at the five corners, outside CI
+compare: extracted
+	$(PYTHON) -m deltae.compare
+
+# the gate biases' time constants and the turn-on time, outside CI
+settling: extracted
+	$(PYTHON) -m deltae.settling
 
 clean:
 	rm -rf build

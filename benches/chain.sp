@@ -1,22 +1,35 @@
-deltae chain at code 8
+deltae chain at codes 0, 8 and 15
 .include benches/chain_tb.sp
 
 .control
-tran 2p 64n 0 2p
-* measure begin
-set tranplot = $curplot
+save rf_out vdd_src vdrv_src vdrv det_p det_n vdd#branch vdrv#branch
+save xdut.drain xdut.sw_gate xdut.drv_gate xdut.drv_drain xdut.xcore.xdriver_mid
+save xdut.xcore.xbank_n0 xdut.xcore.xbank_n1 xdut.xcore.xbank_n2 xdut.xcore.xbank_n3
+save xdut.xfeed.xlf.mid xdut.xload.xlo.mid xdut.xload.load_mid xdut.xdrive.xld.mid
+save vunit#branch vrep_d#branch
 
-* switch threshold from the replica
+* Codes 0, 8 and 15 are stepped upward on one die as in the trim search: 80 ns
+* of start-up, then 12 ns for each later code, since these steps only turn bank
+* bits on. Each code is read over the last ten periods of its slot.
+let vdrv_level = @vdrv[dc]
+alter @Vt3[pwl] = [ 0 0 84.09836n 0 84.19836n $&vdrv_level ]
+alter @Vt2[pwl] = [ 0 0 100.19672n 0 100.29672n $&vdrv_level ]
+alter @Vt1[pwl] = [ 0 0 100.19672n 0 100.29672n $&vdrv_level ]
+alter @Vt0[pwl] = [ 0 0 100.19672n 0 100.29672n $&vdrv_level ]
+tran 3p 116.29508n 0 3p
+* replica begin
+set tranplot = $curplot
 dc Vrep_g 0.2 1.2 1m
 let irep = -i(Vrep_d)
 meas dc vth when irep=1.111u
 set vth_sw = "$&vth"
 setplot $tranplot
+* replica end
 
-* windows: the last ten periods, and the ten before them for settling
-let t_end = 64n
-let t_mid = 64n - 10/2.44e9
-let t_beg = 64n - 20/2.44e9
+* code 8
+let t_end = 100.19672n
+* measure begin
+let t_mid = t_end - 10/2.44e9
 let ph = 2*pi*2.44e9*time
 let vcos = v(rf_out)*cos(ph)
 let vsin = v(rf_out)*sin(ph)
@@ -33,13 +46,17 @@ let vgd_drv_t = vmid_t - v(xdut.drv_gate)
 let vds_cas_t = v(xdut.drv_drain) - vmid_t
 let vgd_cas_t = v(xdut.drv_drain) - v(vdrv)
 
-* output and supply power
+* output and supply power. Every window mean is an integral over the window:
+* meas avg does not interpolate at the window's edges and was off by about
+* 0.01 % of the vdd power, half the repeat reading's tolerance.
 meas tran a1 integ vcos from=$&t_mid to=$&t_end
 meas tran b1 integ vsin from=$&t_mid to=$&t_end
-meas tran pvdd avg pvdd_t from=$&t_mid to=$&t_end
-meas tran pvdd_early avg pvdd_t from=$&t_beg to=$&t_mid
-meas tran pvdrv avg pvdrv_t from=$&t_mid to=$&t_end
-meas tran det_v avg det_t from=$&t_mid to=$&t_end
+meas tran pvdd_integral integ pvdd_t from=$&t_mid to=$&t_end
+let pvdd = pvdd_integral/(t_end - t_mid)
+meas tran pvdrv_integral integ pvdrv_t from=$&t_mid to=$&t_end
+let pvdrv = pvdrv_integral/(t_end - t_mid)
+meas tran det_v_integral integ det_t from=$&t_mid to=$&t_end
+let det_v = det_v_integral/(t_end - t_mid)
 let amp_a = 2*a1/(t_end - t_mid)
 let amp_b = 2*b1/(t_end - t_mid)
 let pout_mw = 1000*(amp_a^2 + amp_b^2)/100
@@ -49,7 +66,6 @@ let pdc_mw = 1000*(pvdd + pvdrv)
 let ivdd_ma = pvdd_mw/v(vdd_src)[0]
 let de_pct = 100*pout_mw/pvdd_mw
 let pae_pct = 100*(pout_mw - 0.1259)/pdc_mw
-let settle_pct = 100*abs(pvdd - pvdd_early)/pvdd
 
 * 2nd and 3rd harmonics in the load, read like the fundamental
 meas tran a2 integ vcos2 from=$&t_mid to=$&t_end
@@ -64,7 +80,7 @@ let h2_dbm = 10*log10(1000*(amp_a2^2 + amp_b2^2)/100)
 let h3_dbm = 10*log10(1000*(amp_a3^2 + amp_b3^2)/100)
 
 * turn-on drain voltage at the threshold crossing
-meas tran t_on when v(xdut.sw_gate)=$vth_sw rise=last
+meas tran t_on when v(xdut.sw_gate)=$vth_sw rise=last from=$&t_mid to=$&t_end
 meas tran von_signed find v(xdut.drain) at=t_on
 let von = abs(von_signed)
 meas tran vpeak max v(xdut.drain) from=$&t_mid to=$&t_end
@@ -78,16 +94,17 @@ let pbank_t = pbank_t + v(xdut.xcore.xbank_n0)*1*c_unit*deriv(v(xdut.drain) - v(
 let pbank_t = pbank_t + v(xdut.xcore.xbank_n1)*2*c_unit*deriv(v(xdut.drain) - v(xdut.xcore.xbank_n1))
 let pbank_t = pbank_t + v(xdut.xcore.xbank_n2)*4*c_unit*deriv(v(xdut.drain) - v(xdut.xcore.xbank_n2))
 let pbank_t = pbank_t + v(xdut.xcore.xbank_n3)*8*c_unit*deriv(v(xdut.drain) - v(xdut.xcore.xbank_n3))
-meas tran pbank avg pbank_t from=$&t_mid to=$&t_end
+meas tran pbank_integral integ pbank_t from=$&t_mid to=$&t_end
+let pbank = pbank_integral/(t_end - t_mid)
 let bank_loss_pct = 100*pbank/pvdd
 let c_unit_ff = 1e15*c_unit
-* measure end
 
 * device voltages
 meas tran vdg_sw max vdg_t from=$&t_mid to=$&t_end
 meas tran vg_sw_max max v(xdut.sw_gate) from=$&t_mid to=$&t_end
 meas tran vg_sw_min min v(xdut.sw_gate) from=$&t_mid to=$&t_end
-meas tran vg_sw_bias avg v(xdut.sw_gate) from=$&t_mid to=$&t_end
+meas tran vg_sw_bias_integral integ v(xdut.sw_gate) from=$&t_mid to=$&t_end
+let vg_sw_bias = vg_sw_bias_integral/(t_end - t_mid)
 meas tran vbank0 max v(xdut.xcore.xbank_n0) from=$&t_mid to=$&t_end
 meas tran vbank1 max v(xdut.xcore.xbank_n1) from=$&t_mid to=$&t_end
 meas tran vbank2 max v(xdut.xcore.xbank_n2) from=$&t_mid to=$&t_end
@@ -99,7 +116,8 @@ meas tran vds_cas max vds_cas_t from=$&t_mid to=$&t_end
 meas tran vgd_cas max vgd_cas_t from=$&t_mid to=$&t_end
 meas tran vdrain_drv_max max v(xdut.drv_drain) from=$&t_mid to=$&t_end
 meas tran vstack_min min v(xdut.drv_drain) from=$&t_mid to=$&t_end
-meas tran vg_drv_bias avg v(xdut.drv_gate) from=$&t_mid to=$&t_end
+meas tran vg_drv_bias_integral integ v(xdut.drv_gate) from=$&t_mid to=$&t_end
+let vg_drv_bias = vg_drv_bias_integral/(t_end - t_mid)
 meas tran vg_drv_max max v(xdut.drv_gate) from=$&t_mid to=$&t_end
 let vg_sw_swing = (vg_sw_max - vg_sw_min)/2
 let vgs_sw = max(vg_sw_max, -vg_sw_min)
@@ -117,15 +135,20 @@ let vr_ld = v(xdut.xdrive.xld.mid) - v(xdut.drv_drain)
 let plf_t = vr_lf^2
 let plo_t = vr_lo^2
 let pload_t = v(rf_out)^2
-meas tran plf avg plf_t from=$&t_mid to=$&t_end
-meas tran plo avg plo_t from=$&t_mid to=$&t_end
-meas tran pload avg pload_t from=$&t_mid to=$&t_end
-meas tran vr_ld_avg avg vr_ld from=$&t_mid to=$&t_end
+meas tran plf_integral integ plf_t from=$&t_mid to=$&t_end
+let plf = plf_integral/(t_end - t_mid)
+meas tran plo_integral integ plo_t from=$&t_mid to=$&t_end
+let plo = plo_integral/(t_end - t_mid)
+meas tran pload_integral integ pload_t from=$&t_mid to=$&t_end
+let pload = pload_integral/(t_end - t_mid)
+meas tran vr_ld_avg_integral integ vr_ld from=$&t_mid to=$&t_end
+let vr_ld_avg = vr_ld_avg_integral/(t_end - t_mid)
 let idrv_ma = 1000*vr_ld_avg/r_ld
 let loss_lf_pct = 100*plf/r_lf/pvdd
 let loss_lo_pct = 100*plo/r_lo/pvdd
 let harmonics_pct = 100*(pload/50 - pout_mw/1000)/pvdd
 let loss_rest_pct = 100 - de_pct - loss_lf_pct - loss_lo_pct - harmonics_pct - bank_loss_pct
+* measure end
 
 echo "pout_dbm = $&pout_dbm"
 echo "h2_dbm = $&h2_dbm"
@@ -139,7 +162,6 @@ echo "von_signed = $&von_signed"
 echo "vth_switch = $vth_sw"
 echo "vpeak = $&vpeak"
 echo "det_v = $&det_v"
-echo "settle_pct = $&settle_pct"
 echo "vdg_switch_code8 = $&vdg_sw"
 echo "vg_switch_max = $&vg_sw_max"
 echo "vg_switch_swing = $&vg_sw_swing"
@@ -166,12 +188,8 @@ echo "loss_switch_pct = $&loss_rest_pct"
 
 * the end codes: least shunt capacitance gives the highest drain peak, and
 * code 0 leaves every bank switch off
-alter Vt3 dc=0
-tran 2p 64n 0 2p
-let t_end = 64n
-let t_mid = 64n - 10/2.44e9
-let vdrv_level = v(vdrv_src)[0]
-let vdg_t = v(xdut.drain) - v(xdut.sw_gate)
+let t_end = 84.09836n
+let t_mid = t_end - 10/2.44e9
 meas tran vdg_c0 max vdg_t from=$&t_mid to=$&t_end
 meas tran vpeak_c0 max v(xdut.drain) from=$&t_mid to=$&t_end
 meas tran vb0_c0 max v(xdut.xcore.xbank_n0) from=$&t_mid to=$&t_end
@@ -179,31 +197,21 @@ meas tran vb1_c0 max v(xdut.xcore.xbank_n1) from=$&t_mid to=$&t_end
 meas tran vb2_c0 max v(xdut.xcore.xbank_n2) from=$&t_mid to=$&t_end
 meas tran vb3_c0 max v(xdut.xcore.xbank_n3) from=$&t_mid to=$&t_end
 meas tran vg_min_c0 min v(xdut.sw_gate) from=$&t_mid to=$&t_end
-set code0plot = $curplot
 
-alter Vt3 dc=$&vdrv_level
-alter Vt2 dc=$&vdrv_level
-alter Vt1 dc=$&vdrv_level
-alter Vt0 dc=$&vdrv_level
-tran 2p 64n 0 2p
-let t_end = 64n
-let t_mid = 64n - 10/2.44e9
-let vdg_t = v(xdut.drain) - v(xdut.sw_gate)
+let t_end = 116.29508n
+let t_mid = t_end - 10/2.44e9
 meas tran vdg_c15 max vdg_t from=$&t_mid to=$&t_end
 meas tran vpeak_c15 max v(xdut.drain) from=$&t_mid to=$&t_end
 meas tran vg_min_c15 min v(xdut.sw_gate) from=$&t_mid to=$&t_end
 
-let vdg_all = max({$tranplot}.vdg_sw, max({$code0plot}.vdg_c0, vdg_c15))
-let vbank_c0 = max(max({$code0plot}.vb0_c0, {$code0plot}.vb1_c0), max({$code0plot}.vb2_c0, {$code0plot}.vb3_c0))
-let vbank_all = max({$tranplot}.vds_bank_off, vbank_c0)
-let vpeak_c0_v = {$code0plot}.vpeak_c0
-let vg_min_c0_v = {$code0plot}.vg_min_c0
-let vdg_c0_v = {$code0plot}.vdg_c0
-echo "vdg_switch_code0 = $&vdg_c0_v"
+let vdg_all = max(vdg_sw, max(vdg_c0, vdg_c15))
+let vbank_c0 = max(max(vb0_c0, vb1_c0), max(vb2_c0, vb3_c0))
+let vbank_all = max(vds_bank_off, vbank_c0)
+echo "vdg_switch_code0 = $&vdg_c0"
 echo "vdg_switch_code15 = $&vdg_c15"
-echo "vpeak_code0 = $&vpeak_c0_v"
+echo "vpeak_code0 = $&vpeak_c0"
 echo "vpeak_code15 = $&vpeak_c15"
-echo "vg_switch_min_code0 = $&vg_min_c0_v"
+echo "vg_switch_min_code0 = $&vg_min_c0"
 echo "vg_switch_min_code15 = $&vg_min_c15"
 echo "vdg_switch = $&vdg_all"
 echo "vds_bank_off = $&vbank_all"

@@ -13,6 +13,13 @@ Lmis rf_out 0 1
 Cmis rf_out 0 0
 
 .control
+* Window ends and the code switch, in the trim search's slots. Keep them to six
+* significant digits: $& prints no more, and the transient stops at t_end_best.
+let t_end_code0 = 84.0984n
+let t_switch = t_end_code0
+let t_end_best = 100.1967n
+let t_rise = t_switch + 0.1n
+
 save rf_out vdd_src vdrv vdd#branch xdut.drain xdut.sw_gate
 save xdut.drv_gate xdut.drv_drain xdut.xcore.xdriver_mid
 save xdut.xcore.xbank_n0 xdut.xcore.xbank_n1 xdut.xcore.xbank_n2 xdut.xcore.xbank_n3
@@ -23,13 +30,22 @@ let vdrv_level = @vdrv[dc]
 set code_best = "$&code"
 let bit = code - 2*floor(code/2)
 set best_b0 = "$&bit"
+let level0 = bit*vdrv_level
 let bit = floor(code/2) - 2*floor(code/4)
 set best_b1 = "$&bit"
+let level1 = bit*vdrv_level
 let bit = floor(code/4) - 2*floor(code/8)
 set best_b2 = "$&bit"
+let level2 = bit*vdrv_level
 let bit = floor(code/8) - 2*floor(code/16)
 set best_b3 = "$&bit"
-set vdrv_level = "$&vdrv_level"
+let level3 = bit*vdrv_level
+
+* code 0 from power-up, then the best code
+alter @Vt0[pwl] = [ 0 0 $&t_switch 0 $&t_rise $&level0 ]
+alter @Vt1[pwl] = [ 0 0 $&t_switch 0 $&t_rise $&level1 ]
+alter @Vt2[pwl] = [ 0 0 $&t_switch 0 $&t_rise $&level2 ]
+alter @Vt3[pwl] = [ 0 0 $&t_switch 0 $&t_rise $&level3 ]
 
 * running maxima and where they occur
 set vdg_all = 0
@@ -47,7 +63,6 @@ set vds_cas_all = 0
 set vgd_cas_all = 0
 set vgs_all = 0
 set vpeak_all = 0
-set settle_all = 0
 
 foreach ph 0 45 90 135 180 225 270 315
 
@@ -81,9 +96,21 @@ foreach ph 0 45 90 135 180 225 270 315
   set vbank_this = 0
   set vstack_this = 0
 
+  tran 3p $&t_end_best 0 3p
+
+  let wt = 2*pi*2.44e9*time
+  let vcos = v(rf_out)*cos(wt)
+  let vsin = v(rf_out)*sin(wt)
+  let pvdd_t = -v(vdd_src)*i(Vdd)
+  let vdg_t = v(xdut.drain) - v(xdut.sw_gate)
+  let vmid_t = v(xdut.xcore.xdriver_mid)
+  let vgd_drv_t = vmid_t - v(xdut.drv_gate)
+  let vds_cas_t = v(xdut.drv_drain) - vmid_t
+  let vgd_cas_t = v(xdut.drv_drain) - v(vdrv)
+
   foreach run 0 1
 
-    * trim pins: code 0 first (every bank switch off), then the best code
+    * code 0 first (every bank switch off), then the best code
     if $run = 0
       set tag = code0
       set code_now = 0
@@ -91,6 +118,7 @@ foreach ph 0 45 90 135 180 225 270 315
       set bit1 = 0
       set bit2 = 0
       set bit3 = 0
+      let t_end = t_end_code0
     else
       set tag = best
       set code_now = $code_best
@@ -98,42 +126,23 @@ foreach ph 0 45 90 135 180 225 270 315
       set bit1 = $best_b1
       set bit2 = $best_b2
       set bit3 = $best_b3
+      let t_end = t_end_best
     end
-    alter Vt0 dc = $bit0*$vdrv_level
-    alter Vt1 dc = $bit1*$vdrv_level
-    alter Vt2 dc = $bit2*$vdrv_level
-    alter Vt3 dc = $bit3*$vdrv_level
-
-    tran 2p 64n 0 2p
-
-    * windows: the last ten periods, and the ten before them
-    let t_end = 64n
-    let t_mid = 64n - 10/2.44e9
-    let t_beg = 64n - 20/2.44e9
-    let wt = 2*pi*2.44e9*time
-    let vcos = v(rf_out)*cos(wt)
-    let vsin = v(rf_out)*sin(wt)
-    let pvdd_t = -v(vdd_src)*i(Vdd)
+    let t_mid = t_end - 10/2.44e9
 
     * The shunt L or C shares rf_out with Rload, so the fundamental of
     * v(rf_out) across the parallel resistance is the delivered power.
     meas tran a1 integ vcos from=$&t_mid to=$&t_end
     meas tran b1 integ vsin from=$&t_mid to=$&t_end
-    meas tran pvdd avg pvdd_t from=$&t_mid to=$&t_end
-    meas tran pvdd_early avg pvdd_t from=$&t_beg to=$&t_mid
+    meas tran pvdd_integral integ pvdd_t from=$&t_mid to=$&t_end
+    let pvdd = pvdd_integral/(t_end - t_mid)
     let amp_a = 2*a1/(t_end - t_mid)
     let amp_b = 2*b1/(t_end - t_mid)
     let pout_mw = 1000*(amp_a^2 + amp_b^2)/(2*$rp_now)
     let pout_dbm = 10*log10(pout_mw)
     let de_pct = 100*pout_mw/(1000*pvdd)
-    let settle_pct = 100*abs(pvdd - pvdd_early)/pvdd
 
     * device voltages
-    let vdg_t = v(xdut.drain) - v(xdut.sw_gate)
-    let vmid_t = v(xdut.xcore.xdriver_mid)
-    let vgd_drv_t = vmid_t - v(xdut.drv_gate)
-    let vds_cas_t = v(xdut.drv_drain) - vmid_t
-    let vgd_cas_t = v(xdut.drv_drain) - v(vdrv)
     meas tran vdg max vdg_t from=$&t_mid to=$&t_end
     meas tran vg_max max v(xdut.sw_gate) from=$&t_mid to=$&t_end
     meas tran vg_min min v(xdut.sw_gate) from=$&t_mid to=$&t_end
@@ -200,13 +209,15 @@ foreach ph 0 45 90 135 180 225 270 315
     if vd_max > $vpeak_all
       set vpeak_all = "$&vd_max"
     end
-    if settle_pct > $settle_all
-      set settle_all = "$&settle_pct"
-    end
 
-    * drop the run to keep the memory down
-    destroy $curplot
+    * Both windows share one plot, where a failed measure would keep the code 0
+    * value; drop them so that the best code's figures cannot be stale.
+    unlet a1 b1 pvdd amp_a amp_b pout_mw pout_dbm de_pct
+    unlet vdg vg_max vg_min vd_max vb0 vb1 vb2 vb3 vds_drv vgd_drv vds_cas vgd_cas vgs vbank vstack
   end
+
+  * drop the run to keep the memory down
+  destroy $curplot
 
   echo "vdg_switch_ph$ph = $vdg_this"
   echo "vds_bank_off_ph$ph = $vbank_this"
@@ -229,6 +240,5 @@ echo "vds_cascode = $vds_cas_all"
 echo "vgd_cascode = $vgd_cas_all"
 echo "vgs_switch = $vgs_all"
 echo "vpeak = $vpeak_all"
-echo "settle_pct = $settle_all"
 .endc
 .end

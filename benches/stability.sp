@@ -8,7 +8,7 @@ Ikick_drv 0 xdut.drv_gate pulse(0 2m {kick_ns*1n} 10p 10p 50p 1)
 
 .control
 alter @Vin[sin] = [ 0 0 2.44e9 ]
-tran 2p 54n 0 5p
+tran 3p 54n 0 3p
 meas tran early_max max v(xdut.sw_gate) from=40.1n to=42.1n
 meas tran early_min min v(xdut.sw_gate) from=40.1n to=42.1n
 meas tran late_max max v(xdut.sw_gate) from=50n to=52n

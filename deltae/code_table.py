@@ -18,9 +18,8 @@ def run(workdir):
     spice.check_defined(measure, NAMES, bench.chain_deck)
     control = spice.control_text(spice.PRODUCTION, spice.CODES, "table", NAMES, measure)
     deck = spice.circuit_text(bench) + control
-    analyses = len(spice.CODES) * spice.analyses_per_code(measure)
     text = spice.run_ngspice(deck, workdir, "code_table", init,
-                             *spice.run_temps(spice.PRODUCTION, analyses))
+                             *spice.run_temps(spice.PRODUCTION, spice.stepped_analyses(measure)))
 
     blocks = model.characterise(workdir, bench.header, bench.netlist, init, {"production": spice.PRODUCTION})
     production = blocks["production"]

@@ -89,15 +89,14 @@ def parse_code_readings(text):
 # Deck
 
 def law_deck(header, cells, testbench, measure, supplies, codes, drive_param, drives):
-    setup, tran, block = measure
+    setup = measure[0]
     lines = ["* deltae detector law", f".include {Path(header).resolve()}"]
     lines += [f".include {Path(cell).resolve()}" for cell in cells]
     lines += [f".include {Path(testbench).resolve()}", ".control", *setup]
 
     # Factors first, so that they see the deck's own drive level
     lines += spice.point_alters(TT)
-    for code in spice.CODES:
-        lines += spice.measured_code(code, TT.vdrv, tran, block, FACTOR_TAG, LAW_NAMES)
+    lines += spice.stepped_lines(TT.vdrv, spice.CODES, FACTOR_TAG, LAW_NAMES, measure)
 
     # alterparam needs a reset, which drops every alter and option given before it
     for drive in drives:
@@ -106,10 +105,7 @@ def law_deck(header, cells, testbench, measure, supplies, codes, drive_param, dr
         for supply in supplies:
             point = spice.Point(vdd=supply, vdrv=TT.vdrv, temp=TT.temp)
             lines += spice.point_alters(point)
-            for code in codes:
-                lines += [*spice.code_alters(code, TT.vdrv), tran, *block,
-                          f'echo "law code={code} det_v=$&det_v pout_mw=$&pout_mw"',
-                          "destroy all"]
+            lines += spice.stepped_lines(TT.vdrv, codes, "law", LAW_NAMES, measure)
     lines += [f'echo "{spice.END_MARK}"', ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -171,7 +167,7 @@ def main(argv=None):
         if arguments.readings:
             text = Path(arguments.readings).read_text()
         else:
-            text = run(arguments, drives, expected + len(spice.CODES))
+            text = run(arguments, 1 + len(drives) * len(arguments.supplies))
         pairs = parse_pairs(text, expected)
         factors = code_factors(law_rows(pairs), parse_code_readings(text))
         rows, factors = write_law(arguments.output, pairs, factors, source)
@@ -183,7 +179,7 @@ def main(argv=None):
     return 0
 
 
-def run(arguments, drives, points):
+def run(arguments, transients):
     pdk_root = spice.kit_root()
     workdir = Path(arguments.workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -205,8 +201,9 @@ def run(arguments, drives, points):
     measure = spice.read_measure_block(arguments.deck)
     spice.check_defined(measure, LAW_NAMES, arguments.deck)
     deck = law_deck(header, cells, arguments.testbench, measure,
-                    arguments.supplies, arguments.codes, arguments.drive_param, drives)
-    analyses = points * spice.analyses_per_code(measure)
+                    arguments.supplies, arguments.codes, arguments.drive_param,
+                    arguments.drives or [None])
+    analyses = transients * spice.stepped_analyses(measure)
     return spice.run_ngspice(deck, workdir, "detector_law", init, analyses, TT.temp)
 
 

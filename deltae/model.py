@@ -20,8 +20,8 @@ BOND_OHM = 0.1
 MODEL_TESTBENCH_PATH = spice.ROOT / "benches" / "model_tb.sp"
 
 # block runs
-GATE_TRAN = "tran 2p 64n 63.5n 2p"
-GATE_END = 64e-9
+GATE_END = spice.START_SETTLE + spice.WINDOW
+GATE_TRAN = f"tran {spice.MAX_STEP} {GATE_END:.6g} {GATE_END - 0.5e-9:.6g} {spice.MAX_STEP}"
 CHARGE_TRAN = "tran 1p 0.35n 0 1p"
 RAMP_START = 0.1e-9
 RAMP_END = 0.3e-9
@@ -760,9 +760,8 @@ def load(folder, points):
 
 def chain_run(setup, corner, code):
     workdir, bench, init, measure = setup
-    analyses = spice.analyses_per_code(measure)
     text = spice.run_ngspice(trim.point_deck(bench, corner, [code], measure), workdir, "chain", init,
-                             *spice.run_temps(corner, analyses))
+                             *spice.run_temps(corner, spice.stepped_analyses(measure)))
     readings = spice.parse_readings(text, "point", trim.POINT_NAMES)
     return {name: spice.reading(readings, code, name) for name in trim.POINT_NAMES}
 

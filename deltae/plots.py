@@ -169,15 +169,16 @@ def waveform_run(code):
     workdir = BUILD / "waveforms"
     shutil.rmtree(workdir, ignore_errors=True)
     bench, init = spice.tt_bench(workdir)
-    _, _, block = spice.read_measure_block(bench.chain_deck)
+    _, replica, _ = spice.read_measure_block(bench.chain_deck)
     data = workdir / "waveforms.txt"
+    (_, end), = spice.schedule([code])
 
     # The replica's threshold comes first, at 27 C like the rest of the deck.
     control = [".control",
                *spice.point_alters(spice.PRODUCTION),
-               *spice.die_lines(block),
-               *spice.code_alters(code, spice.PRODUCTION.vdrv),
-               "tran 2p 64n 63n 2p",
+               *spice.die_lines(replica),
+               *spice.stepped_alters([(code, end)], spice.PRODUCTION.vdrv),
+               f"tran {spice.MAX_STEP} {spice.number(end)} {spice.number(end - 1e-9)} {spice.MAX_STEP}",
                "set wr_singlescale",
                "set wr_vecnames",
                f"wrdata {data.name} v(xdut.drain) v(xdut.sw_gate)",
@@ -217,16 +218,14 @@ def supply_run(code):
     bench, init = spice.tt_bench(workdir)
     measure = spice.read_measure_block(bench.chain_deck)
     spice.check_defined(measure, SUPPLY_NAMES, bench.chain_deck)
-    setup, tran, block = measure
-
-    control = [".control", *setup]
+    control = [".control", *measure[0]]
     for vdd in SUPPLIES:
         point = spice.Point(vdd, spice.PRODUCTION.vdrv, spice.PRODUCTION.temp)
         control += spice.point_alters(point)
-        control += spice.measured_code(code, point.vdrv, tran, block, supply_tag(vdd), SUPPLY_NAMES)
+        control += spice.stepped_lines(point.vdrv, [code], supply_tag(vdd), SUPPLY_NAMES, measure)
     control += [f'echo "{spice.END_MARK}"', ".endc", ".end"]
     deck = spice.circuit_text(bench) + "\n".join(control) + "\n"
-    analyses = len(SUPPLIES) * spice.analyses_per_code(measure)
+    analyses = len(SUPPLIES) * spice.stepped_analyses(measure)
     text = spice.run_ngspice(deck, workdir, "supply", init, analyses, spice.PRODUCTION.temp)
 
     values = {name: [] for name in SUPPLY_NAMES}

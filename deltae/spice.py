@@ -18,9 +18,23 @@ CODES = tuple(range(16))
 UNTRIMMED_CODE = 8
 TRIM_SOURCES = ("Vt3", "Vt2", "Vt1", "Vt0")
 
+# Codes stepped on one powered die, as a tester does. The first window opens after the gate
+# biases have settled from power-up; a later code only waits until its own residual is inside
+# the comparison's tolerances (design notes, "Stepped search"). A bank bit that turns off
+# charges its floating node from 0 V through its rppd hold, so the highest such bit sets the
+# wait; a step that only turns bits on waits for the detector and the gate biases.
+F0 = 2.44e9
+WINDOW = 10 / F0
+MAX_STEP = "3p"
+START_SETTLE = 80e-9
+CODE_SETTLE = 12e-9
+OFF_SETTLE = (14e-9, 24e-9, 40e-9, 240e-9)
+EDGE = 0.1e-9
+
 END_MARK = "deltae run complete"
-BLOCK_FORBIDDEN = ("reset", "alter", "altermod", "alterparam", "run", "quit", "exit", "source")
 ANALYSES = ("tran", "dc", "op", "ac", "noise", "tf", "pz", "sens", "disto", "sp")
+BLOCK_FORBIDDEN = ("reset", "alter", "altermod", "alterparam", "run", "quit", "exit", "source",
+                   "destroy", "setplot", *ANALYSES)
 
 # Measure failures show up as empty fields, which the reading parser
 # rejects where the value is used. Every other ngspice error is fatal.
@@ -133,37 +147,48 @@ def check_sweep(readings):
 
 # Measure block of the chain deck
 
+def marked_lines(lines, stripped, name, chain_deck):
+    begins = [index for index, line in enumerate(stripped) if line == f"* {name} begin"]
+    ends = [index for index, line in enumerate(stripped) if line == f"* {name} end"]
+    if len(begins) != 1 or len(ends) != 1 or ends[0] < begins[0]:
+        raise SpiceError(f"{chain_deck}: needs one '* {name} begin' line and one "
+                         f"'* {name} end' line after it")
+    return begins[0], [line.rstrip() for line in lines[begins[0] + 1:ends[0]]]
+
+
 def read_measure_block(chain_deck):
-    """Setup lines, tran line and measure block from the chain deck's .control section."""
+    """Setup lines, replica lines and the measure block of one window from the chain deck.
+
+    The replica lines follow the deck's transient and give the switch threshold; the measure
+    block reads the window that ends at t_end, so a stepped run repeats it for each code.
+    """
     chain_deck = Path(chain_deck)
     if not chain_deck.is_file():
         raise SpiceError(f"chain deck {chain_deck} does not exist")
     lines = chain_deck.read_text().splitlines()
     stripped = [line.strip().lower() for line in lines]
 
-    begins = [index for index, line in enumerate(stripped) if line == "* measure begin"]
-    ends = [index for index, line in enumerate(stripped) if line == "* measure end"]
-    if len(begins) != 1 or len(ends) != 1 or ends[0] < begins[0]:
-        raise SpiceError(f"{chain_deck}: needs one '* measure begin' line and one "
-                         f"'* measure end' line after it")
-    begin, end = begins[0], ends[0]
-
-    tran_index = begin - 1
+    replica_begin, replica = marked_lines(lines, stripped, "replica", chain_deck)
+    measure_begin, block = marked_lines(lines, stripped, "measure", chain_deck)
+    if measure_begin < replica_begin:
+        raise SpiceError(f"{chain_deck}: the measure block comes before the replica lines")
+    tran_index = replica_begin - 1
     if tran_index < 0 or not stripped[tran_index].startswith("tran "):
-        raise SpiceError(f"{chain_deck}: the line above '* measure begin' is not a tran command")
+        raise SpiceError(f"{chain_deck}: the line above '* replica begin' is not a tran command")
+    if stripped[tran_index].split()[1:2] != [MAX_STEP] or stripped[tran_index].split()[-1] != MAX_STEP:
+        raise SpiceError(f"{chain_deck}: the tran command must use the step {MAX_STEP} of the searches")
     control = [index for index, line in enumerate(stripped[:tran_index]) if line == ".control"]
     if not control:
         raise SpiceError(f"{chain_deck}: the tran command is not inside .control")
 
     setup = [lines[index].strip() for index in range(control[-1] + 1, tran_index)
              if stripped[index].split()[:1] in (["save"], ["option"], ["options"])]
-    block = [line.rstrip() for line in lines[begin + 1:end]]
     for line in block:
         command = line.strip().lower().split()[:1]
         if command and command[0] in BLOCK_FORBIDDEN:
             raise SpiceError(f"{chain_deck}: the measure block holds '{line.strip()}', "
-                             f"which would change the circuit or stop the run")
-    return setup, lines[tran_index].strip(), block
+                             f"which would change the circuit, the plot or the run")
+    return setup, replica, block
 
 
 def defined_name(line):
@@ -184,12 +209,6 @@ def check_defined(measure, names, chain_deck):
         raise SpiceError(f"the measure block of {chain_deck} defines no {', '.join(missing)}")
 
 
-def analyses_per_code(measure):
-    _, _, block = measure
-    commands = [line.strip().lower().split()[:1] for line in block]
-    return 1 + sum(1 for command in commands if command and command[0] in ANALYSES)
-
-
 # Decks
 
 def circuit_text(bench):
@@ -201,8 +220,57 @@ def circuit_text(bench):
 
 
 def code_alters(code, vdrv):
+    """A static code for the model's block runs, whose trim sources are DC only."""
     levels = [vdrv if code >> bit & 1 else 0.0 for bit in (3, 2, 1, 0)]
     return [f"alter {source} dc={number(level)}" for source, level in zip(TRIM_SOURCES, levels)]
+
+
+def settle_time(before, after):
+    """Wait before the window of a code stepped from another one."""
+    turned_off = before & ~after
+    if not turned_off:
+        return CODE_SETTLE
+    return OFF_SETTLE[turned_off.bit_length() - 1]
+
+
+def slots(codes):
+    """(code, window end) for codes stepped in the given order on one die. Each code's
+    window is the last ten periods of its slot."""
+    end = START_SETTLE + WINDOW
+    steps = [(codes[0], end)]
+    for before, code in zip(codes, codes[1:]):
+        end += settle_time(before, code) + WINDOW
+        steps.append((code, end))
+    return steps
+
+
+def schedule(codes, repeat=False):
+    """Slots of codes stepped upward on one die, the first code read again at the end where
+    repeat is set."""
+    codes = list(codes)
+    if not codes:
+        raise SpiceError("a stepped run needs at least one code")
+    if any(later <= earlier for earlier, later in zip(codes, codes[1:])):
+        raise SpiceError(f"codes {codes} do not rise, and a stepped run goes upward")
+    return slots(codes + codes[:1] if repeat else codes)
+
+
+def stepped_alters(steps, vdrv):
+    """Trim sources as PWL: each code's levels from the previous window's end, with real edges."""
+    lines = []
+    for bit, source in zip((3, 2, 1, 0), TRIM_SOURCES):
+        levels = [vdrv if code >> bit & 1 else 0.0 for code, _ in steps]
+        points = [0.0, levels[0]]
+        for index in range(1, len(steps)):
+            if levels[index] != levels[index - 1]:
+                start = steps[index - 1][1]
+                points += [start, levels[index - 1], start + EDGE, levels[index]]
+        lines.append(f"alter @{source}[pwl] = [ {' '.join(number(point) for point in points)} ]")
+    return lines
+
+
+def tran_line(stop):
+    return f"tran {MAX_STEP} {number(stop)} 0 {MAX_STEP}"
 
 
 def point_alters(point):
@@ -211,37 +279,85 @@ def point_alters(point):
             f"alter Vdrv dc={number(point.vdrv)}"]
 
 
-def measured_code(code, vdrv, tran, block, tag, names):
+def window_lines(code, end, block, tag, names):
+    """One code's window: the block, its reading, and the block's vectors dropped, so that a
+    failed measure at the next code leaves an empty field instead of this code's value."""
     fields = " ".join(f"{name}=$&{name}" for name in names)
-    return [*code_alters(code, vdrv), tran, *block,
+    defined = sorted({name for name in map(defined_name, block) if name})
+    return [f"let t_end = {number(end)}", *block,
             f'echo "{tag} code={code} {fields}"',
-            "destroy all"]
+            f"unlet {' '.join(defined)}"]
 
 
-def die_lines(block):
+def die_lines(replica):
     """The replica's threshold alone: its value tells one die from another."""
-    kept = [line.strip() for line in block
+    kept = [line.strip() for line in replica
             if line.strip().lower().startswith(("dc ", "let irep", "meas dc vth"))]
     if len(kept) != 3:
-        raise SpiceError("the measure block needs its replica lines (dc, let irep, meas dc vth) "
+        raise SpiceError("the replica lines need the threshold (dc, let irep, meas dc vth) "
                          "for the die check")
     return [*kept, 'echo "die vth=$&vth"', "destroy all"]
 
 
-def control_text(point, codes, tag, names, measure):
-    setup, tran, block = measure
+def control_text(point, codes, tag, names, measure, repeat=False, steps=None):
+    """One transient with the codes stepped upward on one die, each read over its window.
+    With repeat, the first code is read again after the last, tagged 'repeat'. Given steps
+    of (code, window end) in any order are taken as they are."""
+    setup, replica, _ = measure
     lines = [".control", *setup]
     if point.temp != PRODUCTION.temp:
         lines.append(f"option temp={number(PRODUCTION.temp)}")
-        lines += die_lines(block)
+        lines += die_lines(replica)
         lines += point_alters(point)
     else:
         lines += point_alters(point)
-        lines += die_lines(block)
-    for code in codes:
-        lines += measured_code(code, point.vdrv, tran, block, tag, names)
+        lines += die_lines(replica)
+
+    lines += stepped_lines(point.vdrv, codes, tag, names, measure, repeat, steps)
     lines += [f'echo "{END_MARK}"', ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def stepped_lines(vdrv, codes, tag, names, measure, repeat=False, steps=None):
+    """The stepped transient and its windows, on the supplies and temperature already set."""
+    _, replica, block = measure
+    steps = steps or schedule(codes, repeat)
+    lines = stepped_alters(steps, vdrv)
+    lines += [tran_line(steps[-1][1]), *replica]
+    for index, (code, end) in enumerate(steps):
+        window_tag = tag if index < len(codes) else "repeat"
+        lines += window_lines(code, end, block, window_tag, names)
+    return lines + ["destroy all"]
+
+
+def restarted_control_text(point, codes, tag, names, measure, step):
+    """The reference for the stepped run: each code from power-up in a transient of its own at
+    the given maximum step, read over the first window of a stepped run."""
+    setup, replica, block = measure
+    lines = [".control", *setup]
+    if point.temp != PRODUCTION.temp:
+        lines.append(f"option temp={number(PRODUCTION.temp)}")
+        lines += die_lines(replica)
+        lines += point_alters(point)
+    else:
+        lines += point_alters(point)
+        lines += die_lines(replica)
+
+    for code in codes:
+        (_, end), = schedule([code])
+        lines += stepped_alters([(code, end)], point.vdrv)
+        lines += [f"tran {step} {number(end)} 0 {step}", *replica]
+        lines += window_lines(code, end, block, tag, names)
+        lines.append("destroy all")
+    lines += [f'echo "{END_MARK}"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def stepped_analyses(measure):
+    """Analyses of a stepped deck after its die check: the transient and the replica lines'."""
+    _, replica, _ = measure
+    commands = [line.strip().lower().split()[:1] for line in replica]
+    return 1 + sum(1 for command in commands if command and command[0] in ANALYSES)
 
 
 # Kit files for a run outside signoff
@@ -253,34 +369,77 @@ def kit_root():
     return root
 
 
-def tt_header(pdk_root, options=""):
+LIMITS_PATH = ROOT / "signoff" / "deltae.limits.toml"
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    vdrv: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+    hbt: str = "typ"
+
+
+TT = Corner("tt", "tt", PRODUCTION.vdd, PRODUCTION.vdrv, PRODUCTION.temp)
+
+
+def read_corners(path=LIMITS_PATH):
+    """The sign-off corners by name, from the limits file."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path} does not exist, so the corners are not known")
+    corners = {}
+    for entry in tomllib.loads(path.read_text()).get("corner", []):
+        corners[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]),
+                                        float(entry.get("params", {})["vdrv"]), float(entry["temp"]),
+                                        entry.get("res", "typ"), entry.get("cap", "typ"),
+                                        entry.get("hbt", "typ"))
+    if not corners:
+        raise SpiceError(f"{path} holds no corners")
+    return corners
+
+
+def corner_header(pdk_root, corner, options="", seed=1):
+    """Models, temperature and parameters of a corner, as signoff writes them."""
     models = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
     if not models.is_dir():
         raise SpiceError(f"{models} does not exist (is PDK_ROOT right?)")
-    libraries = [("cornerMOSlv.lib", "mos_tt"), ("cornerMOShv.lib", "mos_tt"),
-                 ("cornerRES.lib", "res_typ"), ("cornerCAP.lib", "cap_typ"),
-                 ("cornerHBT.lib", "hbt_typ"), ("cornerDIO.lib", "dio_tt")]
-    lines = ["* tt"]
+    libraries = [("cornerMOSlv.lib", f"mos_{corner.process}"), ("cornerMOShv.lib", f"mos_{corner.process}"),
+                 ("cornerRES.lib", f"res_{corner.res}"), ("cornerCAP.lib", f"cap_{corner.cap}"),
+                 ("cornerHBT.lib", f"hbt_{corner.hbt}"), ("cornerDIO.lib", f"dio_{corner.process}")]
+    lines = [f"* {corner.name}"]
     lines += [f".lib {models / name} {section}" for name, section in libraries]
     lines += [f".include {models / 'sg13g2_bondpad.lib'}",
-              f".option seed=1 {options}".rstrip(),
-              f".temp {number(PRODUCTION.temp)}",
-              f".param vdd={number(PRODUCTION.vdd)}",
-              f".param vdrv={number(PRODUCTION.vdrv)}"]
+              f".option seed={seed} {options}".rstrip(),
+              f".temp {number(corner.temp)}",
+              f".param vdd={number(corner.vdd)}",
+              f".param vdrv={number(corner.vdrv)}"]
     return "\n".join(lines) + "\n"
 
 
-def tt_bench(workdir):
-    """The chain testbench at tt as signoff would give it, with the configured cells."""
+def tt_header(pdk_root, options=""):
+    return corner_header(pdk_root, TT, options)
+
+
+def corner_bench(workdir, corner=TT, seed=1):
+    """The chain testbench at a corner as signoff would give it, with the configured cells."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     settings = read_config()
-    header = workdir / "tt_header.spice"
-    header.write_text(tt_header(kit_root(), settings.get("spice", {}).get("options", "")))
+    header = workdir / f"{corner.name}_header.spice"
+    header.write_text(corner_header(kit_root(), corner, settings.get("spice", {}).get("options", ""), seed))
     netlist = workdir / "cells.spice"
     netlist.write_text("".join(cell.read_text() for cell in library_cells(settings)))
     bench = Bench(header=header, netlist=netlist, testbench=TESTBENCH_PATH, chain_deck=CHAIN_DECK_PATH)
     return bench, spiceinit_for(None, workdir)
+
+
+def tt_bench(workdir):
+    return corner_bench(workdir)
 
 
 def kit_spiceinit(pdk_root):

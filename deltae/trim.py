@@ -171,6 +171,41 @@ def sweep_estimates(readings, law, vdd):
     return estimates
 
 
+def estimate_resolutions(readings, law, vdd):
+    """What one detector resolution step of det_v moves each code's estimate by."""
+    step = DETECTOR_RESOLUTION_V
+    resolutions = []
+    for code in spice.CODES:
+        # Slope of the law over one step around the reading, kept inside the table
+        det_v = spice.reading(readings, code, "det_v")
+        low = max(det_v - step / 2, law.det_v[0])
+        high = min(det_v + step / 2, law.det_v[-1])
+        power = (code_power(law, code, high) - code_power(law, code, low)) * step / (high - low)
+        resolutions.append(estimated_efficiency(power, vdd, spice.reading(readings, code, "ivdd_ma")))
+    return resolutions
+
+
+def second_peak(estimates, resolutions):
+    """The highest second peak that stands clear of its valley by more than the resolution.
+
+    Returns (code, valley, standing, resolution), or None. The valley is the lowest code between
+    the second peak and the largest estimate, and the resolution is the larger one of the two codes.
+    """
+    peak = int(np.argmax(estimates))
+    found = None
+    for side in (range(peak - 1, -1, -1), range(peak + 1, len(estimates))):
+        valley = peak
+        for code in side:
+            if estimates[code] < estimates[valley]:
+                valley = code
+                continue
+            standing = estimates[code] - estimates[valley]
+            resolution = max(resolutions[code], resolutions[valley])
+            if standing > resolution and (found is None or estimates[code] > estimates[found[0]]):
+                found = (code, valley, standing, resolution)
+    return found
+
+
 def procedure_code(readings, law, vdd):
     """The procedure's code, or TrimError for a die that the bank cannot trim."""
     estimates = sweep_estimates(readings, law, vdd)
@@ -181,6 +216,15 @@ def procedure_code(readings, law, vdd):
         raise TrimError(f"det_v moves by {1000 * movement:.3g} mV over the 16 codes, less than the "
                         f"detector's resolution of {1000 * DETECTOR_RESOLUTION_V:g} mV "
                         f"(stuck or saturated detector)")
+
+    # A bank bit stuck on or off repeats part of the sweep, and the parabola would straddle the seam.
+    second = second_peak(estimates, estimate_resolutions(readings, law, vdd))
+    if second:
+        code, valley, standing, resolution = second
+        raise TrimError(f"the efficiency estimate peaks at code {int(np.argmax(estimates))} and "
+                        f"again at code {code}, which stands {standing:.3g} points above the valley "
+                        f"at code {valley}, more than the detector's resolution of "
+                        f"{resolution:.3g} points there (stuck bank bit)")
 
     ends = (spice.CODES[0], spice.CODES[-1])
     peak = int(np.argmax(estimates))
@@ -227,10 +271,29 @@ def trimmed_figures(chosen, point_readings):
     return figures
 
 
+def repeat_figures(text):
+    """The sweep's first code read again after the last one, against its first reading.
+
+    A node still settling from the start-up or left behind by a code step shows here.
+    """
+    sweep = spice.parse_readings(text, "sweep", SWEEP_NAMES)
+    repeat = spice.parse_readings(text, "repeat", SWEEP_NAMES)
+    if len(repeat) != 1:
+        raise TrimError(f"the search holds {len(repeat)} repeat readings, expected one")
+    code, = repeat
+    first_ma, again_ma = (spice.reading(readings, code, "ivdd_ma") for readings in (sweep, repeat))
+    first_v, again_v = (spice.reading(readings, code, "det_v") for readings in (sweep, repeat))
+    if not first_ma > 0:
+        raise TrimError(f"code {code}: vdd current {first_ma:g} mA is not positive")
+    # vdd is held through the search, so the current's change is the vdd power's
+    return {"repeat_pvdd_pct": 100 * abs(again_ma - first_ma) / first_ma,
+            "repeat_det_mv": 1000 * abs(again_v - first_v)}
+
+
 # Decks
 
 def sweep_deck(bench, point, measure):
-    control = spice.control_text(point, spice.CODES, "sweep", SWEEP_NAMES, measure)
+    control = spice.control_text(point, spice.CODES, "sweep", SWEEP_NAMES, measure, repeat=True)
     return spice.circuit_text(bench) + control
 
 
@@ -247,9 +310,8 @@ def search(arguments, point, names, name):
         return Path(arguments.readings).read_text(), None
     setup = spice.prepare(arguments, names)
     workdir, bench, init, measure = setup
-    analyses = len(spice.CODES) * spice.analyses_per_code(measure)
     text = spice.run_ngspice(sweep_deck(bench, point, measure), workdir, name, init,
-                             *spice.run_temps(point, analyses))
+                             *spice.run_temps(point, spice.stepped_analyses(measure)))
     return text, setup
 
 
@@ -257,7 +319,8 @@ def command_trim(arguments):
     point = spice.corner_point(arguments)
     law = load_law(arguments.law)
     text, _ = search(arguments, point, SWEEP_NAMES, "trim")
-    return trim_figures(spice.parse_readings(text, "sweep", SWEEP_NAMES), law, point.vdd)
+    figures = trim_figures(spice.parse_readings(text, "sweep", SWEEP_NAMES), law, point.vdd)
+    return {**figures, **repeat_figures(text)}
 
 
 def command_trimmed(arguments):
@@ -273,9 +336,8 @@ def command_trimmed(arguments):
     row_text = production_text
     if setup:
         workdir, bench, init, measure = setup
-        analyses = len(codes) * spice.analyses_per_code(measure)
         row_text = spice.run_ngspice(point_deck(bench, row, codes, measure), workdir, "row", init,
-                                     *spice.run_temps(row, analyses))
+                                     *spice.run_temps(row, spice.stepped_analyses(measure)))
     points = spice.parse_readings(row_text, "point", POINT_NAMES)
     unexpected = sorted(set(points) - set(codes))
     if unexpected:
@@ -289,7 +351,7 @@ def command_trimmed(arguments):
     else:
         production_die, row_die = spice.die_thresholds(row_text, 2)
     figures["die_shift_mv"] = 1000 * abs(row_die - production_die)
-    return figures
+    return {**figures, **repeat_figures(production_text)}
 
 
 def print_figures(figures):

@@ -103,8 +103,8 @@ def draw():
     # resistor column: XRL1 nh to nl, XRLF nl to drv_gate, XRHF nh to sw_gate
     top = 52.0
     rl_low, rl_high = resistor(bias, 0.5, 52, COLUMN, top - 52)
-    rf_low, rf_high = resistor(bias, 0.5, 44, COLUMN + 2.0, top - 44)
-    rh_low, rh_high = resistor(bias, 0.5, 20, COLUMN + 4.0, 0.0)
+    rf_low, rf_high = resistor(bias, 0.5, 8, COLUMN + 2.0, top - 8)
+    rh_low, rh_high = resistor(bias, 0.5, 2.5, COLUMN + 4.0, 0.0)
     for pad in (rl_low, rh_low):
         R('Metal2', pad[0], nh[1], pad[2], pad[3])
 

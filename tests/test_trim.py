@@ -353,17 +353,24 @@ def test_trim_gain_needs_the_untrimmed_efficiency():
 
 # Decks
 
-CHAIN_DECK = """chain at code 8
+CHAIN_DECK = """chain at codes 0 and 8
 .include benches/chain_tb.sp
 .control
 save v(rf_out) v(det_p) v(det_n)
-tran 2p 44n 0 2p
-* measure begin
+alter @Vt3[pwl] = [ 0 0 66.09836n 0 66.19836n 1.2 ]
+tran 3p 84.19672n 0 3p
+* replica begin
+set tranplot = $curplot
 dc Vrep_g 0.2 1.2 1m
 let irep = -i(Vrep_d)
 meas dc vth when irep=1.111u
+setplot $tranplot
+* replica end
+let t_end = 84.19672n
+* measure begin
+let t_mid = t_end - 10/2.44e9
 let det_t = v(det_p) - v(det_n)
-meas tran det_v avg det_t from=40n to=44n
+meas tran det_v avg det_t from=$&t_mid to=$&t_end
 * measure end
 echo "det_v = $&det_v"
 .endc
@@ -383,13 +390,13 @@ def bench(tmp_path):
 
 
 def test_measure_block_is_read_from_the_chain_deck(tmp_path):
-    setup, tran, block = spice.read_measure_block(chain_deck(tmp_path))
+    setup, replica, block = spice.read_measure_block(chain_deck(tmp_path))
     assert setup == ["save v(rf_out) v(det_p) v(det_n)"]
-    assert tran == "tran 2p 44n 0 2p"
-    assert block == ["dc Vrep_g 0.2 1.2 1m", "let irep = -i(Vrep_d)", "meas dc vth when irep=1.111u",
-                     "let det_t = v(det_p) - v(det_n)",
-                     "meas tran det_v avg det_t from=40n to=44n"]
-    assert spice.analyses_per_code((setup, tran, block)) == 2
+    assert replica == ["set tranplot = $curplot", "dc Vrep_g 0.2 1.2 1m", "let irep = -i(Vrep_d)",
+                       "meas dc vth when irep=1.111u", "setplot $tranplot"]
+    assert block == ["let t_mid = t_end - 10/2.44e9", "let det_t = v(det_p) - v(det_n)",
+                     "meas tran det_v avg det_t from=$&t_mid to=$&t_end"]
+    assert spice.stepped_analyses((setup, replica, block)) == 2
 
 
 def test_measure_block_must_define_the_readings(tmp_path):
@@ -402,9 +409,13 @@ def test_measure_block_must_define_the_readings(tmp_path):
 
 @pytest.mark.parametrize("old, new, message", [
     ("* measure end\n", "", "one '\\* measure begin' line"),
-    ("tran 2p 44n 0 2p\n", "let x = 1\n", "not a tran command"),
-    ("dc Vrep_g", "reset\ndc Vrep_g", "holds 'reset'"),
-    ("dc Vrep_g", "alter Vt3 dc=0\ndc Vrep_g", "holds 'alter Vt3 dc=0'"),
+    ("* replica end\n", "", "one '\\* replica begin' line"),
+    ("tran 3p 84.19672n 0 3p\n", "let x = 1\n", "not a tran command"),
+    ("tran 3p 84.19672n 0 3p", "tran 2p 84.19672n 0 2p", "the step 3p"),
+    ("let det_t", "reset\nlet det_t", "holds 'reset'"),
+    ("let det_t", "alter Vt3 dc=0\nlet det_t", "holds 'alter Vt3 dc=0'"),
+    ("let det_t", "tran 4p 10n\nlet det_t", "holds 'tran 4p 10n'"),
+    ("let det_t", "destroy all\nlet det_t", "holds 'destroy all'"),
 ])
 def test_bad_chain_decks_are_refused(tmp_path, old, new, message):
     with pytest.raises(TrimError, match=message):
@@ -426,7 +437,52 @@ def test_code_alters_put_the_msb_on_vt3():
                                           "alter Vt1 dc=0.0", "alter Vt0 dc=0.0"]
 
 
-def test_sweep_deck_steps_sixteen_codes_without_reset(tmp_path):
+def test_schedule_steps_upward_and_repeats_the_first_code():
+    window = 10 / 2.44e9
+    steps = spice.schedule([0, 1, 2, 6], repeat=True)
+    assert [code for code, _ in steps] == [0, 1, 2, 6, 0]
+    ends = [end for _, end in steps]
+    assert ends[0] == pytest.approx(spice.START_SETTLE + window, abs=1e-15)
+    # 0 to 1 and 2 to 6 turn bits on only; 1 to 2 turns bit 0 off; 6 to 0 turns bit 2 off
+    slots = [later - earlier for earlier, later in zip(ends, ends[1:])]
+    assert slots == pytest.approx([spice.CODE_SETTLE + window, spice.OFF_SETTLE[0] + window,
+                                   spice.CODE_SETTLE + window, spice.OFF_SETTLE[2] + window], abs=1e-15)
+    assert spice.schedule([8]) == [(8, pytest.approx(spice.START_SETTLE + window, abs=1e-15))]
+    for codes in ([3, 2], [4, 4], []):
+        with pytest.raises(TrimError):
+            spice.schedule(codes)
+
+
+@pytest.mark.parametrize("before, after, wait", [
+    (0, 15, "on"), (6, 7, "on"), (7, 8, 2), (8, 7, 3), (15, 0, 3), (3, 4, 1), (9, 10, 0), (12, 13, "on"),
+])
+def test_settle_time_follows_the_highest_bit_that_turns_off(before, after, wait):
+    expected = spice.CODE_SETTLE if wait == "on" else spice.OFF_SETTLE[wait]
+    assert spice.settle_time(before, after) == expected
+
+
+def test_search_waits_longest_for_the_seven_to_eight_step():
+    steps = spice.schedule(spice.CODES, repeat=True)
+    slots = {(before, after): later - earlier
+             for (before, earlier), (after, later) in zip(steps, steps[1:])}
+    window = 10 / 2.44e9
+    assert slots[(7, 8)] == pytest.approx(spice.OFF_SETTLE[2] + window, abs=1e-15)
+    assert slots[(15, 0)] == pytest.approx(spice.OFF_SETTLE[3] + window, abs=1e-15)
+    assert max(slot for step, slot in slots.items() if step != (15, 0)) == slots[(7, 8)]
+
+
+def test_stepped_alters_switch_each_bit_at_the_window_end():
+    steps = [(5, 1e-9), (6, 3e-9), (0, 7e-9)]
+    alters = spice.stepped_alters(steps, 1.2)
+    edge = spice.EDGE
+    # MSB first: bit 3 stays low; bit 2 stays high until the repeat; bits 1 and 0 swap at 1 ns
+    assert alters[0] == "alter @Vt3[pwl] = [ 0.0 0.0 ]"
+    assert alters[1] == f"alter @Vt2[pwl] = [ 0.0 1.2 3e-09 1.2 {3e-9 + edge!r} 0.0 ]"
+    assert alters[2] == f"alter @Vt1[pwl] = [ 0.0 0.0 1e-09 0.0 {1e-9 + edge!r} 1.2 3e-09 1.2 {3e-9 + edge!r} 0.0 ]"
+    assert alters[3] == f"alter @Vt0[pwl] = [ 0.0 1.2 1e-09 1.2 {1e-9 + edge!r} 0.0 ]"
+
+
+def test_sweep_deck_steps_sixteen_codes_in_one_transient(tmp_path):
     production = bench(tmp_path)
     measure = spice.read_measure_block(production.chain_deck)
     deck = trim.sweep_deck(production, spice.PRODUCTION, measure)
@@ -434,11 +490,20 @@ def test_sweep_deck_steps_sixteen_codes_without_reset(tmp_path):
 
     assert lines[:4] == ["* deltae trim", f".include {tmp_path / 'header.spice'}",
                          f".include {tmp_path / 'cells.spice'}", f".include {tmp_path / 'chain_tb.sp'}"]
-    assert lines.count("tran 2p 44n 0 2p") == 16
+    steps = spice.schedule(spice.CODES, repeat=True)
+    trans = [line for line in lines if line.startswith("tran ")]
+    assert trans == [spice.tran_line(steps[-1][1])]
     assert ["option temp=27.0", "alter Vdd dc=0.8", "alter Vdrv dc=1.2"] == lines[6:9]
-    assert not any(line.split()[0] in ("reset", "alterparam") for line in lines if line.split())
+    assert not any(line.split()[0] in ("reset", "alterparam", "alter") and "pwl" not in line
+                   and line.split()[1:2] not in (["Vdd"], ["Vdrv"])
+                   for line in lines if line.split())
+    windows = [line for line in lines if line.startswith("let t_end = ")]
+    assert windows == [f"let t_end = {spice.number(end)}" for _, end in steps]
     assert 'echo "sweep code=15 det_v=$&det_v ivdd_ma=$&ivdd_ma de_pct=$&de_pct von=$&von"' in lines
-    assert lines[-3:] == [f'echo "{spice.END_MARK}"', ".endc", ".end"]
+    assert 'echo "repeat code=0 det_v=$&det_v ivdd_ma=$&ivdd_ma de_pct=$&de_pct von=$&von"' in lines
+    # Each window's vectors are dropped before the next, so a failed measure reads empty
+    assert lines.count("unlet det_t det_v t_mid") == 17
+    assert lines[-4:] == ["destroy all", f'echo "{spice.END_MARK}"', ".endc", ".end"]
 
 
 def test_row_deck_has_the_production_circuit(tmp_path):
@@ -448,7 +513,42 @@ def test_row_deck_has_the_production_circuit(tmp_path):
     row = trim.point_deck(production, spice.Point(0.7, 1.08, 85.0), [6, 8], measure)
     assert sweep.split(".control")[0] == row.split(".control")[0]
     assert "option temp=85.0" in row and "alter Vdd dc=0.7" in row
-    assert row.count("tran 2p 44n 0 2p") == 2
+    assert [line for line in row.splitlines() if line.startswith("tran ")] == \
+        [spice.tran_line(spice.schedule([6, 8])[-1][1])]
+    assert 'echo "repeat' not in row
+    with pytest.raises(TrimError, match="do not rise"):
+        trim.point_deck(production, spice.PRODUCTION, [8, 6], measure)
+
+
+def test_repeat_figures_of_the_good_case():
+    figures = trim.repeat_figures(case_text("sweep_good.txt"))
+    assert figures["repeat_pvdd_pct"] == pytest.approx(0.01, abs=1e-9)
+    assert figures["repeat_det_mv"] == pytest.approx(0.03, abs=1e-9)
+
+
+@pytest.mark.parametrize("edit, expected", [
+    # the repeat reading above and below the first one gives the same figures
+    (("ivdd_ma=5.0005", "ivdd_ma=4.9995"), (0.01, 0.03)),
+    (("det_v=0.112402", "det_v=0.112342"), (0.01, 0.03)),
+    (("ivdd_ma=5.0005", "ivdd_ma=5.01"), (0.2, 0.03)),
+])
+def test_repeat_figures_in_both_directions(edit, expected):
+    figures = trim.repeat_figures(case_text("sweep_good.txt").replace(*edit))
+    assert figures["repeat_pvdd_pct"] == pytest.approx(expected[0], abs=1e-9)
+    assert figures["repeat_det_mv"] == pytest.approx(expected[1], abs=1e-9)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (("repeat code=0", "# repeat code=0"), "holds 0 repeat readings"),
+    (("repeat code=0 det_v=0.112402 ivdd_ma=5.0005 de_pct=24.31 von=0.296\n",
+      "repeat code=0 det_v=0.112402 ivdd_ma=5.0005 de_pct=24.31 von=0.296\n"
+      "repeat code=1 det_v=0.1 ivdd_ma=5 de_pct=24 von=0.2\n"), "holds 2 repeat readings"),
+    (("ivdd_ma=5.0005", "ivdd_ma="), "code 0: ivdd_ma is empty"),
+    (("det_v=0.112402", "det_v=x"), "det_v is not a number"),
+])
+def test_repeat_figures_refuse_a_missing_or_bad_reading(edit, message):
+    with pytest.raises(TrimError, match=message):
+        trim.repeat_figures(case_text("sweep_good.txt").replace(*edit))
 
 
 # Harmonic measure
@@ -473,10 +573,10 @@ def needed_lines(block, names):
 
 
 def test_harmonic_measure_reads_a_known_wave(tmp_path):
-    _, tran, block = spice.read_measure_block(spice.CHAIN_DECK_PATH)
+    _, _, block = spice.read_measure_block(spice.CHAIN_DECK_PATH)
     names = ("pout_dbm", "h2_dbm", "h3_dbm")
     fields = " ".join(f"{name}=$&{name}" for name in names)
-    deck = [KNOWN_WAVE, ".control", tran, *needed_lines(block, names),
+    deck = [KNOWN_WAVE, ".control", spice.tran_line(44e-9), "let t_end = 44n", *needed_lines(block, names),
             f'echo "wave {fields}"', f'echo "{spice.END_MARK}"', ".endc", ".end"]
     text = spice.run_ngspice("\n".join(deck) + "\n", tmp_path, "wave", "set num_threads=1\n", 1, 27.0)
 
@@ -628,8 +728,12 @@ def test_law_deck_measures_the_sixteen_codes_first(tmp_path):
     factors = [line for line in lines if line.startswith('echo "factor ')]
     assert factors == [f'echo "factor code={code} det_v=$&det_v pout_mw=$&pout_mw"' for code in CODES]
     assert lines.index(factors[-1]) < lines.index('echo "law code=8 det_v=$&det_v pout_mw=$&pout_mw"')
-    assert lines.count("tran 2p 44n 0 2p") == 18
+    # one stepped transient for the factors, then one for each supply
+    trans = [line for line in lines if line.startswith("tran ")]
+    assert trans == [spice.tran_line(spice.schedule(spice.CODES)[-1][1])] + \
+        [spice.tran_line(spice.schedule([8])[-1][1])] * 2
     assert ["option temp=27.0", "alter Vdd dc=0.8", "alter Vdrv dc=1.2"] == lines[6:9]
+    assert "alter Vdd dc=0.7" in lines and "alter Vdd dc=0.9" in lines
 
 
 def test_tt_header_names_the_typical_models(tmp_path):
@@ -665,7 +769,8 @@ def test_cli_trim_prints_the_figures():
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout) == {"code_chosen": "6", "code_best": "7", "code_error": "1",
                                       "von": "0.016", "de_spread_pp": "0.45",
-                                      "code_best_inside": "1", "de_span_pp": "14.4"}
+                                      "code_best_inside": "1", "de_span_pp": "14.4",
+                                      "repeat_pvdd_pct": "0.01", "repeat_det_mv": "0.03"}
 
 
 def test_cli_trimmed_prints_the_row_figures():
@@ -674,7 +779,8 @@ def test_cli_trimmed_prints_the_row_figures():
     assert figures(result.stdout) == {
         "code_chosen": "6", "pout_dbm": "4.1", "h2_dbm": "-11.2", "h3_dbm": "-25.6", "de_pct": "41.2",
         "von": "0.031", "von_signed": "-0.031", "vpeak": "2.95", "pdc_mw": "9.8", "pae_pct": "33",
-        "von_untrimmed": "0.072", "trim_gain_pp": "0.5", "die_shift_mv": "0"}
+        "von_untrimmed": "0.072", "trim_gain_pp": "0.5", "die_shift_mv": "0",
+        "repeat_pvdd_pct": "0.01", "repeat_det_mv": "0.03"}
 
 
 def test_cli_trimmed_reports_a_changed_die(tmp_path):
@@ -859,3 +965,180 @@ def test_code_table_refuses_a_missing_code():
     text = "\n".join(line for line in table_text(1.2).splitlines() if "code=4 " not in line)
     with pytest.raises(TrimError, match="missing"):
         code_table.table(text, CASES / "law_linear.csv")
+
+
+# Stuck bank bits
+
+BANK_CURRENT_MA = 5 + 0.05 * CODES
+
+
+def healthy_estimate(vertex):
+    return 40 - 0.3 * (CODES - vertex) ** 2
+
+
+def healthy_det_v(vertex):
+    # law_linear.csv gives 10 mW per volt of det_v, and the sweep runs at 0.8 V
+    return healthy_estimate(vertex) * 0.8 * BANK_CURRENT_MA / 1000
+
+
+def effective_code(code, bit, stuck_on):
+    return code | (1 << bit) if stuck_on else code & ~(1 << bit)
+
+
+def readings_of(det_v, ivdd_ma, de_pct, sources=CODES):
+    return {int(code): {"det_v": float(det_v[source]), "ivdd_ma": float(ivdd_ma[source]),
+                        "de_pct": float(de_pct[source]), "von": 0.1}
+            for code, source in zip(CODES, sources)}
+
+
+def stuck_die(vertex, bit, stuck_on):
+    sources = [effective_code(code, bit, stuck_on) for code in CODES]
+    return readings_of(healthy_det_v(vertex), BANK_CURRENT_MA, healthy_estimate(vertex), sources)
+
+
+def sweep_lines(readings):
+    lines = []
+    for code in CODES:
+        fields = " ".join(f"{name}={readings[code][name]!r}" for name in trim.SWEEP_NAMES)
+        lines.append(f"sweep code={code} {fields}\n")
+    return "".join(lines)
+
+
+def second_peak_message(peak, second, valley):
+    return (f"the efficiency estimate peaks at code {peak} and again at code {second}, which stands "
+            f"[0-9.]+ points above the valley at code {valley}, more than the detector's "
+            f"resolution of [0-9.]+ points there \\(stuck bank bit\\)")
+
+
+@pytest.mark.parametrize("bit, stuck_on, vertex, peak, second, valley", [
+    (1, False, 6.3, 5, 7, 6),
+    (1, True, 6.3, 4, 1, 2),
+    (1, False, 8.6, 9, 14, 13),
+    (1, True, 8.6, 8, 10, 9),
+    (2, False, 6.3, 8, 12, 11),
+    (2, True, 6.3, 2, 6, 4),
+    (2, False, 8.6, 9, 13, 11),
+    (2, True, 8.6, 3, 7, 4),
+    (3, False, 6.3, 6, 14, 8),
+    (3, True, 6.3, 0, 8, 7),
+    (3, False, 8.6, 7, 15, 8),
+    (3, True, 8.6, 1, 9, 7),
+])
+def test_stuck_bank_bit_is_refused(bit, stuck_on, vertex, peak, second, valley):
+    readings = stuck_die(vertex, bit, stuck_on)
+    with pytest.raises(TrimError, match=second_peak_message(peak, second, valley)):
+        trim.procedure_code(readings, trim.load_law(CASES / "law_linear.csv"), 0.8)
+
+
+@pytest.mark.parametrize("stuck_on, vertex, chosen, best", [
+    (False, 6.3, 7, 6),
+    (True, 6.3, 6, 7),
+    (False, 8.6, 9, 8),
+    (True, 8.6, 8, 9),
+])
+def test_stuck_lowest_bit_leaves_plateaus_and_is_trimmed(stuck_on, vertex, chosen, best):
+    readings = stuck_die(vertex, 0, stuck_on)
+    assert trim.procedure_code(readings, trim.load_law(CASES / "law_linear.csv"), 0.8) == chosen
+
+    reachable = sorted({effective_code(code, 0, stuck_on) for code in CODES})
+    assert max(reachable, key=lambda code: healthy_estimate(vertex)[code]) == best
+    assert effective_code(chosen, 0, stuck_on) == best
+
+
+def test_bit_three_stuck_off_at_optimum_seven_is_refused():
+    readings = stuck_die(7.0, 3, False)
+    law = trim.load_law(CASES / "law_linear.csv")
+
+    # Codes 8 and 9 read as 0 and 1 and drag the parabola three codes low
+    estimates = trim.sweep_estimates(readings, law, 0.8)
+    assert int(np.argmax(estimates)) == 7
+    assert trim.pick_code(estimates) == 4
+
+    message = ("the efficiency estimate peaks at code 7 and again at code 15, which stands 14.7 points "
+               "above the valley at code 8, more than the detector's resolution of 0.25 points there "
+               "(stuck bank bit)")
+    with pytest.raises(TrimError, match=re.escape(message)):
+        trim.procedure_code(readings, law, 0.8)
+
+
+@pytest.mark.parametrize("vertex, chosen", [(6.3, 6), (8.6, 9)])
+def test_ripple_under_the_resolution_is_trimmed(vertex, chosen):
+    det_v = healthy_det_v(vertex) + 0.2e-3 * (-1.0) ** CODES
+    readings = readings_of(det_v, BANK_CURRENT_MA, healthy_estimate(vertex))
+    assert trim.procedure_code(readings, trim.load_law(CASES / "law_linear.csv"), 0.8) == chosen
+
+
+def test_flat_detector_with_jitter_is_refused():
+    det_v = 0.17 + 2e-3 * (CODES % 2)
+    readings = readings_of(det_v, np.full(16, 5.3), healthy_estimate(7.0))
+
+    # 2 mV against 1 mV, each 0.2358 points at 5.3 mA and 0.8 V
+    message = ("the efficiency estimate peaks at code 1 and again at code 3, which stands 0.472 points "
+               "above the valley at code 2, more than the detector's resolution of 0.236 points there")
+    with pytest.raises(TrimError, match=re.escape(message)):
+        trim.procedure_code(readings, trim.load_law(CASES / "law_linear.csv"), 0.8)
+
+
+# 20 mW per volt above 50 mV, where every reading below lies
+SLOPED_LAW = "det_v,pout_mw\n0.01,0.05\n0.05,0.25\n0.5,9.25\n"
+SLOPED_VDD = 0.9
+
+
+def sloped_law(tmp_path):
+    factors = trim.load_law(CASES / "law_factors_falling.csv").factors
+    path = tmp_path / "law.csv"
+    path.write_text(SLOPED_LAW + "code,factor\n"
+                    + "".join(f"{code},{factor!r}\n" for code, factor in enumerate(factors)))
+    return trim.load_law(path)
+
+
+def bumped_sweep(law, second, valley, height):
+    """Healthy sweep whose code second stands height resolutions above the code valley."""
+    factors = np.array(law.factors)
+    resolution = 100 * 20e-3 / (factors * SLOPED_VDD * BANK_CURRENT_MA)
+    allowed = max(resolution[second], resolution[valley])
+    estimates = healthy_estimate(6.3)
+    estimates[valley] = estimates[second] - height * allowed
+
+    det_v = np.interp(estimates * factors * SLOPED_VDD * BANK_CURRENT_MA / 100, law.pout_mw, law.det_v)
+    assert np.all(det_v > 0.051)
+    readings = readings_of(det_v, BANK_CURRENT_MA, healthy_estimate(6.3))
+    assert np.allclose(trim.sweep_estimates(readings, law, SLOPED_VDD), estimates, rtol=0, atol=1e-9)
+    return readings, allowed
+
+
+@pytest.mark.parametrize("second, valley", [(11, 10), (2, 3)])
+def test_second_peak_just_under_the_resolution_is_trimmed(tmp_path, second, valley):
+    law = sloped_law(tmp_path)
+    readings, _ = bumped_sweep(law, second, valley, 0.95)
+    assert trim.procedure_code(readings, law, SLOPED_VDD) == 6
+
+
+@pytest.mark.parametrize("second, valley", [(11, 10), (2, 3)])
+def test_second_peak_just_over_the_resolution_is_refused(tmp_path, second, valley):
+    law = sloped_law(tmp_path)
+    readings, allowed = bumped_sweep(law, second, valley, 1.05)
+    with pytest.raises(TrimError, match=second_peak_message(6, second, valley)) as refusal:
+        trim.procedure_code(readings, law, SLOPED_VDD)
+
+    standing, resolution = re.search(r"stands ([0-9.]+) points .* resolution of ([0-9.]+) points",
+                                     str(refusal.value)).groups()
+    assert float(standing) == pytest.approx(1.05 * allowed, rel=5e-3)
+    assert float(resolution) == pytest.approx(allowed, rel=5e-3)
+
+
+@pytest.mark.parametrize("command", ["trim", "trimmed"])
+def test_cli_refuses_a_stuck_bank_bit(tmp_path, monkeypatch, capsys, command):
+    for name in [name for name in os.environ if name.startswith("SIGNOFF_")]:
+        monkeypatch.delenv(name)
+    case = tmp_path / "stuck.txt"
+    case.write_text(sweep_lines(stuck_die(7.0, 3, False)))
+
+    status = trim.main([command, "--readings", str(case), "--law", str(CASES / "law_linear.csv"),
+                        "--vdd", "0.8", "--vdrv", "1.2", "--temp", "27"])
+    output = capsys.readouterr()
+    assert status == 1
+    assert output.out == ""
+    assert output.err.startswith(f"deltae.trim {command}: error: the efficiency estimate peaks at "
+                                 f"code 7 and again at code 15, which stands 14.7 points above the "
+                                 f"valley at code 8")
