@@ -37,23 +37,31 @@ class Tolerance:
     digits: int = 3
 
 
-TOLERANCES = (
+# judged at every code of a search
+SEARCH_TOLERANCES = (
     Tolerance("det_v", "mV", 0.3, ("det_v",), scale=1e3),
     Tolerance("ivdd", "%", 0.5, ("ivdd_ma",), relative=True),
-    Tolerance("de, pae", "pt", 0.2, ("de_pct", "pae_pct")),
-    Tolerance("pout", "dB", 0.05, ("pout_dbm",)),
-    Tolerance("h2, h3", "dB", 0.5, ("h2_dbm", "h3_dbm")),
-    Tolerance("von, vpeak", "mV", 10.0, ("von", "vpeak"), scale=1e3, digits=2),
-    Tolerance("pdc", "%", 0.5, ("pdc_mw",), relative=True),
+    Tolerance("de", "pt", 0.2, ("de_pct",)),
 )
 
-# The device-voltage rows read the chain deck, which steps codes 0, 8 and 15 with bits only
-# turning on. In the search a bit that has just turned off still charges its node, which no
-# row reads, so the device voltages are judged on the chain's own sequence.
+# judged on the runs whose figures the rows read: the chain deck's codes 0, 8 and 15, stepped
+# with bits only turning on, and the trimmed bench's row run of the chosen code and code 8
+ROW_TOLERANCES = (
+    Tolerance("pout", "dB", 0.05, ("pout_dbm",)),
+    Tolerance("de, pae", "pt", 0.2, ("de_pct", "pae_pct")),
+    Tolerance("h2, h3", "dB", 0.5, ("h2_dbm", "h3_dbm")),
+    Tolerance("voltages", "mV", 10.0, ("von", "vpeak", "vdg_sw", "vgs_sw", "vds_bank_off", "vds_drv",
+                                       "vgd_drv", "vds_cas", "vgd_cas", "vstack_min"),
+              scale=1e3, digits=2),
+    Tolerance("pdc", "%", 0.5, ("pdc_mw",), relative=True),
+)
+TOLERANCES = SEARCH_TOLERANCES + ROW_TOLERANCES
 CHAIN_CODES = (0, 8, 15)
-CHAIN_TOLERANCE = Tolerance("chain voltages", "mV", 10.0,
-                            ("vdg_sw", "vgs_sw", "vds_bank_off", "vds_drv", "vgd_drv", "vds_cas",
-                             "vgd_cas", "vstack_min"), scale=1e3, digits=2)
+
+
+def row_run_codes(chosen):
+    """Codes of the trimmed bench's row run: the chosen code and the untrimmed one, upward."""
+    return sorted({chosen, spice.UNTRIMMED_CODE})
 
 
 # Differences
@@ -152,16 +160,14 @@ class Comparison:
     codes: list
     chosen: tuple = None
     best: tuple = None
-    chain: Worst = None
     worsts: dict = field(default_factory=dict)
     repeat: tuple = None
     missed: list = field(default_factory=list)
     notes: list = field(default_factory=list)
 
 
-def compare(stepped_text, reference_texts, codes, law, vdd, where, chain_text=None):
-    """The stepped run against its restarted references over the given codes, and the chain's
-    sequence, where given, on the device voltages."""
+def compare(stepped_text, reference_texts, codes, law, vdd, where):
+    """A stepped search against its restarted references over the given codes."""
     codes = list(codes)
     new = stepped_readings(stepped_text, codes, f"{where} stepped")
     if sorted(reference_texts) != sorted(codes):
@@ -185,21 +191,35 @@ def compare(stepped_text, reference_texts, codes, law, vdd, where, chain_text=No
         if result.best[0] != result.best[1]:
             result.missed.append("best code")
 
-    for tolerance in TOLERANCES:
+    for tolerance in SEARCH_TOLERANCES:
         found = worst(tolerance, new, reference, codes)
         result.worsts[tolerance.label] = found
         if not within(tolerance, found):
             result.missed.append(tolerance.label)
 
-    if chain_text is not None:
-        chain = stepped_readings(chain_text, CHAIN_CODES, f"{where} chain")
-        same_die({"stepped": stepped_text, "chain": chain_text}, where)
-        result.chain = worst(CHAIN_TOLERANCE, chain, reference, CHAIN_CODES)
-        if not within(CHAIN_TOLERANCE, result.chain):
-            result.missed.append(CHAIN_TOLERANCE.label)
-
     result.repeat = repeat_figures(stepped_text, new, codes[0], where)
     return result
+
+
+def compare_runs(runs, reference_texts, where):
+    """The rows' figures of stepped runs, {name: (text, codes)}, against the restarted references:
+    ({label: (worst, run name)}, missed labels)."""
+    reference = reference_readings(reference_texts, f"{where} reference")
+    worsts, missed = {}, []
+    for name, (text, codes) in runs.items():
+        absent = sorted(set(codes) - set(reference))
+        if absent:
+            raise CompareError(f"{where} {name}: no reference run of codes {absent}")
+        same_die({name: text, **{f"code {code}": reference_texts[code] for code in codes}}, where)
+        readings = stepped_readings(text, codes, f"{where} {name}")
+        for tolerance in ROW_TOLERANCES:
+            found = worst(tolerance, readings, reference, codes)
+            if tolerance.label not in worsts or abs(found.value) > abs(worsts[tolerance.label][0].value):
+                worsts[tolerance.label] = (found, name)
+    for tolerance in ROW_TOLERANCES:
+        if tolerance.label in worsts and not within(tolerance, worsts[tolerance.label][0]):
+            missed.append(tolerance.label)
+    return worsts, missed
 
 
 # Decks
@@ -256,7 +276,8 @@ def execute(job, workdir):
 
 
 def plan(corners, codes, measure, workdir):
-    """Jobs of every corner and point, longest first: stepped runs, then the references."""
+    """Searches and their references, longest first, with the chain's sequence at each corner's
+    own point. The row runs wait for the production search's code (plan_row_runs)."""
     long_jobs, short_jobs, points = [], [], []
     for corner in corners:
         bench, init = spice.corner_bench(Path(workdir) / corner.name, corner)
@@ -266,11 +287,13 @@ def plan(corners, codes, measure, workdir):
             points.append((corner.name, labels, point))
             count, temps = spice.run_temps(point, spice.stepped_analyses(measure))
             temps = tuple(temps)
-            deck = circuit + spice.control_text(point, codes, TAG, NAMES, measure, repeat=True)
-            long_jobs.append(Job(corner.name, folder, "stepped", None, deck, init, count, temps))
             if "own" in labels and set(CHAIN_CODES) <= set(codes):
                 deck = circuit + spice.control_text(point, CHAIN_CODES, TAG, NAMES, measure)
                 long_jobs.append(Job(corner.name, folder, "chain", None, deck, init, count, temps))
+            if not {"own", "production"} & set(labels):
+                continue
+            deck = circuit + spice.control_text(point, codes, TAG, NAMES, measure, repeat=True)
+            long_jobs.append(Job(corner.name, folder, "stepped", None, deck, init, count, temps))
             if corner.name in DOWNWARD_CORNERS and "own" in labels:
                 deck = circuit + spice.control_text(point, codes, TAG, NAMES, measure,
                                                     steps=downward_steps(codes))
@@ -280,6 +303,47 @@ def plan(corners, codes, measure, workdir):
                                                               REFERENCE_STEP)
                 short_jobs.append(Job(corner.name, folder, "reference", code, deck, init, count, temps))
     return long_jobs + short_jobs, points
+
+
+def production_codes(points, outcomes, law):
+    """The procedure's code of each corner's production search, as the trimmed bench picks it."""
+    chosen = {}
+    for corner, labels, _ in points:
+        if "production" not in labels:
+            continue
+        outcome = next((outcome for job, outcome in outcomes.items() if job.corner == corner
+                        and job.folder == labels[0] and job.kind == "stepped"), None)
+        if outcome is None or outcome.error:
+            continue
+        try:
+            readings = spice.parse_readings(outcome.text, TAG, NAMES)
+            chosen[corner] = trim.procedure_code(readings, law, spice.PRODUCTION.vdd)
+        except spice.SpiceError:
+            continue
+    return chosen
+
+
+def plan_row_runs(corners, points, chosen, measure, workdir):
+    """The trimmed bench's row run at the corner's own and row points, and the row point's
+    references; a corner whose production search gave no code has none."""
+    jobs = []
+    benches = {corner.name: spice.corner_bench(Path(workdir) / corner.name, corner) for corner in corners
+               if corner.name in chosen}
+    for corner, labels, point in points:
+        if corner not in chosen or not {"own", "row"} & set(labels):
+            continue
+        bench, init = benches[corner]
+        circuit = spice.circuit_text(bench)
+        count, temps = spice.run_temps(point, spice.stepped_analyses(measure))
+        codes = row_run_codes(chosen[corner])
+        deck = circuit + spice.control_text(point, codes, TAG, NAMES, measure)
+        jobs.append(Job(corner, labels[0], "trimmed", None, deck, init, count, tuple(temps)))
+        if not {"own", "production"} & set(labels):
+            for code in codes:
+                deck = circuit + spice.restarted_control_text(point, [code], TAG, NAMES, measure,
+                                                              REFERENCE_STEP)
+                jobs.append(Job(corner, labels[0], "reference", code, deck, init, count, tuple(temps)))
+    return jobs
 
 
 def run_all(jobs, workdir, workers):
@@ -306,38 +370,50 @@ class Row:
     errors: list = field(default_factory=list)
     stepped_seconds: float = 0.0
     reference_seconds: float = 0.0
+    row_worsts: dict = field(default_factory=dict)
+    row_missed: list = field(default_factory=list)
 
     @property
     def where(self):
         return f"{self.corner} {self.labels[0]}"
 
+    @property
+    def missed(self):
+        return (self.comparison.missed if self.comparison else []) + self.row_missed
 
-def evaluate(corner, labels, point, codes, outcomes, law):
-    """One row of the table from the outcomes of one point's runs."""
+
+def evaluate(corner, labels, point, codes, outcomes, law, chosen=None):
+    """One line of the table from the outcomes of one point's runs."""
     folder = labels[0]
     own = {job: outcome for job, outcome in outcomes.items()
-           if job.corner == corner and job.folder == folder and job.kind not in ("downward", "chain")}
-    chain = next((outcome for job, outcome in outcomes.items()
-                  if job.corner == corner and job.folder == folder and job.kind == "chain"), None)
+           if job.corner == corner and job.folder == folder and job.kind != "downward"}
     row = Row(corner, labels)
     stepped = next((outcome for job, outcome in own.items() if job.kind == "stepped"), None)
     references = {job.code: outcome for job, outcome in own.items() if job.kind == "reference"}
-    row.stepped_seconds = stepped.seconds if stepped else 0.0
+    sequences = {job.kind: outcome for job, outcome in own.items() if job.kind in ("chain", "trimmed")}
+    row.stepped_seconds = sum(outcome.seconds for job, outcome in own.items() if job.kind != "reference")
     row.reference_seconds = sum(outcome.seconds for outcome in references.values())
 
     for job, outcome in sorted(own.items(), key=lambda item: (item[0].kind != "stepped", item[0].code or 0)):
         if outcome.error:
             row.errors.append(f"{row.where} {job.workdir_name}: {outcome.error}")
-    if stepped is None:
+    searched = bool({"own", "production"} & set(labels))
+    if searched and stepped is None:
         row.errors.append(f"{row.where}: no stepped run")
-    if chain and chain.error:
-        row.errors.append(f"{row.where} chain: {chain.error}")
+    if chosen is not None and {"own", "row"} & set(labels) and "trimmed" not in sequences:
+        row.errors.append(f"{row.where}: no row run")
     if row.errors:
         return row
 
+    texts = {code: outcome.text for code, outcome in references.items()}
     try:
-        row.comparison = compare(stepped.text, {code: outcome.text for code, outcome in references.items()},
-                                 codes, law, point.vdd, row.where, chain.text if chain else None)
+        if searched:
+            row.comparison = compare(stepped.text, texts, codes, law, point.vdd, row.where)
+        runs = {"chain": CHAIN_CODES, "trimmed": row_run_codes(chosen) if chosen is not None else None}
+        runs = {name: (sequences[name].text, run_codes) for name, run_codes in runs.items()
+                if name in sequences}
+        if runs:
+            row.row_worsts, row.row_missed = compare_runs(runs, texts, row.where)
     except spice.SpiceError as error:
         row.errors.append(str(error))
     return row
@@ -364,30 +440,36 @@ def pair(values):
     return "-" if values is None else f"{values[0]} / {values[1]}"
 
 
-def worst_cell(tolerance, found):
+def worst_cell(tolerance, found, run=None):
     text = f"{found.value:+.{tolerance.digits}f}"
     if len(tolerance.names) > 1:
         text += f" {found.name}"
-    return f"{text} @{found.code}"
+    where = f"{run} @{found.code}" if run else f"@{found.code}"
+    return f"{text} {where}"
 
 
 def row_cells(row):
     cells = [row.corner, ", ".join(row.labels)]
     result = row.comparison
-    if result is None:
-        cells += ["-"] * (2 + len(TOLERANCES) + 3)
+    if result is None or row.errors:
+        cells += ["-"] * (2 + len(SEARCH_TOLERANCES))
     else:
         cells += [pair(result.chosen), pair(result.best)]
-        cells += [worst_cell(tolerance, result.worsts[tolerance.label]) for tolerance in TOLERANCES]
-        cells.append("-" if result.chain is None else worst_cell(CHAIN_TOLERANCE, result.chain))
+        cells += [worst_cell(tolerance, result.worsts[tolerance.label]) for tolerance in SEARCH_TOLERANCES]
+    for tolerance in ROW_TOLERANCES:
+        found = row.row_worsts.get(tolerance.label)
+        cells.append(worst_cell(tolerance, *found) if found and not row.errors else "-")
+    if result is None or row.errors:
+        cells += ["-", "-"]
+    else:
         pvdd, det = result.repeat
         cells += [f"{pvdd:.4f}" + ("*" if pvdd > REPEAT_PVDD_PCT else ""),
                   f"{det:.4f}" + ("*" if det > REPEAT_DET_MV else "")]
     cells += [f"{row.stepped_seconds:.0f}", f"{row.reference_seconds:.0f}"]
     if row.errors:
         cells.append("failed")
-    elif result.missed:
-        cells.append("missed: " + ", ".join(result.missed))
+    elif row.missed:
+        cells.append("missed: " + ", ".join(row.missed))
     else:
         cells.append("met")
     return cells
@@ -404,7 +486,6 @@ def rst_table(header, rows):
 def table_header():
     return (["corner", "point", "procedure", "best"]
             + [f"{tolerance.label} {tolerance.unit} ({tolerance.limit:g})" for tolerance in TOLERANCES]
-            + [f"{CHAIN_TOLERANCE.label} {CHAIN_TOLERANCE.unit} ({CHAIN_TOLERANCE.limit:g})"]
             + [f"repeat pvdd % ({REPEAT_PVDD_PCT:g})", f"repeat det_v mV ({REPEAT_DET_MV:g})",
                "stepped s", "restarted s", "result"])
 
@@ -413,8 +494,10 @@ def report(rows, downward, codes, summary):
     """The tables and the verdict; True where every tolerance is met and every run finished."""
     print(rst_table(table_header(), [row_cells(row) for row in rows]))
     print()
-    print("procedure and best: stepped run / restarted reference; each difference is stepped less "
-          "restarted, with the code where it is largest.")
+    print("procedure and best: stepped search / restarted reference. det_v, ivdd and de are judged at "
+          "every code of the search; pout to pdc on the runs that the rows read (chain: codes 0, 8 "
+          "and 15; trimmed: the chosen code and code 8). Each difference is stepped less restarted, "
+          "with the run and code where it is largest.")
     if any(row.comparison and (row.comparison.repeat[0] > REPEAT_PVDD_PCT
                                or row.comparison.repeat[1] > REPEAT_DET_MV) for row in rows):
         print("A repeat figure marked * is over the limit of the trim row, which CI judges.")
@@ -431,7 +514,8 @@ def report(rows, downward, codes, summary):
             lines.append([corner, pair((upward[0], found[0])), pair((upward[1], found[1]))])
         print(rst_table(["corner", "procedure up / down", "best up / down"], lines))
         print()
-        print("Downward: codes 15 to 0 in the slots of the upward run, at the corner's own point.")
+        print("Downward: codes 15 to 0, each step waiting as the upward rule gives, at the corner's "
+              "own point.")
 
     notes = [note for row in rows if row.comparison for note in row.comparison.notes]
     for line in notes + failures:
@@ -439,8 +523,7 @@ def report(rows, downward, codes, summary):
     print()
     print(summary)
 
-    missed = [f"{row.where} ({', '.join(row.comparison.missed)})"
-              for row in rows if row.comparison and row.comparison.missed]
+    missed = [f"{row.where} ({', '.join(row.missed)})" for row in rows if row.missed]
     partial = "" if list(codes) == list(spice.CODES) else \
         f" (codes {', '.join(map(str, codes))} only, so the procedure's code was not compared)"
     if failures:
@@ -496,8 +579,17 @@ def main(argv=None):
 
     start = time.monotonic()
     outcomes = run_all(jobs, arguments.workdir, arguments.workers)
-    rows = [evaluate(corner, labels, point, arguments.codes, outcomes, law)
+    chosen = {}
+    if list(arguments.codes) == list(spice.CODES):
+        chosen = production_codes(points, outcomes, law)
+        row_jobs = plan_row_runs(corners, points, chosen, measure, arguments.workdir)
+        outcomes.update(run_all(row_jobs, arguments.workdir, arguments.workers))
+        jobs += row_jobs
+    rows = [evaluate(corner, labels, point, arguments.codes, outcomes, law, chosen.get(corner))
             for corner, labels, point in points]
+    for corner in corners:
+        if list(arguments.codes) == list(spice.CODES) and corner.name not in chosen:
+            rows[0].errors.append(f"{corner.name}: the production search gave no code, so no row run")
 
     downward = []
     for corner, labels, point in points:

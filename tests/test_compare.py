@@ -26,7 +26,7 @@ MEASURE = (["save v(rf_out)"],
 
 
 def tolerance(label):
-    return next(item for item in (*compare.TOLERANCES, compare.CHAIN_TOLERANCE) if item.label == label)
+    return next(item for item in compare.TOLERANCES if item.label == label)
 
 
 def good_readings():
@@ -104,10 +104,10 @@ def test_currents_and_powers_are_held_to_half_a_percent(label, name, new, met):
     ("pout", 3.94, 4.0, False),
     ("h2, h3", -20.45, -20.0, True),
     ("h2, h3", -19.45, -20.0, False),
-    ("von, vpeak", 1.0095, 1.0, True),
-    ("von, vpeak", 0.9895, 1.0, False),
-    ("chain voltages", 1.0095, 1.0, True),
-    ("chain voltages", 0.9895, 1.0, False),
+    ("de", 40.0, 40.19, True),
+    ("de", 40.0, 40.21, False),
+    ("voltages", 1.0095, 1.0, True),
+    ("voltages", 0.9895, 1.0, False),
 ])
 def test_absolute_tolerances(label, new, reference, met):
     limit = tolerance(label)
@@ -116,9 +116,11 @@ def test_absolute_tolerances(label, new, reference, met):
     assert compare.within(limit, compare.Worst(value, 0, limit.names[0])) is met
 
 
-def test_every_reading_has_one_tolerance():
-    covered = [name for limit in (*compare.TOLERANCES, compare.CHAIN_TOLERANCE) for name in limit.names]
-    assert sorted(covered) == sorted(compare.NAMES)
+def test_every_reading_has_one_tolerance_of_each_kind():
+    searched = [name for limit in compare.SEARCH_TOLERANCES for name in limit.names]
+    assert searched == ["det_v", "ivdd_ma", "de_pct"]
+    rows = [name for limit in compare.ROW_TOLERANCES for name in limit.names]
+    assert sorted(rows) == sorted(set(compare.NAMES) - {"det_v", "ivdd_ma"})
 
 
 def test_a_zero_reference_gives_no_percentage():
@@ -144,12 +146,13 @@ def test_worst_difference_names_its_code(first, second, code, value):
 def test_worst_voltage_names_the_device():
     reference = good_readings()
     new = moved(moved(reference, 2, "vds_cas", -0.004), 8, "vgd_cas", 0.006)
-    found = compare.worst(tolerance("chain voltages"), new, reference, compare.CHAIN_CODES)
+    found = compare.worst(tolerance("voltages"), new, reference, compare.CHAIN_CODES)
     assert (found.code, found.name) == (8, "vgd_cas")
     assert found.value == pytest.approx(6.0, abs=1e-6)
-    assert compare.worst_cell(tolerance("chain voltages"), found) == "+6.00 vgd_cas @8"
+    assert compare.worst_cell(tolerance("voltages"), found) == "+6.00 vgd_cas @8"
+    assert compare.worst_cell(tolerance("voltages"), found, "chain") == "+6.00 vgd_cas chain @8"
     # a device voltage of a code that the chain does not step is no row's figure
-    found = compare.worst(tolerance("chain voltages"), moved(reference, 11, "vgd_cas", 0.02),
+    found = compare.worst(tolerance("voltages"), moved(reference, 11, "vgd_cas", 0.02),
                           reference, compare.CHAIN_CODES)
     assert found.value == 0
 
@@ -393,25 +396,86 @@ def test_code_option():
             compare.code_list(text)
 
 
-def chain_text(readings):
-    return "\n".join([DIE] + [line("sweep", code, readings[code]) for code in compare.CHAIN_CODES]) + "\n"
+def run_text(readings, codes):
+    return "\n".join([DIE] + [line("sweep", code, readings[code]) for code in codes]) + "\n"
 
 
 @pytest.mark.parametrize("amount, missed", [(0.0095, False), (-0.0105, True), (0.0105, True)])
-def test_chain_sequence_judges_the_device_voltages(amount, missed):
+def test_the_chain_run_judges_the_device_voltages(amount, missed):
     reference = good_readings()
     chain = moved(reference, 15, "vds_bank_off", amount)
-    result = compare.compare(stepped_text(reference), reference_texts(reference), spice.CODES, law(),
-                             VDD, "tt own", chain_text(chain))
-    assert (result.chain.code, result.chain.name) == (15, "vds_bank_off")
-    assert result.chain.value == pytest.approx(1000 * amount, abs=1e-6)
-    assert ("chain voltages" in result.missed) is missed
-    assert result.missed == (["chain voltages"] if missed else [])
+    worsts, found_missed = compare.compare_runs({"chain": (run_text(chain, compare.CHAIN_CODES),
+                                                           compare.CHAIN_CODES)},
+                                                reference_texts(reference), "tt own")
+    found, run = worsts["voltages"]
+    assert (run, found.code, found.name) == ("chain", 15, "vds_bank_off")
+    assert found.value == pytest.approx(1000 * amount, abs=1e-6)
+    assert found_missed == (["voltages"] if missed else [])
 
 
-def test_chain_sequence_must_hold_its_three_codes():
+def test_the_worse_of_two_runs_is_named():
     reference = good_readings()
-    text = chain_text(reference).replace("sweep code=15", "sweep code=14")
+    chain = moved(reference, 8, "pout_dbm", 0.03)
+    trimmed = moved(reference, 8, "pout_dbm", -0.06)
+    runs = {"chain": (run_text(chain, compare.CHAIN_CODES), compare.CHAIN_CODES),
+            "trimmed": (run_text(trimmed, [7, 8]), [7, 8])}
+    worsts, missed = compare.compare_runs(runs, reference_texts(reference), "tt own")
+    assert worsts["pout"][1] == "trimmed" and worsts["pout"][0].value == pytest.approx(-0.06)
+    assert missed == ["pout"]
+    # the same two runs the other way round
+    runs = {"chain": (run_text(trimmed, compare.CHAIN_CODES), compare.CHAIN_CODES),
+            "trimmed": (run_text(chain, [7, 8]), [7, 8])}
+    worsts, _ = compare.compare_runs(runs, reference_texts(reference), "tt own")
+    assert worsts["pout"][1] == "chain"
+
+
+def test_a_run_must_hold_its_codes_and_their_references():
+    reference = good_readings()
+    text = run_text(reference, compare.CHAIN_CODES).replace("sweep code=15", "sweep code=14")
     with pytest.raises(CompareError, match="expected \\[0, 8, 15\\]"):
-        compare.compare(stepped_text(reference), reference_texts(reference), spice.CODES, law(), VDD,
-                        "tt own", text)
+        compare.compare_runs({"chain": (text, compare.CHAIN_CODES)}, reference_texts(reference), "tt")
+    texts = {code: text for code, text in reference_texts(reference).items() if code != 8}
+    with pytest.raises(CompareError, match="no reference run of codes \\[8\\]"):
+        compare.compare_runs({"trimmed": (run_text(reference, [7, 8]), [7, 8])}, texts, "tt")
+
+
+def test_row_run_codes_rise_and_hold_code_8_once():
+    assert compare.row_run_codes(7) == [7, 8]
+    assert compare.row_run_codes(8) == [8]
+    assert compare.row_run_codes(9) == [8, 9]
+
+
+def outcomes_of_a_point(folder, chain=None, trimmed=None):
+    jobs = {compare.Job("tt", folder, "stepped", None, "", "", 2, (27.0, 27.0)):
+            compare.Outcome(stepped_text(good_readings()), 60.0)}
+    for code, text in reference_texts(good_readings()).items():
+        jobs[compare.Job("tt", folder, "reference", code, "", "", 2, (27.0, 27.0))] = compare.Outcome(text, 20.0)
+    for kind, text in (("chain", chain), ("trimmed", trimmed)):
+        if text is not None:
+            jobs[compare.Job("tt", folder, kind, None, "", "", 2, (27.0, 27.0))] = compare.Outcome(text, 30.0)
+    return jobs
+
+
+def test_a_point_judges_its_search_and_its_row_runs():
+    readings = good_readings()
+    outcomes = outcomes_of_a_point("own", run_text(readings, compare.CHAIN_CODES),
+                                   run_text(moved(readings, 8, "h3_dbm", 0.6), [6, 8]))
+    row = compare.evaluate("tt", ["own", "production", "row"], spice.PRODUCTION, spice.CODES, outcomes,
+                           law(), chosen=6)
+    assert row.errors == []
+    assert row.comparison.missed == []
+    assert row.row_missed == ["h2, h3"] and row.missed == ["h2, h3"]
+    assert row.row_worsts["h2, h3"][1] == "trimmed"
+    assert row.stepped_seconds == pytest.approx(60.0 + 2 * 30.0)
+
+    # a point whose row run is missing fails
+    outcomes = outcomes_of_a_point("own", run_text(readings, compare.CHAIN_CODES))
+    row = compare.evaluate("tt", ["own"], spice.PRODUCTION, spice.CODES, outcomes, law(), chosen=6)
+    assert row.errors == ["tt own: no row run"]
+
+
+def test_production_codes_are_the_procedure_s():
+    points = [("tt", ["own", "production", "row"], spice.PRODUCTION)]
+    outcomes = outcomes_of_a_point("own")
+    assert compare.production_codes(points, outcomes, law()) == {"tt": 6}
+    assert compare.production_codes([("tt", ["own"], spice.PRODUCTION)], outcomes, law()) == {}
