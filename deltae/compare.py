@@ -4,7 +4,7 @@ import argparse
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from deltae import spice, trim
@@ -13,7 +13,6 @@ NAMES = ("det_v", "ivdd_ma", "de_pct", "von", "pout_dbm", "h2_dbm", "h3_dbm", "v
          "pae_pct", "vdg_sw", "vgs_sw", "vds_bank_off", "vds_drv", "vgd_drv", "vds_cas", "vgd_cas",
          "vstack_min")
 TAG = "sweep"
-REPEAT_TAG = "repeat"
 REFERENCE_STEP = "2p"
 WORKDIR = spice.ROOT / "build" / "compare"
 WORKERS = 4
@@ -57,6 +56,14 @@ ROW_TOLERANCES = (
 )
 TOLERANCES = SEARCH_TOLERANCES + ROW_TOLERANCES
 CHAIN_CODES = (0, 8, 15)
+
+# the figures that the rows read from each run: the chain's output power (function rows) and
+# device voltages, and the trimmed bench's row figures with its printed harmonics
+RUN_NAMES = {
+    "chain": ("pout_dbm", "vdg_sw", "vgs_sw", "vds_bank_off", "vds_drv", "vgd_drv", "vds_cas", "vgd_cas",
+              "vstack_min"),
+    "trimmed": ("pout_dbm", "h2_dbm", "h3_dbm", "de_pct", "von", "vpeak", "pdc_mw", "pae_pct"),
+}
 
 
 def row_run_codes(chosen):
@@ -124,17 +131,6 @@ def reference_readings(texts, where):
     return readings
 
 
-def repeat_figures(text, readings, first, where):
-    """The first code read again after the last, against its first reading."""
-    repeat = complete(spice.parse_readings(text, REPEAT_TAG, NAMES), [first], f"{where} repeat")
-    first_ma = spice.reading(readings, first, "ivdd_ma")
-    if not first_ma > 0:
-        raise CompareError(f"{where}: vdd current {first_ma:g} mA of code {first} is not positive")
-    again_ma = spice.reading(repeat, first, "ivdd_ma")
-    first_v, again_v = (spice.reading(source, first, "det_v") for source in (readings, repeat))
-    return 100 * abs(again_ma - first_ma) / first_ma, 1000 * abs(again_v - first_v)
-
-
 def same_die(texts, where):
     """Every run of a point must build one die: the replica threshold at 27 C is its mark."""
     thresholds = {name: spice.die_thresholds(text, 1)[0] for name, text in texts.items()}
@@ -197,13 +193,18 @@ def compare(stepped_text, reference_texts, codes, law, vdd, where):
         if not within(tolerance, found):
             result.missed.append(tolerance.label)
 
-    result.repeat = repeat_figures(stepped_text, new, codes[0], where)
+    try:
+        figures = trim.repeat_figures(stepped_text, NAMES)
+    except trim.TrimError as error:
+        raise CompareError(f"{where}: {error}") from None
+    result.repeat = (figures["repeat_pvdd_pct"], figures["repeat_det_mv"])
     return result
 
 
 def compare_runs(runs, reference_texts, where):
     """The rows' figures of stepped runs, {name: (text, codes)}, against the restarted references:
-    ({label: (worst, run name)}, missed labels)."""
+    ({label: (worst, run name)}, missed labels). Each run is judged on the names that the rows
+    read from it."""
     reference = reference_readings(reference_texts, f"{where} reference")
     worsts, missed = {}, []
     for name, (text, codes) in runs.items():
@@ -213,7 +214,10 @@ def compare_runs(runs, reference_texts, where):
         same_die({name: text, **{f"code {code}": reference_texts[code] for code in codes}}, where)
         readings = stepped_readings(text, codes, f"{where} {name}")
         for tolerance in ROW_TOLERANCES:
-            found = worst(tolerance, readings, reference, codes)
+            read = tuple(item for item in tolerance.names if item in RUN_NAMES[name])
+            if not read:
+                continue
+            found = worst(replace(tolerance, names=read), readings, reference, codes)
             if tolerance.label not in worsts or abs(found.value) > abs(worsts[tolerance.label][0].value):
                 worsts[tolerance.label] = (found, name)
     for tolerance in ROW_TOLERANCES:

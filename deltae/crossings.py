@@ -13,7 +13,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from deltae.spice import ROOT
+from deltae.spice import ROOT, corner_of
 
 CONFIG = "crossings/deltae.toml"
 OUTPUT = "doc/crossings.rst"
@@ -40,18 +40,6 @@ class Reading:
     value: float
     status: str
     netlist: str
-
-
-@dataclasses.dataclass(frozen=True)
-class Crossing:
-    name: str
-    process: str
-    vdd: float
-    vdrv: float
-    temp: float
-    res: str = "typ"
-    cap: str = "typ"
-    hbt: str = "typ"
 
 
 # Configuration
@@ -95,10 +83,7 @@ def own_crossings(path, root=ROOT):
     found = []
     for entry in tomllib.loads(full.read_text()).get("corner", []):
         try:
-            found.append(Crossing(name=entry["name"], process=entry["process"], vdd=float(entry["vdd"]),
-                                  vdrv=float(entry["params"]["vdrv"]), temp=float(entry["temp"]),
-                                  res=entry.get("res", "typ"), cap=entry.get("cap", "typ"),
-                                  hbt=entry.get("hbt", "typ")))
+            found.append(corner_of(entry))
         except (KeyError, TypeError, ValueError) as error:
             raise CrossingError(f"{path}: corner {entry.get('name', '?')} lacks a usable {error}") from None
     if not found:

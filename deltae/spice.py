@@ -299,10 +299,9 @@ def die_lines(replica):
     return [*kept, 'echo "die vth=$&vth"', "destroy all"]
 
 
-def control_text(point, codes, tag, names, measure, repeat=False, steps=None):
-    """One transient with the codes stepped upward on one die, each read over its window.
-    With repeat, the first code is read again after the last, tagged 'repeat'. Given steps
-    of (code, window end) in any order are taken as they are."""
+def opening_lines(point, measure):
+    """The control section's start: the die check at 27 C, and the point's supplies and
+    temperature."""
     setup, replica, _ = measure
     lines = [".control", *setup]
     if point.temp != PRODUCTION.temp:
@@ -312,7 +311,14 @@ def control_text(point, codes, tag, names, measure, repeat=False, steps=None):
     else:
         lines += point_alters(point)
         lines += die_lines(replica)
+    return lines
 
+
+def control_text(point, codes, tag, names, measure, repeat=False, steps=None):
+    """One transient with the codes stepped upward on one die, each read over its window.
+    With repeat, the first code is read again after the last, tagged 'repeat'. Given steps
+    of (code, window end) in any order are taken as they are."""
+    lines = opening_lines(point, measure)
     lines += stepped_lines(point.vdrv, codes, tag, names, measure, repeat, steps)
     lines += [f'echo "{END_MARK}"', ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -333,16 +339,8 @@ def stepped_lines(vdrv, codes, tag, names, measure, repeat=False, steps=None):
 def restarted_control_text(point, codes, tag, names, measure, step):
     """The reference for the stepped run: each code from power-up in a transient of its own at
     the given maximum step, read over the first window of a stepped run."""
-    setup, replica, block = measure
-    lines = [".control", *setup]
-    if point.temp != PRODUCTION.temp:
-        lines.append(f"option temp={number(PRODUCTION.temp)}")
-        lines += die_lines(replica)
-        lines += point_alters(point)
-    else:
-        lines += point_alters(point)
-        lines += die_lines(replica)
-
+    _, replica, block = measure
+    lines = opening_lines(point, measure)
     for code in codes:
         (_, end), = schedule([code])
         lines += stepped_alters([(code, end)], point.vdrv)
@@ -387,6 +385,13 @@ class Corner:
 TT = Corner("tt", "tt", PRODUCTION.vdd, PRODUCTION.vdrv, PRODUCTION.temp)
 
 
+def corner_of(entry):
+    """A corner from a [[corner]] table of a configuration."""
+    return Corner(entry["name"], entry["process"], float(entry["vdd"]), float(entry["params"]["vdrv"]),
+                  float(entry["temp"]), entry.get("res", "typ"), entry.get("cap", "typ"),
+                  entry.get("hbt", "typ"))
+
+
 def read_corners(path=LIMITS_PATH):
     """The sign-off corners by name, from the limits file."""
     path = Path(path)
@@ -394,10 +399,7 @@ def read_corners(path=LIMITS_PATH):
         raise SpiceError(f"{path} does not exist, so the corners are not known")
     corners = {}
     for entry in tomllib.loads(path.read_text()).get("corner", []):
-        corners[entry["name"]] = Corner(entry["name"], entry["process"], float(entry["vdd"]),
-                                        float(entry.get("params", {})["vdrv"]), float(entry["temp"]),
-                                        entry.get("res", "typ"), entry.get("cap", "typ"),
-                                        entry.get("hbt", "typ"))
+        corners[entry["name"]] = corner_of(entry)
     if not corners:
         raise SpiceError(f"{path} holds no corners")
     return corners

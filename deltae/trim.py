@@ -271,13 +271,13 @@ def trimmed_figures(chosen, point_readings):
     return figures
 
 
-def repeat_figures(text):
+def repeat_figures(text, names=SWEEP_NAMES):
     """The sweep's first code read again after the last one, against its first reading.
 
     A node still settling from the start-up or left behind by a code step shows here.
     """
-    sweep = spice.parse_readings(text, "sweep", SWEEP_NAMES)
-    repeat = spice.parse_readings(text, "repeat", SWEEP_NAMES)
+    sweep = spice.parse_readings(text, "sweep", names)
+    repeat = spice.parse_readings(text, "repeat", names)
     if len(repeat) != 1:
         raise TrimError(f"the search holds {len(repeat)} repeat readings, expected one")
     code, = repeat

@@ -479,3 +479,20 @@ def test_production_codes_are_the_procedure_s():
     outcomes = outcomes_of_a_point("own")
     assert compare.production_codes(points, outcomes, law()) == {"tt": 6}
     assert compare.production_codes([("tt", ["own"], spice.PRODUCTION)], outcomes, law()) == {}
+
+
+@pytest.mark.parametrize("run, name, amount, missed", [
+    ("trimmed", "vds_bank_off", 0.03, []),
+    ("chain", "vds_bank_off", 0.03, ["voltages"]),
+    ("chain", "de_pct", 0.3, []),
+    ("trimmed", "de_pct", 0.3, ["de, pae"]),
+    ("chain", "h3_dbm", 0.6, []),
+    ("trimmed", "h3_dbm", -0.6, ["h2, h3"]),
+])
+def test_each_run_is_judged_on_the_figures_its_rows_read(run, name, amount, missed):
+    reference = good_readings()
+    codes = {"chain": compare.CHAIN_CODES, "trimmed": [7, 8]}
+    runs = {kind: (run_text(moved(reference, 8, name, amount) if kind == run else reference, kind_codes),
+                   kind_codes) for kind, kind_codes in codes.items()}
+    _, found = compare.compare_runs(runs, reference_texts(reference), "tt own")
+    assert found == missed

@@ -7,12 +7,13 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from deltae import crossings  # noqa: E402
-from deltae.crossings import Crossing, CrossingError  # noqa: E402
+from deltae.crossings import CrossingError  # noqa: E402
+from deltae.spice import Corner  # noqa: E402
 
 TABLE_HEADER = ["| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |",
                 "|---|---|---|---|---|---|---|---|"]
-COLD = Crossing("ss_typ_cold", "ss", 0.7, 1.08, 0)
-HOT = Crossing("ff_wcs_hot", "ff", 0.9, 1.32, 85, res="wcs", cap="wcs", hbt="wcs")
+COLD = Corner("ss_typ_cold", "ss", 0.7, 1.08, 0)
+HOT = Corner("ff_wcs_hot", "ff", 0.9, 1.32, 85, res="wcs", cap="wcs", hbt="wcs")
 
 
 def write_run(folder, crossing, rows):
