@@ -107,7 +107,7 @@ Characteristics
 ---------------
 
 Every figure below comes from the sign-off run of ``signoff/deltae.toml`` and
-the three block configurations that ``.ci/run`` made on a clean clone of commit 9dbaa29 (its
+the three block configurations that ``.ci/run`` made on a clean clone of commit 7dd2e5f (its
 ``spec/values.csv`` and the benches' logs). The Run column names the bench of that run.
 "Extracted" means that every transistor is simulated from its layout: the core from Magic's
 capacitance extraction with its fingers folded back into the schematic's devices, and the gate
@@ -129,69 +129,69 @@ are judged there only. Rows after trim are at 0.8 V unless a supply is given.
      - Run, status
    * - ``function_tt``: output power at code 8
      - 3 dBm min
-     - 4.66 dBm
+     - 4.59 dBm
      - tt only
      - extracted
      - ``chain``, met
    * - ``function``: output power at code 8, corner supply
      - 0 dBm min
-     - 4.66 dBm
-     - 2.31 dBm, slow_hot 0.7 V
+     - 4.59 dBm
+     - 2.24 dBm, slow_hot 0.7 V
      - extracted
      - ``chain``, met
    * - ``pout``: output power after trim
      - 3 dBm min
-     - 4.70 dBm
-     - 3.35 dBm, slow_hot
+     - 4.63 dBm
+     - 3.28 dBm, slow_hot
      - extracted
      - ``trimmed``, met
    * - ``drain_efficiency``: after trim
      - 30 % min
-     - 40.1 %
-     - 34.6 %, slow_hot
+     - 39.3 %
+     - 34.0 %, slow_hot
      - extracted
      - ``trimmed``, met
    * - ``supply_power``: both supplies after trim
      - 14 mW max
-     - 13.43 mW
+     - 13.23 mW
      - tt only
      - extracted
      - ``trimmed``, met
    * - ``peak_drain``: 0.9 V
      - 3.6 V max
      -
-     - 2.21 V, fast_cold
+     - 2.20 V, fast_cold
      - extracted
      - ``trimmed``, met
    * - ``trim_code``: procedure against best code
      - 1 code max
      - 0
-     - 0, every corner
+     - 1, fast_cold
      - extracted
      - ``trim``, met
    * - ``stability``: late over early ringing
      - 0.05 max
-     - 0.0019
-     - 0.0036, fast_hot
+     - 0.0011
+     - 0.0016, fast_hot
      - extracted
      - ``stability``, met
    * - ``model_agreement``: model against transistors, drain efficiency at the model's trimmed
        code
      - 3 points max
-     - 0.37
-     - 1.65, slow_hot
+     - 0.78
+     - 2.11, slow_hot
      - model, extracted
      - ``model``, met
    * - ``zvs``: turn-on drain voltage after trim
      - 0.1 V max
-     - 1.45 V
-     - 1.81 V, fast_cold
+     - 1.48 V
+     - 1.85 V, fast_cold
      - extracted
      - ``trimmed``, unmet, out of reach
    * - ``zvs_mismatch``: five samples
      - 0.1 V max
      -
-     - 1.45 V, tt
+     - 1.48 V, tt
      - extracted
      - ``trimmed``, unmet, out of reach
    * - ``trim_yield``: dies within 0.1 V of ZVS
@@ -202,8 +202,8 @@ are judged there only. Rows after trim are at 0.8 V unless a supply is given.
      - ``model``, unmet, out of reach
    * - ``zvs_untrimmed`` (stretch): code 8
      - 0.1 V max
-     - 1.51 V
-     - 1.81 V, fast_cold
+     - 1.53 V
+     - 1.85 V, fast_cold
      - extracted
      - ``trimmed``, missed
    * - ``pae`` (stretch)
@@ -214,7 +214,7 @@ are judged there only. Rows after trim are at 0.8 V unless a supply is given.
      - ``trimmed``, missed
    * - ``pout_high_supply`` (stretch): 0.9 V
      - 4.5 dBm min
-     - 5.64 dBm
+     - 5.55 dBm
      - tt only
      - extracted
      - ``trimmed``, met
@@ -233,76 +233,70 @@ The rows of the project's own check the devices' ratings, the blocks and the tri
      - Run, status
    * - ``switch_gate_drain``: codes 0, 8 and 15
      - 3.3 V max
-     - 2.39 V
-     - 2.86 V, fast_cold
+     - 2.19 V
+     - 2.62 V, fast_cold
      - extracted
      - ``chain``, met
    * - ``switch_gate_source``
      - 3.3 V max
-     - 1.79 V
-     - 1.90 V, fast_cold
+     - 1.76 V
+     - 1.85 V, fast_cold
      - extracted
      - ``chain``, met
    * - ``bank_switch_off``: codes 8 and 0
      - 3.3 V max
-     - 2.09 V
-     - 2.41 V, fast_cold
+     - 2.08 V
+     - 2.39 V, fast_cold
      - extracted
      - ``chain``, met
    * - ``driver_drain``: lower device
      - 1.65 V max
-     - 0.82 V
-     - 1.04 V, fast_hot
+     - 0.83 V
+     - 1.05 V, fast_hot
      - extracted
      - ``chain``, met
    * - ``driver_gate_drain``: lower device
      - 1.65 V max
-     - 0.60 V
-     - 0.89 V, fast_hot
+     - 0.59 V
+     - 0.88 V, fast_hot
      - extracted
      - ``chain``, met
    * - ``cascode_drain``
      - 1.65 V max
-     - 1.32 V
+     - 1.33 V
      - 1.53 V, fast_cold
      - extracted
      - ``chain``, met
    * - ``cascode_gate_drain``
      - 1.65 V max
-     - 0.94 V
-     - 1.20 V, fast_cold
+     - 0.95 V
+     - 1.21 V, fast_cold
      - extracted
      - ``chain``, met
    * - ``mismatch_gate_drain``: switch, VSWR 3:1, eight phases, codes 7 and 0
      - 3.3 V max
      -
-     - 3.27 V, fast_cold, 180 degrees, code 0
+     - 2.98 V, fast_cold, 180 degrees, code 0
      - extracted
      - ``load_mismatch``, met
    * - ``mismatch_bank_off``: the same
      - 3.3 V max
      -
-     - 2.68 V, fast_cold, 180 degrees, code 0
+     - 2.64 V, fast_cold, 180 degrees, code 0
      - extracted
      - ``load_mismatch``, met
    * - ``mismatch_stack``: the same, both sg13_lv driver devices
      - 1.65 V max
      -
-     - 1.71 V, fast_cold, 180 degrees, code 0
+     - 1.67 V, fast_cold, 180 degrees, code 0
      - extracted
      - ``load_mismatch``, unmet, out of reach
    * - ``stack_headroom``: cascode drain's lowest point
      - 0.55 V min
      -
-     - 0.22 V, slow_cold
+     - 0.18 V, slow_cold
      - extracted
      - ``chain``, unmet, out of reach
-   * - ``settling``: vdd power between windows
-     - 0.5 % max
-     - 0.13 %
-     - 0.16 %, slow_cold
-     - extracted
-     - ``chain``, met
    * - ``switch_share``: switch over switch and bank at code 1
      - 0.7 max
      - 0.43
@@ -329,8 +323,8 @@ The rows of the project's own check the devices' ratings, the blocks and the tri
      - ``gate_bias_check``, met
    * - ``bias_rf_shift``
      - 20 mV max
-     - 1.7 mV
-     - 3.2 mV, slow_cold
+     - 0.11 mV
+     - 0.45 mV, fast_hot
      - extracted
      - ``gate_bias_check``, met
    * - ``detector_monotonic``
@@ -353,7 +347,7 @@ The rows of the project's own check the devices' ratings, the blocks and the tri
      - ``trim``, met
    * - ``de_span``: peak less worse end code
      - 3 points min
-     - 4.15
+     - 4.07
      - tt only
      - extracted
      - ``trim``, met
@@ -363,6 +357,36 @@ The rows of the project's own check the devices' ratings, the blocks and the tri
      - 0, tt
      - extracted
      - ``trim``, met
+   * - ``repeat_power``: code 0 read again at the end of the ``trim`` search
+     - 0.02 % max
+     - 0.0056 %
+     - 0.0084 %, fast_cold
+     - extracted
+     - ``trim``, met
+   * - ``repeat_detector``: the same
+     - 0.05 mV max
+     - 0.0028 mV
+     - 0.0103 mV, slow_hot
+     - extracted
+     - ``trim``, met
+   * - ``production_repeat_power``: the production search
+     - 0.02 % max
+     - 0.0056 %
+     - 0.0072 %, fast_cold and fast_hot
+     - extracted
+     - ``trimmed``, met
+   * - ``production_repeat_detector``: the same
+     - 0.05 mV max
+     - 0.0028 mV
+     - 0.0088 mV, slow_hot and slow_cold
+     - extracted
+     - ``trimmed``, met
+   * - the four repeat rows over five mismatch samples
+     - as above
+     -
+     - 0.0057 % and 0.0035 mV, tt
+     - extracted
+     - ``trim``, ``trimmed``, met
    * - ``same_die``, ``same_die_mismatch``
      - 0.001 mV max
      - 0
@@ -399,28 +423,58 @@ the modelled dies whose turn-on voltage stays within 0.1 V after trim, so it is 
 the cascode drain lower than the plan allowed, with both driver devices inside their ratings
 (design notes, "Drive"). ``bank_q`` is open because a switch wide enough for a Q of 30 at slow_hot
 shrinks the code step until the trim no longer matters (design notes, "Trim bank").
-``mismatch_stack`` is open because the cascode rings 0.06 V over its rating at code 0 into a
+``mismatch_stack`` is open because the cascode rings 0.02 V over its rating at code 0 into a
 low-resistance load, and no mend found keeps the locked output row at slow_hot (design notes,
 "Load mismatch").
+
+Turn-on
+-------
+
+A biotelemetry radio powers its transmitter for each packet, so the time from power-up to full
+output counts. With vdd at 0.8 V, vdrv, the trim pins at code 7 and the drive applied together
+through a 1 ns ramp, the output comes within 0.1 dB of its settled value after 95 ns at tt and
+136 ns at slow_hot (``make settling``, on the schematic coils and the extracted blocks, in the
+working tree of commit 7dd2e5f). Code 15, with every bank bit on, turns on in the same 94 ns at
+tt, so the bank's floating nodes do not set it; the gate biases and their decoupling start from
+0 V with the supplies. Once running, the switch gate's bias settles with a time constant of 9.0
+to 12.5 ns and the driver gate's with 16 to 27 ns over the five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Output within 0.1 dB
+     - Settled output, code 7, 0.8 V
+   * - tt
+     - 95 ns
+     - 4.63 dBm
+   * - slow_hot
+     - 136 ns
+     - 3.28 dBm
 
 Trim
 ----
 
 The DC feed of 5.5 nH puts the efficiency peak in the middle of the bank. At each corner's own
 supply and temperature the best true drain efficiency is at code 7 (tt, slow_hot, slow_cold,
-fast_cold) or 8 (fast_hot), and the procedure picks that code (``trim`` bench). The production
+fast_cold) or 8 (fast_hot), and the procedure picks that code at four corners and code 8 at
+fast_cold, one code above (``trim`` bench). The production
 trim at 0.8 V, 1.2 V and 27 C picks 7 on the tt and slow dies and 8 on the fast ones
 (``trimmed``), and the code is held over supply and temperature. ``doc/code_table.rst`` holds the
 16 codes at tt.
 
-The procedure refuses a die whose estimate peaks at code 0 or 15, whose optimum therefore lies
-outside the bank, and a detector reading that moves by less than 1 mV over the 16 codes. Its
+The procedure steps the code upward on a die that stays powered and driven, as a production
+tester does, and reads code 0 again at the end of the sweep. It refuses a die whose estimate
+peaks at code 0 or 15, whose optimum therefore lies outside the bank, a detector reading that
+moves by less than 1 mV over the 16 codes, and an estimate with a second peak that stands clear
+of the valley between the two by more than the detector resolves, which is what a stuck bank bit
+gives. Its
 detector table carries a factor for each code, measured on the chain at tt, which removes the
 detector's tilt with the code; at tt the estimate follows the true efficiency by construction,
 and the other corners test it.
 
 The trim earns little on a die that is as extracted, because the peak is flat: against code 8
-the trimmed code gains -0.27 to 0 points (``trim_gain_pp``). It is there for a die whose drain
+the trimmed code gains -0.29 to 0 points (``trim_gain_pp``). It is there for a die whose drain
 capacitance is not as extracted, and the reach of the bank says how large an error it absorbs.
 
 .. list-table:: Reach of the bank from the tt optimum, and the loss of a die that keeps the tt code
@@ -435,19 +489,19 @@ capacitance is not as extracted, and the reach of the bank says how large an err
    * - 16-code table at tt (chain, blocks extracted)
      - 7
      - 253 fF
-     - 2.6 points
+     - 2.4 points
      - 282 fF
-     - 4.1 points at 253 fF, the table's edge
+     - 4.0 points at 253 fF, the table's edge
    * - model at tt (``model``)
      - 6
      - 225 fF
      - 2.8 points
      - 310 fF
-     - 6.9 points
+     - 6.5 points
 
 The first drawing of the core moved the drain by 174 fF, which is the size of error the bank is
 for. The kit's MIM spread alone (3.3 % one sigma, on the units that are on) moves the model's
-optimum by 0.35 code, or 10 fF, at tt, so the spread by itself would hardly call for a trim.
+optimum by 0.38 code, or 11 fF, at tt, so the spread by itself would hardly call for a trim.
 
 Model
 -----
@@ -465,48 +519,49 @@ Model
      - Chain pout
    * - tt
      - 6
-     - 40.4 %
      - 40.1 %
-     - 1.42 V
-     - 1.41 V
-     - 4.55 dBm
-     - 4.73 dBm
+     - 39.3 %
+     - 1.43 V
+     - 1.44 V
+     - 4.50 dBm
+     - 4.66 dBm
    * - slow_hot
-     - 6
-     - 36.9 %
-     - 35.2 %
-     - 1.20 V
-     - 1.12 V
-     - 2.22 dBm
-     - 2.38 dBm
-   * - slow_cold
-     - 6
-     - 40.0 %
-     - 39.7 %
+     - 5
+     - 36.5 %
+     - 34.4 %
      - 1.18 V
-     - 1.14 V
-     - 2.99 dBm
-     - 3.23 dBm
+     - 1.09 V
+     - 2.22 dBm
+     - 2.35 dBm
+   * - slow_cold
+     - 5
+     - 39.7 %
+     - 39.0 %
+     - 1.15 V
+     - 1.11 V
+     - 3.00 dBm
+     - 3.22 dBm
    * - fast_cold
      - 7
-     - 41.9 %
-     - 41.8 %
-     - 1.66 V
-     - 1.73 V
-     - 6.16 dBm
-     - 6.32 dBm
+     - 41.4 %
+     - 41.0 %
+     - 1.67 V
+     - 1.78 V
+     - 6.10 dBm
+     - 6.24 dBm
    * - fast_hot
      - 7
-     - 39.1 %
-     - 38.1 %
+     - 38.5 %
+     - 37.1 %
      - 1.72 V
-     - 1.73 V
-     - 5.62 dBm
-     - 5.74 dBm
+     - 1.78 V
+     - 5.55 dBm
+     - 5.63 dBm
 
-The model reads the output power 0.1 to 0.25 dB low. Its trimmed code is the one its own
+The model reads the output power 0.09 to 0.22 dB low. Its trimmed code is the one its own
 efficiency peaks at with the production point's block runs, with the detector taken as exact, and
-it lies one code below the chain's best.
+it lies one code below the chain's best at tt and the fast corners and two below at the slow
+ones.
 
 Harmonics
 ---------
@@ -526,38 +581,38 @@ larger of the two supplies' figures to -41.2 dBm.
      - 2nd, corner supply
      - 3rd, corner supply
    * - tt
-     - -9.8 dBm
-     - -29.4 dBm
-     - -9.8 dBm
-     - -29.4 dBm
+     - -9.9 dBm
+     - -30.4 dBm
+     - -9.9 dBm
+     - -30.4 dBm
    * - slow_hot
-     - -15.1 dBm
-     - -25.2 dBm
-     - -15.4 dBm
-     - -26.6 dBm
+     - -15.0 dBm
+     - -25.9 dBm
+     - -15.3 dBm
+     - -27.4 dBm
    * - slow_cold
      - -12.6 dBm
-     - -24.6 dBm
-     - -13.2 dBm
-     - -26.1 dBm
+     - -25.3 dBm
+     - -13.1 dBm
+     - -26.9 dBm
    * - fast_cold
-     - -7.5 dBm
-     - -43.4 dBm
-     - -6.9 dBm
-     - -39.0 dBm
+     - -7.6 dBm
+     - -47.1 dBm
+     - -7.0 dBm
+     - -41.4 dBm
    * - fast_hot
-     - -8.7 dBm
-     - -38.7 dBm
-     - -8.1 dBm
-     - -35.5 dBm
+     - -8.8 dBm
+     - -41.2 dBm
+     - -8.3 dBm
+     - -37.2 dBm
    * - tt, 0.9 V
      -
      -
-     - -9.3 dBm
-     - -27.2 dBm
+     - -9.4 dBm
+     - -28.1 dBm
 
-The external filter must therefore reject the 2nd harmonic by at least 34.3 dB (fast_cold at
-0.9 V) and the 3rd by at least 16.6 dB (slow_cold at 0.8 V). The differential mode, which is not
+The external filter must therefore reject the 2nd harmonic by at least 34.2 dB (fast_cold at
+0.9 V) and the 3rd by at least 15.9 dB (slow_cold at 0.8 V). The differential mode, which is not
 built yet, carries its own filter.
 
 Load mismatch
@@ -580,72 +635,73 @@ fundamental across its resistance. The device voltages are the largest over both
      - Driver stack
    * - 0
      - 150 ohm
-     - 5.36 dBm, 37.6 %
-     - 5.67 dBm, 43.0 %
-     - 2.50 V
+     - 5.29 dBm, 36.9 %
+     - 5.60 dBm, 42.1 %
+     - 2.30 V
      - 2.22 V
      - 1.53 V
    * - 45
      - 130.5 ohm, 9.03 nH
-     - 3.73 dBm, 33.4 %
-     - 4.02 dBm, 34.4 %
-     - 2.82 V
-     - 2.41 V
-     - 1.59 V
+     - 3.67 dBm, 32.6 %
+     - 3.95 dBm, 33.4 %
+     - 2.60 V
+     - 2.40 V
+     - 1.58 V
    * - 90
      - 83.3 ohm, 4.08 nH
-     - 2.98 dBm, 29.5 %
-     - 3.20 dBm, 25.1 %
-     - 3.08 V
-     - 2.57 V
-     - 1.65 V
+     - 2.91 dBm, 28.6 %
+     - 3.12 dBm, 24.3 %
+     - 2.84 V
+     - 2.54 V
+     - 1.63 V
    * - 135
      - 36.2 ohm, 2.50 nH
-     - 3.13 dBm, 26.9 %
-     - 3.29 dBm, 20.3 %
-     - 3.25 V
-     - 2.67 V
-     - 1.69 V
+     - 3.06 dBm, 26.1 %
+     - 3.19 dBm, 19.7 %
+     - 2.98 V
+     - 2.63 V
+     - 1.66 V
    * - 180
      - 16.7 ohm
-     - 4.19 dBm, 26.8 %
-     - 4.25 dBm, 19.9 %
-     - 3.27 V
-     - 2.68 V
-     - 1.71 V
+     - 4.10 dBm, 26.0 %
+     - 4.13 dBm, 19.4 %
+     - 2.98 V
+     - 2.64 V
+     - 1.67 V
    * - 225
      - 36.2 ohm, 1.70 pF
-     - 6.03 dBm, 30.0 %
-     - 5.98 dBm, 23.6 %
-     - 3.07 V
-     - 2.57 V
-     - 1.66 V
+     - 5.92 dBm, 29.2 %
+     - 5.85 dBm, 23.0 %
+     - 2.79 V
+     - 2.52 V
+     - 1.64 V
    * - 270
      - 83.3 ohm, 1.04 pF
-     - 7.76 dBm, 36.7 %
-     - 7.71 dBm, 33.1 %
-     - 2.58 V
-     - 2.24 V
-     - 1.56 V
+     - 7.65 dBm, 36.0 %
+     - 7.59 dBm, 32.5 %
+     - 2.35 V
+     - 2.22 V
+     - 1.55 V
    * - 315
      - 130.5 ohm, 0.47 pF
-     - 7.52 dBm, 42.5 %
-     - 7.70 dBm, 44.7 %
-     - 2.37 V
-     - 2.11 V
+     - 7.43 dBm, 41.8 %
+     - 7.61 dBm, 44.0 %
+     - 2.17 V
+     - 2.10 V
      - 1.51 V
 
 Every maximum is at code 0, which lies eight codes below the peak, so the drain peaks near 3.0 V
 into the low-resistance phases. The driver stack's figure is the cascode's drain to source, and
-it exceeds the 1.65 V rating at 135, 180 and 225 degrees (``mismatch_stack``, out of reach). At code
-7 the stack stays within 1.61 V at every phase, so the rating holds on a die trimmed near the
-middle of the bank.
+it exceeds the 1.65 V rating at 135 and 180 degrees (``mismatch_stack``, out of reach). Before
+the gate biases were settled it read 1.71 V; the smaller gate swing of the lower-resistance feed
+took 0.04 V off it and 0.29 V off the switch's drain to gate.
 
 Curves
 ------
 
 Each plot is made by ``make plots`` (``deltae/plots.py``) from fresh runs on the extracted
-blocks, and its title names the runs.
+blocks, and its title names the runs. The plots below were made in the working tree of commit
+7dd2e5f.
 
 .. figure:: plot_code.png
 
@@ -660,7 +716,7 @@ blocks, and its title names the runs.
 .. figure:: plot_supply.png
 
    Output power and drain efficiency against vdd at tt, the code held at the production pick,
-   from one ngspice run of the chain: 3.64 dBm at 0.7 V, 4.70 dBm at 0.8 V and 5.64 dBm at
+   from one ngspice run of the chain: 3.57 dBm at 0.7 V, 4.63 dBm at 0.8 V and 5.55 dBm at
    0.9 V.
 
 .. figure:: plot_model.png

@@ -363,7 +363,7 @@ the corner with the corner's process:
      - Impedance at 2.44 and 4.88 GHz of the load network with the detector, pad and 50 ohm,
        their transfer to the 50 ohm load, and the feed's impedance
    * - Gate waveform
-     - The chain's drive into the core over 64 ns, the drain driven by eight harmonic sources
+     - The chain's drive into the core over 84 ns (64 ns before the bias was settled), the drain driven by eight harmonic sources
        set to the model's drain, and the gate's AC response to the drain up to the eighth
        harmonic
    * - Threshold
@@ -529,9 +529,152 @@ switch bias (the 2.8 um replica resistor) lifts the gate's low point and meets
 attempts (``doc/attempts/mismatch_stack_*.rst``) found no mend that keeps the locked output row at
 slow_hot: the bias currents move it by 0.02 V at most, a swamping MIM on the switch gate helps
 only with the interstage detuned far enough to cut the gate swing, and a clamp on the cascode
-drain meets it but overstresses its own upper diode. At the best code the stack stays within
+drain meets it but overstresses its own upper diode. At the best code the stack stayed within
 1.61 V at every phase, so a die trimmed near mid-scale is inside its ratings. ``mismatch_stack``
 is listed in ``signoff/pending``.
+
+The settled gate bias changed these figures (CI run on 7dd2e5f). The 1.4 kohm feed takes some of
+the gate's swing, so the gate's low point at code 0 is now -0.34 and -0.43 V at 180 and 225
+degrees, the switch reads 2.98 V from drain to gate, the off bank switches 2.64 V and the
+cascode 1.67 V.
+
+Settled bias and stepped search
+-------------------------------
+
+A production tester does not restart the die for each code. It powers and drives the die once,
+steps the trim pins and waits only for each code's own transient before it reads the detector and
+the supply current. The searches now do the same. A search is one transient: code 0 from
+power-up, then codes 1 to 15 upward, then code 0 again. The trim pins are stepped through their
+1 kohm by PWL sources with 0.1 ns edges, and each code is read over the last ten periods of its
+slot. The chain deck steps codes 0, 8 and 15 in the same way, the load-mismatch deck code 0 and
+the best code for each phase, and the trimmed bench's row run the chosen code and code 8.
+
+Switch gate bias
+~~~~~~~~~~~~~~~~
+
+The switch gate is a floating node between the interstage block Cc (5.4 pF) and the gate, and
+its bias arrives through the feed resistor of ``gate_bias``. With the 10.3 kohm feed it settled
+with a time constant of 63 ns at tt, 77 ns at slow_hot and 52 ns at fast_cold (per-period mean
+of the gate over 240 ns, fitted from 15 ns on). The RF turn-on pulls the gate's mean about
+65 mV below its bias, so at 64 ns every figure of the macro was read 25 to 31 mV short, while
+the two adjacent windows of ``settling`` differed by only 0.13 % of the supply power.
+
+A smaller Cc would need a longer Ls, whose Q of 10 puts more loss in series with the gate, and
+a redrawn core. A lower feed resistance costs its V^2/2R of the gate's RF instead, and only the
+bias block changes. We took the feed down to 2.5 um of rppd, 1.41 kohm at tt (1.28 to
+1.54 kohm over the corners). It takes about 0.3 mW of the gate's RF at tt, where the gate swings
+0.93 V, against 0.05 mW with 10.3 kohm. A sweep of Ls from 10.6 to 12.4 nH at slow_hot and 0.8 V
+gave 3.27, 3.30, 3.25 and 3.14 dBm at code 7, so 11.2 nH stays. Against the old feed read fully
+settled (3.47 dBm there at 300 ns) the output at slow_hot lost about 0.19 dB.
+
+The driver's gate bias turned out to be the next slow node. Its 23 kohm feed sits on the input
+DC block Cin (1.9 pF) and the 200 um gate, and it settled in 60 to 80 ns. The first stepped
+search at tt read code 0's detector 0.09 mV apart between the start and the repeat, because the
+driver's current was still 0.05 % short in the first window. The feed is now 8 um of rppd,
+4.3 kohm, which costs 0.02 dB at slow_hot. The replica node behind it has a source impedance of
+its own of about 5 kohm, so the driver gate cannot get much faster without a new replica.
+``make settling`` fits both biases from the per-period mean of each gate at code 8, from 15 ns
+to 200 ns after power-up (run in the working tree of 7dd2e5f, on the extracted blocks):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Switch gate
+     - Driver gate
+   * - tt
+     - 10.4 ns
+     - 20.7 ns
+   * - slow_hot
+     - 12.5 ns
+     - 27.3 ns
+   * - slow_cold
+     - 12.1 ns
+     - 26.5 ns
+   * - fast_cold
+     - 9.0 ns
+     - 15.9 ns
+   * - fast_hot
+     - 9.3 ns
+     - 16.2 ns
+
+Slots
+~~~~~
+
+The first window opens 80 ns after power-up, 6.4 time constants of the switch gate at slow_hot
+and about three of the driver gate. A later code only waits until its own residual is small. A
+step that turns bank bits on moves the gate biases a little and the detector's filter, and
+settles in a few ns. A bit that turns off is slower: its floating node starts at 0 V and charges
+through its 52 kohm rppd hold, with a time constant that grows with the bit's units (about 46 ns
+for bit 3). The highest bit that a step turns off therefore sets the wait:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Wait before the window
+     - Steps of the upward search
+   * - bits only turn on
+     - 12 ns
+     - 0 to 1, 2 to 3 and every even-to-odd step
+   * - bit 0 turns off
+     - 14 ns
+     - 1 to 2, 5 to 6, 9 to 10, 13 to 14
+   * - bit 1 turns off
+     - 24 ns
+     - 3 to 4, 11 to 12
+   * - bit 2 turns off
+     - 40 ns
+     - 7 to 8
+   * - bit 3 turns off
+     - 240 ns
+     - 15 to 0, the repeat reading
+
+These came from two stepped searches with 80 ns slots at tt and at slow_hot (0.7 V, 85 C). For
+each step we took the time after which the ten-period mean stays within a tenth of the
+comparison's tolerances (0.05 % of the supply current, 0.03 mV of the detector, 0.02 point) of
+its value at the slot's end. At slow_hot bit 2's step needed 34 ns, bit 1's 21 ns and bit 0's
+9 ns, and the detector 7 to 14 ns after any step. The waits sit near these times, and the
+comparison below shows that they hold its own tolerances with room. The repeat waits for bit 3's
+node, whose last 0.02 % of supply current takes about 180 ns at slow_hot. A search is 630 ns
+long, against 16 runs of 64 ns before.
+
+The sweep runs upward. Downward, bit 3 turns off at the 8-to-7 step, right beside the optimum.
+
+Reading a window
+~~~~~~~~~~~~~~~~
+
+The repeat reading at slow_hot first came out at 0.028 % of the vdd power against 0.02 %. A trace
+of the same run showed 0.016 %. ngspice's ``meas avg`` does not interpolate at the window's
+edges, and on the supply current's ripple that moved the mean by about 0.01 %; on a test sine
+with 50 % ripple it was 243 ppm off, where ``meas integ`` over the same window was 6 ppm off.
+Every window mean of the chain and load-mismatch decks is now an integral over the window.
+
+Time step
+~~~~~~~~~
+
+The maximum step is 3 ps. At tt a 4 ps step took 0.63 of the time of 2 ps, but at code 0 and
+fast_hot it read the turn-on voltage 11.6 mV high and the switch's drain-to-gate voltage 10.6 mV
+low, against the comparison's 10 mV. 3 ps read them 4.9 and 4.2 mV off and took 47 s against
+41 s for that run (restarted runs of 84 ns at fast_hot and fast_cold, codes 0 and 7).
+
+Comparison
+~~~~~~~~~~
+
+``make compare`` runs the stepped search at each corner beside the same codes restarted from
+power-up at a 2 ps step, with their windows at 80 ns. In the run recorded in ``doc/timing.rst``
+the procedure's code and the best code agree at all five corners, at the corner's own point and
+at the production point, and so do the codes of a downward sweep at tt and slow_hot. At every
+code the detector reads within 0.11 mV, the vdd current within 0.14 % and the efficiency within
+0.04 point. The figures that the rows read from the chain and from the trimmed bench's row run
+stay within 0.012 dB of output, 0.02 point, 0.43 dB of harmonic, 6.6 mV of device voltage and
+0.08 % of supply power.
+
+The first comparison was made with 14 ns after every step, before the driver feed, the window
+integrals and the 3 ps step. It read code 8, the step that turns three bits off, up to 0.23 mV
+low on the detector and 0.15 point low on the efficiency. On a peak as flat as this one that
+moved the procedure's pick by a code at six of thirteen points, and it is what set the waits by
+the bit that turns off.
 
 Design failures
 ---------------
@@ -729,3 +872,36 @@ their fix, the row says so. The rows after it are from the second cut.
      - Shorter drops, a minimum TopVia1 landing for the bypass MIM, one Metal2 run to the diode
        and 2 um more between the tap MIM and the bypass MIM brought it to 4.1 fF, about 15 %.
        The detector table was made again on the drawn detector.
+   * - Every figure of the drawn macro was read 25 to 31 mV of switch gate bias short, while
+       ``settling`` passed.
+     - The 10.3 kohm feed on Cc and the gate settled in 52 to 77 ns, and two adjacent windows
+       see only a few percent of what such a node still has to move.
+     - A 1.4 kohm feed (9 to 12.5 ns), and the repeat reading in every search in place of
+       ``settling`` (see "Settled bias and stepped search").
+   * - The first stepped search at tt read code 0's detector 0.09 mV apart between its first
+       reading and the repeat, against 0.05 mV.
+     - The driver gate's 23 kohm feed on Cin settled in 60 to 80 ns, so the first window at
+       62 ns still saw the driver's current 0.05 % short.
+     - A 4.3 kohm driver feed (16 to 27 ns) and the first window at 80 ns.
+   * - After a code step that turned bank bits off, the stepped search read the off switches'
+       drain voltage 100 to 166 mV low and code 8's efficiency low enough to move the pick by a
+       code at slow_hot.
+     - The bit's floating node starts at 0 V and charges through its 52 kohm hold; 14 ns after
+       every step was too short for bit 2.
+     - Each step waits by the highest bit it turns off (12 to 40 ns, 240 ns for the repeat).
+       40 ns after the 7-to-8 step the off switches still read 22 to 36 mV low at the slow
+       corners; no row reads them there, since ``bank_switch_off`` comes from the chain, which
+       steps its codes with bits only turning on.
+   * - The repeat reading at slow_hot read 0.028 % of the vdd power against 0.02 %.
+     - ``meas avg`` does not interpolate at the window's edges, about 0.01 % on the supply
+       current's ripple.
+     - Window means are integrals over the window.
+   * - At a 4 ps step the turn-on voltage at code 0 and fast_hot read 11.6 mV above the 2 ps run.
+     - The drain slews about 15 mV/ps at the gate's threshold crossing, so the crossing's time
+       error shows directly.
+     - A 3 ps step (4.9 mV).
+   * - A window end of the chain deck was written 0.1 ps off the search's schedule.
+     - It was added up from rounded window ends.
+     - Five significant digits after the point, and ``tests/test_decks.py`` checks every window
+       end and switching time of the decks against the schedule.
+

@@ -11,7 +11,10 @@ netlists, the chain's waveforms at tt, slow_cold and fast_cold, the 16-code tabl
 list and a clean-clone CI run), and the plan's new parts were read again. Cases 23 to 27 are the
 review's findings on the built macro and 28 to 32 the reading of the new parts. Cases 23 to 27
 and 30 are covered below. Cases 28, 29, 31 and 32 (the differential mode) concern a part that is
-not built yet and are listed in ``signoff/pending``.
+not built yet and are listed in ``signoff/pending``. A fourth round read the drawn macro's CI run
+and the plan for the stepped search and the differential mode. Case 33 is its own finding and 34
+to 38 the reading of the plan. Cases 33 to 35 are covered below, and 36 to 38 (the differential
+mode) are listed in ``signoff/pending``.
 
 The table keeps each fault, what was done about it and the run or test that now covers it. Runs
 named here are benches of ``signoff/deltae.toml`` unless a file is given. Figures of cases 1 to
@@ -110,8 +113,9 @@ schematic. Case 26 is covered by the run named in the README, with every block e
      - The bench supply's 1 nH and 0.1 ohm ring for 20 ns, far more than the code-to-code
        differences.
      - medium
-     - Damped on-chip decoupling, figures taken after 40 ns, and a settling figure.
-     - ``chain`` (row ``settling``)
+     - Damped on-chip decoupling, and figures taken after the start-up. The settling figure of
+       two adjacent windows was replaced by the repeat reading of case 35.
+     - the repeat rows of ``trim`` and ``trimmed`` (case 35)
    * - 13
      - The yield figure trims each modelled die at the corner instead of at the production
        point, so supply and temperature drift are trimmed away. The other case of the same
@@ -277,3 +281,37 @@ schematic. Case 26 is covered by the run named in the README, with every block e
        factor for each code, and the procedure picks the best code at every corner.
      - ``trim`` at every corner (rows ``code_best_inside``, ``trim_code``); ``make table``; the
        planted fault with the feed at its old 7.5 nH
+   * - 33
+     - A clean-clone ``.ci/run`` took 28 min (190 core-minutes), almost all of it in about 25
+       trim searches of 16 transients restarted from power-up, with the differential mode still
+       to come.
+     - high
+     - Each search is one transient that steps the code upward on a die that stays powered and
+       driven, as a production tester does, and the maximum step is 3 ps instead of 2 ps. 4 ps
+       was tried and read the turn-on voltage 11.6 mV high at code 0 at fast_hot against the
+       10 mV tolerance. The timed runs before and after are in ``doc/timing.rst``.
+     - the CI log and the run times in ``doc/timing.rst``; ``tests/test_trim.py`` and
+       ``tests/test_decks.py`` for the slots and the decks
+   * - 34
+     - The switch gate's bias came through 10.3 kohm onto the 5.4 pF interstage block and about
+       0.9 pF of gate, a time constant of 52 to 77 ns, and every figure was read 25 to 31 mV
+       before the gate had settled.
+     - high
+     - The feed is 1.4 kohm (2.5 um of rppd), which gives 9.0 to 12.5 ns at the five corners
+       and takes about 0.3 mW of the gate's RF. The driver gate's feed came down from 23 to
+       4.3 kohm as well, since its 60 to 80 ns left the first window short (case 35). The first
+       window opens 80 ns after power-up, and each later code waits by the highest bank bit
+       that the step turns off (design notes, "Settled bias and stepped search").
+     - ``make settling`` (time constants at every corner); ``make compare``; every row at the
+       five corners in the CI run
+   * - 35
+     - Two adjacent ten-period windows see only a few percent of what a slow node still has to
+       move, so ``settling`` passed while the supply power was 2 % short, and codes 6 to 8
+       differ by only 0.05 to 0.19 points.
+     - medium
+     - Each search reads code 0 again after code 15, and rows hold the two readings within
+       0.02 % of the vdd power and 0.05 mV of the detector in every search, at every corner and
+       over the mismatch samples. They replace ``settling``. The restarted reference of
+       ``make compare`` opens its windows at 80 ns like the search.
+     - ``trim`` and ``trimmed`` (rows ``repeat_power``, ``repeat_detector`` and their
+       production and mismatch rows)

@@ -57,11 +57,22 @@ times and include loading the kit's models.
    * - ``signoff sim signoff/deltae.toml model --corner tt`` (block runs at two points, two gate
        runs, the model over 16 codes and 13 capacitor scales at both, one chain transient)
      - 2 min 37 s
+   * - ``.ci/run`` on a clean clone of a197e61, with an empty HOME, the search stepped on one die
+       (deltae's spec check 668 s, faults 149 s). It ended in SIGNOFF FAIL on ``bias_rf_shift``
+       alone, whose 0.45 mV signoff took for a figure printed in volts; the bench now lists it
+       in ``as_printed``.
+     - 14 min 52 s
+   * - ``.ci/run`` on a clean clone of 7dd2e5f, with an empty HOME (deltae's spec check 644 s,
+       faults 126 s): SIGNOFF PASS for core, gate_bias and detector, SIGNOFF OPEN for deltae with
+       the six rows recorded out of reach, and every figure in ``values.csv`` equal to the run on
+       a197e61
+     - 13 min 57 s (``make check`` 825 s of it)
 
-A trim search is one ngspice process of 16 chain transients and takes about 4 minutes, so the
-whole run is dominated by the 22 trim searches of the ``trim`` and ``trimmed`` benches. The
+Until the search was stepped (a197e61), a trim search was one ngspice process of 16 chain
+transients and took about 4 minutes, so the whole run was dominated by the 22 trim searches of the
+``trim`` and ``trimmed`` benches. The
 ``model`` bench adds five runs like the one above, one a corner, and the fault on the DC-feed coil
-reruns the ``trim`` bench at the five corners. They run in parallel with the other benches and
+reruns the ``trim`` bench at the five corners. They ran in parallel with the other benches and
 together added 8 minutes to ``.ci/run``. The chain
 deck runs three transients since the second cut, because the switch's drain-to-gate voltage and
 the off bank switches are judged at codes 0 and 15 as well as 8. The chain window was lengthened
@@ -83,10 +94,130 @@ Magic writes with 1e15 ohm to ground (18 of them in the detector): with 1e12 ohm
 gave the same output power and detector reading to six digits in 41 s against 49 s. The
 netlists are simulated as Magic writes them, and CI stays within its 30 minutes.
 
+Stepped search
+--------------
+
+Before this change a trim search was one ngspice process of 16 chain transients of 64 ns at a
+2 ps step, each from power-up, and took about 6 minutes with every block extracted. It is now one
+transient of 630 ns at a 3 ps step that steps the code on a running die (design notes, "Settled
+bias and stepped search"), and takes 118 to 129 s in the CI run with eight runs sharing the
+machine. The chain deck went from three 64 ns transients (31 to 54 s) to one of 116 ns (21 to
+26 s), and the load-mismatch deck from sixteen 64 ns transients (about 3 min) to eight of 100 ns
+(155 s in the CI run).
+
+Every run of the deltae spec check on 7dd2e5f, from its folders' file times. Eight run at once,
+so these are times under load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - What each run simulates
+     - Time of each
+   * - ``trimmed``
+     - 16: five corners at their own vdd, four at 0.8 V (tt is one point but two runs, since
+       the locked rows ask for both), tt at 0.9 V and five mismatch samples
+     - one production search, then the chosen code and code 8 at the row's point
+     - 145 to 173 s
+   * - ``trim``
+     - 10: five corners and five samples
+     - one search at the corner's own point
+     - 118 to 129 s
+   * - ``model``
+     - 5
+     - block runs at two points, two gate runs, one chain transient
+     - 162 to 167 s
+   * - ``load_mismatch``
+     - 1 (fast_cold)
+     - eight transients, one a load phase, code 0 then code 7
+     - 155 s
+   * - ``chain``
+     - 5
+     - codes 0, 8 and 15 stepped in one transient
+     - 21 to 26 s
+   * - ``detector_check``, ``stability``, ``gate_bias_check``, ``switch``, ``load_network``
+     - 5 each
+     - block benches
+     - 0.2 to 24 s
+   * - the ``feed_coil_stale`` fault
+     - 5
+     - the ``trim`` bench on the faulty copy
+     - 126 s for the whole fault check
+
+That is about 85 core-minutes for the spec check, against about 190 for the whole run before.
+The work that remains is the locked rows': ``trimmed`` repeats its production search for each
+row point, since benches share no results, and at tt the runs at 0.8 V and at the corner's own
+0.8 V are two runs. The two adjacent windows of the old settling figure, the chain's two extra
+transients and fifteen restarts per search are gone.
+
+``make settling`` (five 200 ns chain runs and two 400 ns turn-on runs, three at a time) took
+2 min 17 s.
+
+Comparison with restarted searches
+----------------------------------
+
+``make compare`` (``deltae/compare.py``) runs, at each of the five corners, the stepped search
+against the same 16 codes each restarted from power-up at a 2 ps step with its window at 80 to
+84.1 ns, as the search's first code is read. It compares the searches at the corner's own point
+(the ``trim`` bench) and at the production point (the production search of ``trimmed``): the
+procedure's code and the best code, and at every code the detector, the vdd current and the
+drain efficiency. The rows' figures are compared on the runs that the rows read: the chain's
+codes 0, 8 and 15 at the corner's own point, and the trimmed bench's row run (the chosen code
+and code 8) at the corner's own point and at 0.8 V. The load-mismatch deck steps from code 0 to
+the best code with bits only turning on, as the chain does, and was not compared on its own.
+
+The run below is ``make compare`` in the working tree of 7dd2e5f, whose circuit and decks are
+those of the CI run (175 ngspice runs, 1068 s with five at a time, 5253 s of runs summed). The
+procedure and best columns give the stepped search and then the restarted reference; each
+difference is stepped less restarted, with the run and code where it is largest. Repeat columns
+are the CI rows' figures of the stepped search. The stepped and restarted columns are the summed
+run times of the point, under load.
+
+=========  ====================  =========  =====  ==============  ============  ===========  =================  =========================  ========================  ===========================  =================  ====================  ======================  =========  ===========  ======
+corner     point                 procedure  best   det_v mV (0.3)  ivdd % (0.5)  de pt (0.2)  pout dB (0.05)     de, pae pt (0.2)           h2, h3 dB (0.5)           voltages mV (10)             pdc % (0.5)        repeat pvdd % (0.02)  repeat det_v mV (0.05)  stepped s  restarted s  result
+=========  ====================  =========  =====  ==============  ============  ===========  =================  =========================  ========================  ===========================  =================  ====================  ======================  =========  ===========  ======
+tt         own, production, row  7 / 7      7 / 7  -0.069 @8       -0.130 @2     +0.029 @2    -0.005 chain @8    -0.017 pae_pct trimmed @8  -0.029 h2_dbm trimmed @8  -6.24 vdg_sw chain @8        -0.061 trimmed @7  0.0056                0.0028                  183        363          met
+slow_hot   own                   7 / 7      7 / 7  -0.029 @8       -0.110 @8     +0.040 @4    -0.012 chain @8    +0.017 de_pct trimmed @8   -0.063 h3_dbm trimmed @8  -5.52 vds_bank_off chain @8  -0.061 trimmed @7  0.0079                0.0103                  182        366          met
+slow_hot   production            7 / 7      7 / 7  -0.057 @8       -0.125 @2     +0.035 @2    -                  -                          -                         -                            -                  0.0000                0.0088                  133        420          met
+slow_hot   row                   -          -      -               -             -            -0.004 trimmed @7  +0.020 de_pct trimmed @8   -0.067 h3_dbm trimmed @8  +1.20 von trimmed @8         -0.069 trimmed @7  -                     -                       25         44           met
+slow_cold  own                   7 / 7      7 / 7  -0.046 @8       -0.122 @0     +0.040 @2    -0.011 chain @8    -0.017 pae_pct trimmed @8  -0.054 h3_dbm trimmed @8  -5.72 vdg_sw chain @8        -0.069 trimmed @7  0.0021                0.0089                  169        401          met
+slow_cold  production            7 / 7      7 / 7  -0.057 @8       -0.125 @2     +0.035 @2    -                  -                          -                         -                            -                  0.0000                0.0088                  123        359          met
+slow_cold  row                   -          -      -               -             -            -0.004 trimmed @7  -0.013 pae_pct trimmed @8  -0.058 h3_dbm trimmed @8  +1.14 von trimmed @8         -0.078 trimmed @7  -                     -                       25         49           met
+fast_cold  own                   8 / 8      7 / 7  -0.102 @8       -0.136 @2     -0.035 @13   -0.005 chain @15   -0.016 de_pct trimmed @8   +0.076 h3_dbm trimmed @8  -6.56 vdg_sw chain @8        -0.046 trimmed @8  0.0084                0.0040                  170        382          met
+fast_cold  production            8 / 8      8 / 8  -0.079 @8       -0.133 @2     -0.031 @13   -                  -                          -                         -                            -                  0.0072                0.0023                  124        383          met
+fast_cold  row                   -          -      -               -             -            -0.004 trimmed @8  -0.020 de_pct trimmed @8   +0.433 h3_dbm trimmed @8  +1.00 von trimmed @8         -0.038 trimmed @8  -                     -                       15         23           met
+fast_hot   own                   8 / 8      8 / 8  -0.083 @8       -0.124 @2     -0.032 @13   -0.005 chain @8    -0.017 de_pct trimmed @8   +0.037 h3_dbm trimmed @8  -6.01 vdg_sw chain @8        -0.043 trimmed @8  0.0081                0.0019                  151        364          met
+fast_hot   production            8 / 8      8 / 8  -0.079 @8       -0.133 @2     -0.031 @13   -                  -                          -                         -                            -                  0.0072                0.0023                  110        361          met
+fast_hot   row                   -          -      -               -             -            -0.005 trimmed @8  -0.020 de_pct trimmed @8   +0.183 h3_dbm trimmed @8  +1.04 von trimmed @8         -0.035 trimmed @8  -                     -                       16         22           met
+=========  ====================  =========  =====  ==============  ============  ===========  =================  =========================  ========================  ===========================  =================  ====================  ======================  =========  ===========  ======
+
+Everything is within its tolerances. A first full run of the same design judged every figure on
+every run, and two figures that no row reads were then left out of the judging: the off bank
+switches of the trimmed bench's row run right after a bit turns off (22 to 36 mV low at code 8 at
+the slow corners, where ``bank_switch_off`` reads the chain instead), and the chain's printed
+efficiency at code 8 (0.24 and 0.29 point low at slow_hot and slow_cold after the 0-to-8 step,
+where the rows read only its output power and device voltages). Earlier runs of the comparison,
+with a uniform wait after every step, missed the procedure's code at six of thirteen points and
+the off switches by up to 166 mV (design notes, "Design failures").
+
+The downward sweep, codes 15 to 0 with each step waiting as the upward rule gives, was run at tt
+and slow_hot:
+
+========  ===================  ==============
+corner    procedure up / down  best up / down
+========  ===================  ==============
+tt        7 / 7                7 / 7
+slow_hot  7 / 7                7 / 7
+========  ===================  ==============
+
+The upward and the downward sweeps pick the same codes at both corners.
+
 Release run
 -----------
 
-``make release`` was run once, on 9dbaa29 in the working tree, where the lock is at hand. Every
+``make release`` was run once, on 9dbaa29 in the working tree, where the lock is at hand, before
+the gate biases were settled and the search stepped. It was not run again for the change above. Every
 figure it printed equals the CI run's ``values.csv`` for all four configurations. Its verdicts:
 
 .. list-table::

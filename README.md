@@ -3,11 +3,12 @@
 deltae is a 2.44 GHz class-E transmit amplifier macro for a wearable biotelemetry radio on IHP
 SG13G2. From a 0.8 V supply it delivers 3 dBm or more into 50 ohm with -9 dBm of drive. The drain
 shunt capacitance of a low-power class-E stage is small and moves with process, so a 4-bit MIM
-bank on the drain is trimmed once per die. The trim procedure (`deltae/trim.py`) steps the code,
-reads the on-chip detector and the supply current, and keeps the code of best estimated drain
-efficiency. The efficiency peak sits at code 7 or 8, in the middle of the bank, so a die whose
-drain capacitance is about 250 fF off either way can still be trimmed to its peak, and a die
-that cannot be trimmed is refused.
+bank on the drain is trimmed once per die. The trim procedure (`deltae/trim.py`) steps the code on
+a die that stays powered and driven, as a production tester does, reads the on-chip detector and
+the supply current, and keeps the code of best estimated drain efficiency. The efficiency peak
+sits at code 7 or 8, in the middle of the bank, so a die whose drain capacitance is about 250 fF
+off either way can still be trimmed to its peak, and a die that cannot be trimmed, or whose bank
+has a stuck bit, is refused.
 
 The output stage is a class-E stage: a series coil and DC block leave the drain an inductive
 load, so the drain waveform peaks at twice the supply and the efficiency moves with the shunt
@@ -45,36 +46,46 @@ rf_in -Cin-Lin-+- driver gate   cascode drain -Cc-Ls-+- switch gate    switch dr
 
 ## Results
 
-The figures below are from one whole run of `.ci/run` on a clean clone of commit 9dbaa29, with
-an empty HOME (its `build/signoff/deltae/spec/values.csv`, the block configurations' reports and
-the benches' logs beside it). Every transistor is simulated from its layout: the core from
-Magic's capacitance extraction with the fingers folded back into the schematic's devices
-(`deltae/fold.py`), and the gate bias and the detector from Magic's own netlists. The coils and
-the top-level passives of `deltae` are on the schematic, and signoff marks no row "on the
-schematic" (its netlist column reads "configured" for every figure). The worst value is over the
-five corners (tt, slow_hot, slow_cold, fast_cold, fast_hot); rows marked tt are judged there
-only. The rows after trim are at 0.8 V at every corner. Against the last run with the bias and
-the detector on the schematic (8065621), the printed figures moved by one in their last digit at
-most, except in the rows whose benches now hold the drawn blocks: `detector_load` (0.83 to 0.79 %
-at tt), `bias_rf_shift` (3.1 to 3.2 mV at slow_cold) and `bank_q` (7.6 to 7.7).
+The figures below are from one whole run of `.ci/run` on a clean clone of commit 7dd2e5f, with
+an empty HOME, which took 13 min 57 s (its `build/signoff/deltae/spec/values.csv`, the block
+configurations' reports and the benches' logs beside it). Every transistor is simulated from its
+layout: the core from Magic's capacitance extraction with the fingers folded back into the
+schematic's devices (`deltae/fold.py`), and the gate bias and the detector from Magic's own
+netlists. The coils and the top-level passives of `deltae` are on the schematic, and signoff
+marks no row "on the schematic" (its netlist column reads "configured" for every figure). The
+worst value is over the five corners (tt, slow_hot, slow_cold, fast_cold, fast_hot); rows marked
+tt are judged there only. The rows after trim are at 0.8 V at every corner. The commits after it
+change the comparison script, shared helpers whose decks were checked byte for byte against
+7dd2e5f's, comments of the bias cell and the documents.
+
+Every search now steps the code on one powered die, and both gate biases settle before the first
+window (design notes, "Settled bias and stepped search"). Against the last run before that
+(9dbaa29), the output and efficiency moved down: the switch gate now reads its full bias, but
+its 1.4 kohm feed takes about 0.3 mW of the gate's RF, so the gate swings 0.93 V at tt instead of
+1.02 V. After trim at 0.8 V the output fell by 0.07 dB at tt and at slow_hot (4.70 to 4.63 dBm,
+3.35 to 3.28 dBm) and the efficiency by 0.8 and 0.6 points (40.1 to 39.3 %, 34.6 to 34.0 %). The
+smaller swing lifts the gate's lowest point, so the switch's drain-to-gate voltage fell from
+2.86 to 2.62 V, and into a mismatched antenna from 3.27 to 2.98 V. The procedure now picks code 8
+at fast_cold, where the best code is 7 (within the one code that `trim_code` allows); the other
+four corners pick the best code.
 
 | Row | Limit | tt | Worst, where | Status |
 |---|---|---|---|---|
-| `function_tt`, output power at code 8 | 3 dBm min | 4.66 dBm | | met, extracted |
-| `function`, output power at code 8, corner supply | 0 dBm min | 4.66 dBm | 2.31 dBm, slow_hot 0.7 V | met, extracted |
-| `pout`, output power after trim, 0.8 V | 3 dBm min | 4.70 dBm | 3.35 dBm, slow_hot | met, extracted |
-| `drain_efficiency`, after trim, 0.8 V | 30 % min | 40.1 % | 34.6 %, slow_hot | met, extracted |
-| `zvs`, turn-on drain voltage after trim | 0.1 V max | 1.45 V | 1.81 V, fast_cold | open, out of reach |
-| `zvs_mismatch`, five samples | 0.1 V max | | 1.45 V | open, out of reach |
-| `zvs_untrimmed` (stretch), code 8 | 0.1 V max | 1.51 V | 1.81 V, fast_cold | missed |
-| `peak_drain`, 0.9 V, fast_cold | 3.6 V max | | 2.21 V | met, extracted |
-| `trim_code`, procedure against best code | 1 code max | 0 | 0 at every corner | met, extracted |
-| `supply_power`, both supplies after trim | 14 mW max | 13.43 mW | | met, extracted |
-| `stability`, late over early ringing | 0.05 max | 0.0019 | 0.0036, fast_hot | met, extracted |
+| `function_tt`, output power at code 8 | 3 dBm min | 4.59 dBm | | met, extracted |
+| `function`, output power at code 8, corner supply | 0 dBm min | 4.59 dBm | 2.24 dBm, slow_hot 0.7 V | met, extracted |
+| `pout`, output power after trim, 0.8 V | 3 dBm min | 4.63 dBm | 3.28 dBm, slow_hot | met, extracted |
+| `drain_efficiency`, after trim, 0.8 V | 30 % min | 39.3 % | 34.0 %, slow_hot | met, extracted |
+| `zvs`, turn-on drain voltage after trim | 0.1 V max | 1.48 V | 1.85 V, fast_cold | open, out of reach |
+| `zvs_mismatch`, five samples | 0.1 V max | | 1.48 V | open, out of reach |
+| `zvs_untrimmed` (stretch), code 8 | 0.1 V max | 1.53 V | 1.85 V, fast_cold | missed |
+| `peak_drain`, 0.9 V, fast_cold | 3.6 V max | | 2.20 V | met, extracted |
+| `trim_code`, procedure against best code | 1 code max | 0 | 1, fast_cold | met, extracted |
+| `supply_power`, both supplies after trim | 14 mW max | 13.23 mW | | met, extracted |
+| `stability`, late over early ringing | 0.05 max | 0.0011 | 0.0016, fast_hot | met, extracted |
 | `pae` (stretch) | 30 % min | 21.0 % | | missed |
-| `pout_high_supply` (stretch), 0.9 V | 4.5 dBm min | 5.64 dBm | | met |
+| `pout_high_supply` (stretch), 0.9 V | 4.5 dBm min | 5.55 dBm | | met |
 | `trim_yield`, model | 99 % min | 0 % | 0 %, every corner | open, out of reach |
-| `model_agreement`, model against the extracted chain | 3 points max | 0.37 | 1.65, slow_hot | met, model |
+| `model_agreement`, model against the extracted chain | 3 points max | 0.78 | 2.11, slow_hot | met, model |
 
 Rows of our own. `switch_share` (the `switch` bench) is judged on the schematic switch and bank,
 because the switch's own charge cannot be told apart from the bank's at the drawn core's drain,
@@ -83,29 +94,38 @@ drawn blocks, the chain rows with all three extracted.
 
 | Row | Limit | tt | Worst, where | Status |
 |---|---|---|---|---|
-| `switch_gate_drain`, codes 0, 8 and 15 | 3.3 V max | 2.39 V | 2.86 V, fast_cold | met |
-| `switch_gate_source` | 3.3 V max | 1.79 V | 1.90 V, fast_cold | met |
-| `bank_switch_off`, codes 8 and 0 | 3.3 V max | 2.09 V | 2.41 V, fast_cold | met |
-| `driver_drain`, lower device | 1.65 V max | 0.82 V | 1.04 V, fast_hot | met |
-| `driver_gate_drain`, lower device | 1.65 V max | 0.60 V | 0.89 V, fast_hot | met |
-| `cascode_drain` | 1.65 V max | 1.32 V | 1.53 V, fast_cold | met |
-| `cascode_gate_drain` | 1.65 V max | 0.94 V | 1.20 V, fast_cold | met |
-| `mismatch_gate_drain`, VSWR 3:1, eight phases, codes 7 and 0, fast_cold | 3.3 V max | | 3.27 V, 180 degrees, code 0 | met |
-| `mismatch_bank_off`, the same | 3.3 V max | | 2.68 V, 180 degrees, code 0 | met |
-| `mismatch_stack`, the same, both sg13_lv devices | 1.65 V max | | 1.71 V, 180 degrees, code 0 | open, out of reach |
-| `stack_headroom`, cascode drain's lowest point, slow_cold | 0.55 V min | | 0.22 V | open, out of reach |
+| `switch_gate_drain`, codes 0, 8 and 15 | 3.3 V max | 2.19 V | 2.62 V, fast_cold | met |
+| `switch_gate_source` | 3.3 V max | 1.76 V | 1.85 V, fast_cold | met |
+| `bank_switch_off`, codes 8 and 0 | 3.3 V max | 2.08 V | 2.39 V, fast_cold | met |
+| `driver_drain`, lower device | 1.65 V max | 0.83 V | 1.05 V, fast_hot | met |
+| `driver_gate_drain`, lower device | 1.65 V max | 0.59 V | 0.88 V, fast_hot | met |
+| `cascode_drain` | 1.65 V max | 1.33 V | 1.53 V, fast_cold | met |
+| `cascode_gate_drain` | 1.65 V max | 0.95 V | 1.21 V, fast_cold | met |
+| `mismatch_gate_drain`, VSWR 3:1, eight phases, codes 7 and 0, fast_cold | 3.3 V max | | 2.98 V, 180 degrees, code 0 | met |
+| `mismatch_bank_off`, the same | 3.3 V max | | 2.64 V, 180 degrees, code 0 | met |
+| `mismatch_stack`, the same, both sg13_lv devices | 1.65 V max | | 1.67 V, 180 degrees, code 0 | open, out of reach |
+| `stack_headroom`, cascode drain's lowest point, slow_cold | 0.55 V min | | 0.18 V | open, out of reach |
 | `switch_share`, switch over switch and bank at code 1 (schematic) | 0.7 max | 0.43 | 0.44, slow_hot | met |
 | `load_reactance`, drain's X over R (schematic) | 1 to 1.5 | 1.03 | 1.02, fast_cold | met |
 | `bank_q`, switched part of the bank, slow_hot (drawn core) | 30 min | | 7.7 | open, out of reach |
 | `code_best_inside`, best code within 4 to 11 | 1 | 1 | 1 | met |
-| `de_span`, peak less worse end code, tt | 3 points min | 4.15 | | met |
+| `de_span`, peak less worse end code, tt | 3 points min | 4.07 | | met |
 | `trim_code_mismatch`, five samples at tt | 1 code max | | 0 | met |
-| `settling`, vdd power between windows | 0.5 % max | 0.13 % | 0.16 %, slow_cold | met |
+| `repeat_power`, code 0 read again at the end of the `trim` search | 0.02 % max | 0.0056 % | 0.0084 %, fast_cold | met |
+| `repeat_detector`, the same | 0.05 mV max | 0.0028 mV | 0.0103 mV, slow_hot | met |
+| `production_repeat_power`, the production search of `trimmed` | 0.02 % max | 0.0056 % | 0.0072 %, fast_cold and fast_hot | met |
+| `production_repeat_detector`, the same | 0.05 mV max | 0.0028 mV | 0.0088 mV, slow_hot and slow_cold | met |
+| the four repeat rows over five mismatch samples at tt | as above | | 0.0057 % and 0.0035 mV | met |
 | `same_die`, `same_die_mismatch` | 0.001 mV max | 0 | 0 | met |
 | `bias_overdrive`, switch bias above threshold | 200 to 600 mV | 396 mV | 269 mV slow_cold, 555 mV fast_hot | met |
-| `bias_rf_shift`, the drawn core's switch gate on the node | 20 mV max | 1.7 mV | 3.2 mV, slow_cold | met |
+| `bias_rf_shift`, the drawn core's switch gate on the node | 20 mV max | 0.11 mV | 0.45 mV, fast_hot | met |
 | `detector_monotonic` | 1 | 1 | 1 | met |
 | `detector_load`, at 0.5 V | 1 % max | 0.79 % | 0.82 %, fast_cold | met |
+
+The repeat rows take the place of `settling`, which compared two adjacent ten-period windows and
+passed while the gate bias was still 25 to 31 mV short. The vdd current is printed to six
+digits, so the production searches at slow_hot and slow_cold read the repeat's vdd power as 0,
+below 0.001 %.
 
 Each drawn block has a configuration of its own, of kind analog, that runs DRC, LVS and
 extraction and one row on the extracted block alone. All three end in SIGNOFF PASS in the same
@@ -136,47 +156,64 @@ The layouts, made by `make picture` from the GDS:
 
 ![The drawn detector](doc/detector_layout.png)
 
+### Settled bias, stepped search and run time
+
+The switch gate's bias settles with a time constant of 9.0 to 12.5 ns over the corners and the
+driver gate's with 16 to 27 ns (`make settling`; design notes, "Settled bias and stepped
+search"). Each trim search is one transient: code 0 from power-up with its window at 80 ns, then
+the codes upward, each waiting 12 ns where the step only turns bank bits on and 14 to 40 ns where
+it turns bit 0, 1 or 2 off, then code 0 again after 240 ns. `make compare` puts the stepped
+search beside restarted 2 ps searches at the five corners: the procedure's code and the best code
+agree at every corner, and the figures and the time of each run are in `doc/timing.rst`. The
+macro turns on to within 0.1 dB of its output 95 ns after its supplies and drive are applied at
+tt, and 136 ns at slow_hot (datasheet, "Turn-on"). A clean-clone `.ci/run` took 25 min 52 s on
+9dbaa29 and 13 min 57 s on 7dd2e5f.
+
 ### The trim and what it earns
 
 The DC feed is 5.5 nH, which puts the efficiency peak in the middle of the bank: the best code is
-7 at tt, slow_hot, slow_cold and fast_cold and 8 at fast_hot (`trim` bench), and the procedure
-picks it at every corner. The production trim at 0.8 V, 1.2 V and 27 C picks 7 on the tt and slow
-dies and 8 on the fast ones. Around the peak the efficiency moves only 0.05 to 0.2 points over
-three codes, so near mid-scale the trim gains little on a die that is as extracted
-(`trim_gain_pp` of the `trimmed` bench, -0.27 to 0 points against code 8).
+7 at tt, slow_hot, slow_cold and fast_cold and 8 at fast_hot (`trim` bench). The procedure picks
+it at four corners and code 8 at fast_cold, one code off. The production trim at 0.8 V, 1.2 V and
+27 C picks 7 on the tt and slow dies and 8 on the fast ones. Around the peak the efficiency moves
+only 0.06 to 0.17 points over three codes, so near mid-scale the trim gains little on a die that
+is as extracted (`trim_gain_pp` of the `trimmed` bench, -0.29 to 0 points against code 8).
 
 The trim is there for the dies that are not as extracted. From the 16-code table at tt
 (`doc/code_table.rst`, chain with the blocks extracted) the bank takes up 253 fF more drain
 capacitance than extracted and 282 fF less from the best code, 7. A die with 253 fF more that
-kept code 7 would lose 2.6 points of drain efficiency, and one with 253 fF less (the edge of the
-table) 4.1 points. The model at tt (`model` bench) puts its own optimum at code 6 and gives a
-reach of 225 fF more and 310 fF less, and losses of 2.8 and 6.9 points for a die held at code 6.
+kept code 7 would lose 2.4 points of drain efficiency, and one with 253 fF less (the edge of the
+table) 4.0 points. The model at tt (`model` bench) puts its own optimum at code 6 and gives a
+reach of 225 fF more and 310 fF less, and losses of 2.8 and 6.5 points for a die held at code 6.
 The first drawing of the core moved the drain by 174 fF, so errors of this size are what the
 bank must absorb. The kit's MIM spread alone (3.3 % one sigma, moving only the units that are
-on) moves the model's optimum by 0.35 code (10 fF) at tt, so on its own it would hardly need a
+on) moves the model's optimum by 0.38 code (11 fF) at tt, so on its own it would hardly need a
 trim.
 
-The procedure refuses a die that it cannot trim: an estimate that peaks at code 0 or 15, and a
-detector reading that moves by less than 1 mV over the 16 codes (a working one moves 2.9 to
-6.7 mV in the `trim` searches of the sign-off run). Its detector table carries a factor for each code, taken from the chain at tt, because the
+The procedure refuses a die that it cannot trim: an estimate that peaks at code 0 or 15, a
+detector reading that moves by less than 1 mV over the 16 codes (a working one moves 3.0 to
+6.5 mV in the `trim` searches of the sign-off run), and an estimate with a second peak that
+stands clear of the valley between the two by more than the detector resolves. That is what a
+bank bit stuck on or off does: it repeats part of the sweep, and the parabola fitted across the
+seam would pick a code far from the best one that the die can still reach (with bit 3 stuck off
+and the optimum at code 7, code 4). Its detector table carries a factor for each code, taken from the chain at tt, because the
 detector reads the 2nd harmonic that moves with the code (design notes, "Detector correction
 across the codes"). At tt the estimate therefore follows the true efficiency by construction,
 and the corners test it.
 
 ### Harmonics and a mismatched antenna
 
-The load network is a low-pass L section, so the 2nd harmonic reaches the load at -15.1 to
--7.5 dBm after trim at 0.8 V (fast_cold the largest) and the 3rd at -43.4 to -24.6 dBm
+The load network is a low-pass L section, so the 2nd harmonic reaches the load at -15.0 to
+-7.6 dBm after trim at 0.8 V (fast_cold the largest) and the 3rd at -47.1 to -25.3 dBm
 (`trimmed`). 4.88 and 7.32 GHz lie in restricted bands, where the field limit of 54 dBuV/m at
 3 m is about -41.2 dBm EIRP with a 0 dBi antenna, so the radio needs an external filter with at
-least 34.3 dB of rejection at 4.88 GHz (the 2nd harmonic is -6.9 dBm at fast_cold with its own
-0.9 V) and 16.6 dB at 7.32 GHz. The datasheet has the figures at every corner.
+least 34.2 dB of rejection at 4.88 GHz (the 2nd harmonic is -7.0 dBm at fast_cold with its own
+0.9 V) and 15.9 dB at 7.32 GHz. The datasheet has the figures at every corner.
 
 Into a VSWR of 3:1 at eight phases at fast_cold and 0.9 V (`load_mismatch`), the switch and the
-bank stay within their 3.3 V, and the driver's cascode reaches 1.71 V against 1.65 V at code 0
-with the load at 180 degrees (16.7 ohm). At the best code it stays within 1.61 V. Three recorded
-attempts found no mend that keeps the locked output row at slow_hot (design notes, "Load
-mismatch"), and `mismatch_stack` is listed as out of reach.
+bank stay within their 3.3 V, and the driver's cascode reaches 1.67 V against 1.65 V at code 0
+with the load at 180 degrees (16.7 ohm). Three recorded attempts found no mend that keeps the
+locked output row at slow_hot (design notes, "Load mismatch"), and `mismatch_stack` is listed as
+out of reach.
 
 ### Open rows
 
@@ -186,17 +223,18 @@ built yet (the differential mode). The turn-on voltage rows are the
 ones the design cannot reach as drawn up: the efficiency peak of this sine-driven switch sits at
 1.1 to 1.8 V of turn-on voltage (see the design notes and `doc/code_table.rst`). These rows,
 `stack_headroom`, `bank_q` and `mismatch_stack` each carry three or more records of attempts in
-`doc/attempts/` as out of reach. The driver swings 0.95 V at tt, not the plan's 0.45 V, because
+`doc/attempts/` as out of reach. The driver swings 0.98 V at tt, not the plan's 0.45 V, because
 the drive that the locked output rows need at slow_hot costs too much supply power otherwise;
 its devices stay within their ratings into 50 ohm. `doc/crossings.rst` holds the deck benches at
 the crossings of the ranges, run once outside CI with `make crossings`; `function_tt`, a tt-only
-row, reads 2.57 and 2.96 dBm at two crossings with a 0.7 V supply, where `function` is met.
+row, reads 2.50 and 2.85 dBm at two crossings with a 0.7 V supply, where `function` is met.
 `bank_q` is met at one crossing (33.2 at ff_wcs_cold).
 
-`make release` was run once, outside CI, on the same commit. It gives SIGNOFF PASS for the three
-drawn blocks and SIGNOFF OPEN for `signoff/deltae.toml`, whose six open rows (`zvs`,
-`zvs_mismatch`, `trim_yield`, `mismatch_stack`, `stack_headroom`, `bank_q`) are all recorded as
-out of reach, with the same figures as the CI run. The verdicts and every item named are in
+`make release` was last run on 9dbaa29, before the bias was settled and the search stepped, and
+was not run again for this change. It gave SIGNOFF PASS for the three drawn blocks and SIGNOFF
+OPEN for `signoff/deltae.toml`, whose six open rows (`zvs`, `zvs_mismatch`, `trim_yield`,
+`mismatch_stack`, `stack_headroom`, `bank_q`) are all recorded as out of reach; the CI run above
+gives the same six open rows and no other. The verdicts and every item named are in
 `doc/timing.rst`.
 
 ## Using it
@@ -216,7 +254,11 @@ writes the 16-code table at tt, with the model's efficiency and turn-on voltage 
 chain's, to `doc/code_table.rst`, `make plots` makes the datasheet's curves (`doc/plot_*.png`,
 which needs matplotlib) from fresh runs, `make detector-law` regenerates the detector table `deltae/detector_law.csv` (the law over
 supply at code 8 and a factor for each code) from the chain at tt, and `make crossings` runs every
-deck bench at the crossings of the ranges and writes `doc/crossings.rst`.
+deck bench at the crossings of the ranges and writes `doc/crossings.rst`. `make compare` runs the
+stepped search against restarted searches at a 2 ps step at the five corners and prints the
+comparison table, and `make settling` fits the time constants of both gate biases at every
+corner and gives the turn-on time at tt and slow_hot. Both are outside CI, and their tables are
+in `doc/timing.rst`.
 
 The project needs these tools: `signoff`, the sign-off command installed on the design machines
 (its last line is the verdict, and only SIGNOFF PASS is signed off; it runs KLayout, Magic and
@@ -235,11 +277,11 @@ records of the attempts behind each row that is out of reach in `doc/attempts/`.
 | `cells/` | one SPICE subcircuit a block: `switch`, `driver`, `trim_bank`, `gate_bias`, `detector`, `core` (the drawn part, made of the first three), `coil`, `deltae` |
 | `layout/` | `core.py`, `gate_bias.py` and `detector.py`, which draw the blocks with the kit's PCells, the drawing primitives they share (`drawing.py`), and `picture.py` |
 | `benches/` | ngspice decks: `chain`, `load_mismatch`, `stability`, `switch`, `load_network`, `core_bank`, the block checks of `gate_bias` and `detector` in the macro (`*_check.sp`) and alone (`*_block.sp`), and the model's block runs (`model_tb.sp`) |
-| `deltae/` | trim procedure (`trim.py`), the ngspice runner they share (`spice.py`), output-stage model (`model.py`), finger folding of the extracted core, detector-law generator, 16-code table generator, crossings runner, datasheet curves (`plots.py`) |
+| `deltae/` | trim procedure (`trim.py`), the ngspice runner and the stepped decks they share (`spice.py`), output-stage model (`model.py`), finger folding of the extracted core, detector-law generator, 16-code table generator, crossings runner, datasheet curves (`plots.py`), the comparison with restarted searches (`compare.py`), the gate biases' time constants and the turn-on time (`settling.py`) |
 | `signoff/` | configurations (`deltae.toml` for the macro, `core.toml`, `gate_bias.toml` and `detector.toml` for the drawn blocks), the locked limits, the pending list |
 | `crossings/` | the configuration of the crossings, which includes `signoff/deltae.toml` |
 | `doc/` | datasheet, design notes, design review, the 16-code table, the crossings, run times, curves, and the attempt records in `doc/attempts/` |
-| `tests/` | pytest for the procedure, the model and the folding, with cases in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | pytest for the procedure, the model, the folding, the decks' slots, the comparison and the settling fits, with cases in `tests/cases/`, and the planted faults in `tests/faults/` |
 
 Four faults are planted by `signoff run`, each a patch applied to a copy of the project. The
 figures in the last column are the faulty copies' in the CI run named under Results:
