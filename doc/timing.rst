@@ -67,6 +67,10 @@ times and include loading the kit's models.
        the six rows recorded out of reach, and every figure in ``values.csv`` equal to the run on
        a197e61
      - 13 min 57 s (``make check`` 825 s of it)
+   * - ``.ci/run`` on a clean clone of f0a0b10, with an empty HOME, after the refactor of the
+       shared helpers and the documents (deltae's spec check 581 s, faults 132 s): the same
+       verdicts, and every figure in ``values.csv`` equal to the run on 7dd2e5f
+     - 12 min 52 s (``make check`` 763 s of it)
 
 Until the search was stepped (a197e61), a trim search was one ngspice process of 16 chain
 transients and took about 4 minutes, so the whole run was dominated by the 22 trim searches of the
