@@ -2,10 +2,11 @@ SHELL := /bin/bash
 # deltae: benches, trim procedure and checks
 
 CONFIG := signoff/deltae.toml
+DIFF_CONFIG := signoff/deltae_diff.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all chain trim check test signoff release pending table detector-law crossings timing clean layout extracted picture plots compare settling
+.PHONY: all chain diff-chain trim check test signoff release pending table detector-law detector-law-diff crossings timing clean layout extracted picture plots compare settling
 
 # drawn blocks, each with its own analog configuration
 BLOCKS := core gate_bias detector
@@ -17,6 +18,10 @@ chain: extracted
 
 trim: extracted
 	signoff sim $(CONFIG) trim --corner tt --samples 0
+
+# the differential mode is not in CI yet (signoff/pending, differential_mode)
+diff-chain: extracted
+	signoff sim $(DIFF_CONFIG) diff_chain --corner tt --samples 0
 
 # the project's tests and the whole sign-off run; only SIGNOFF PASS is signed off
 check: test pending signoff
@@ -44,6 +49,10 @@ table: extracted
 
 detector-law: extracted
 	$(PYTHON) -m deltae.detector_law
+
+detector-law-diff: extracted
+	$(PYTHON) -m deltae.detector_law --testbench benches/diff_chain_tb.sp --deck benches/diff_chain.sp \
+	  --output deltae/detector_law_diff.csv --workdir build/detector_law_diff
 
 # datasheet curves in doc/plot_*.png from fresh runs, outside CI
 plots: extracted

@@ -3,9 +3,9 @@ deltae chain at codes 0, 8 and 15
 
 .control
 save rf_out vdd_src vdrv_src vdrv det_p det_n vdd#branch vdrv#branch
-save xdut.drain xdut.sw_gate xdut.drv_gate xdut.drv_drain xdut.xcore.xdriver_mid
-save xdut.xcore.xbank_n0 xdut.xcore.xbank_n1 xdut.xcore.xbank_n2 xdut.xcore.xbank_n3
-save xdut.xfeed.xlf.mid xdut.xload.xlo.mid xdut.xload.load_mid xdut.xdrive.xld.mid
+save xdut.drain xdut.xhalf.sw_gate xdut.xhalf.drv_gate xdut.xhalf.drv_drain xdut.xhalf.xcore.xdriver_mid
+save xdut.xhalf.xcore.xbank_n0 xdut.xhalf.xcore.xbank_n1 xdut.xhalf.xcore.xbank_n2 xdut.xhalf.xcore.xbank_n3
+save xdut.xhalf.xfeed.xlf.mid xdut.xload.xlo.mid xdut.xload.load_mid xdut.xhalf.xdrive.xld.mid
 save vunit#branch vrep_d#branch
 
 * Codes 0, 8 and 15 are stepped upward on one die as in the trim search: 80 ns
@@ -40,11 +40,11 @@ let vsin3 = v(rf_out)*sin(3*ph)
 let pvdd_t = -v(vdd_src)*i(Vdd)
 let pvdrv_t = -v(vdrv_src)*i(Vdrv)
 let det_t = v(det_p) - v(det_n)
-let vdg_t = v(xdut.drain) - v(xdut.sw_gate)
-let vmid_t = v(xdut.xcore.xdriver_mid)
-let vgd_drv_t = vmid_t - v(xdut.drv_gate)
-let vds_cas_t = v(xdut.drv_drain) - vmid_t
-let vgd_cas_t = v(xdut.drv_drain) - v(vdrv)
+let vdg_t = v(xdut.drain) - v(xdut.xhalf.sw_gate)
+let vmid_t = v(xdut.xhalf.xcore.xdriver_mid)
+let vgd_drv_t = vmid_t - v(xdut.xhalf.drv_gate)
+let vds_cas_t = v(xdut.xhalf.drv_drain) - vmid_t
+let vgd_cas_t = v(xdut.xhalf.drv_drain) - v(vdrv)
 
 * output and supply power. Every window mean is an integral over the window:
 * meas avg does not interpolate at the window's edges and was off by about
@@ -80,7 +80,7 @@ let h2_dbm = 10*log10(1000*(amp_a2^2 + amp_b2^2)/100)
 let h3_dbm = 10*log10(1000*(amp_a3^2 + amp_b3^2)/100)
 
 * turn-on drain voltage at the threshold crossing
-meas tran t_on when v(xdut.sw_gate)=$vth_sw rise=last from=$&t_mid to=$&t_end
+meas tran t_on when v(xdut.xhalf.sw_gate)=$vth_sw rise=last from=$&t_mid to=$&t_end
 meas tran von_signed find v(xdut.drain) at=t_on
 let von = abs(von_signed)
 meas tran vpeak max v(xdut.drain) from=$&t_mid to=$&t_end
@@ -90,10 +90,10 @@ meas tran vpeak max v(xdut.drain) from=$&t_mid to=$&t_end
 meas tran i_unit find i(Vunit) at=1n
 let c_unit = -i_unit*2n
 let pbank_t = 0*time
-let pbank_t = pbank_t + v(xdut.xcore.xbank_n0)*1*c_unit*deriv(v(xdut.drain) - v(xdut.xcore.xbank_n0))
-let pbank_t = pbank_t + v(xdut.xcore.xbank_n1)*2*c_unit*deriv(v(xdut.drain) - v(xdut.xcore.xbank_n1))
-let pbank_t = pbank_t + v(xdut.xcore.xbank_n2)*4*c_unit*deriv(v(xdut.drain) - v(xdut.xcore.xbank_n2))
-let pbank_t = pbank_t + v(xdut.xcore.xbank_n3)*8*c_unit*deriv(v(xdut.drain) - v(xdut.xcore.xbank_n3))
+let pbank_t = pbank_t + v(xdut.xhalf.xcore.xbank_n0)*1*c_unit*deriv(v(xdut.drain) - v(xdut.xhalf.xcore.xbank_n0))
+let pbank_t = pbank_t + v(xdut.xhalf.xcore.xbank_n1)*2*c_unit*deriv(v(xdut.drain) - v(xdut.xhalf.xcore.xbank_n1))
+let pbank_t = pbank_t + v(xdut.xhalf.xcore.xbank_n2)*4*c_unit*deriv(v(xdut.drain) - v(xdut.xhalf.xcore.xbank_n2))
+let pbank_t = pbank_t + v(xdut.xhalf.xcore.xbank_n3)*8*c_unit*deriv(v(xdut.drain) - v(xdut.xhalf.xcore.xbank_n3))
 meas tran pbank_integral integ pbank_t from=$&t_mid to=$&t_end
 let pbank = pbank_integral/(t_end - t_mid)
 let bank_loss_pct = 100*pbank/pvdd
@@ -101,24 +101,24 @@ let c_unit_ff = 1e15*c_unit
 
 * device voltages
 meas tran vdg_sw max vdg_t from=$&t_mid to=$&t_end
-meas tran vg_sw_max max v(xdut.sw_gate) from=$&t_mid to=$&t_end
-meas tran vg_sw_min min v(xdut.sw_gate) from=$&t_mid to=$&t_end
-meas tran vg_sw_bias_integral integ v(xdut.sw_gate) from=$&t_mid to=$&t_end
+meas tran vg_sw_max max v(xdut.xhalf.sw_gate) from=$&t_mid to=$&t_end
+meas tran vg_sw_min min v(xdut.xhalf.sw_gate) from=$&t_mid to=$&t_end
+meas tran vg_sw_bias_integral integ v(xdut.xhalf.sw_gate) from=$&t_mid to=$&t_end
 let vg_sw_bias = vg_sw_bias_integral/(t_end - t_mid)
-meas tran vbank0 max v(xdut.xcore.xbank_n0) from=$&t_mid to=$&t_end
-meas tran vbank1 max v(xdut.xcore.xbank_n1) from=$&t_mid to=$&t_end
-meas tran vbank2 max v(xdut.xcore.xbank_n2) from=$&t_mid to=$&t_end
+meas tran vbank0 max v(xdut.xhalf.xcore.xbank_n0) from=$&t_mid to=$&t_end
+meas tran vbank1 max v(xdut.xhalf.xcore.xbank_n1) from=$&t_mid to=$&t_end
+meas tran vbank2 max v(xdut.xhalf.xcore.xbank_n2) from=$&t_mid to=$&t_end
 * the stack: lower device from the middle node, cascode above it
 meas tran vds_drv max vmid_t from=$&t_mid to=$&t_end
 meas tran vmid_min min vmid_t from=$&t_mid to=$&t_end
 meas tran vgd_drv max vgd_drv_t from=$&t_mid to=$&t_end
 meas tran vds_cas max vds_cas_t from=$&t_mid to=$&t_end
 meas tran vgd_cas max vgd_cas_t from=$&t_mid to=$&t_end
-meas tran vdrain_drv_max max v(xdut.drv_drain) from=$&t_mid to=$&t_end
-meas tran vstack_min min v(xdut.drv_drain) from=$&t_mid to=$&t_end
-meas tran vg_drv_bias_integral integ v(xdut.drv_gate) from=$&t_mid to=$&t_end
+meas tran vdrain_drv_max max v(xdut.xhalf.drv_drain) from=$&t_mid to=$&t_end
+meas tran vstack_min min v(xdut.xhalf.drv_drain) from=$&t_mid to=$&t_end
+meas tran vg_drv_bias_integral integ v(xdut.xhalf.drv_gate) from=$&t_mid to=$&t_end
 let vg_drv_bias = vg_drv_bias_integral/(t_end - t_mid)
-meas tran vg_drv_max max v(xdut.drv_gate) from=$&t_mid to=$&t_end
+meas tran vg_drv_max max v(xdut.xhalf.drv_gate) from=$&t_mid to=$&t_end
 let vg_sw_swing = (vg_sw_max - vg_sw_min)/2
 let vgs_sw = max(vg_sw_max, -vg_sw_min)
 let vds_bank_off = max(vbank0, max(vbank1, vbank2))
@@ -126,12 +126,12 @@ let drv_swing = (vdrain_drv_max - vstack_min)/2
 let pvdrv_mw = 1000*pvdrv
 
 * losses in the coils, from the voltage across each coil's resistor
-let r_lf = @r.xdut.xfeed.xlf.r1[resistance]
+let r_lf = @r.xdut.xhalf.xfeed.xlf.r1[resistance]
 let r_lo = @r.xdut.xload.xlo.r1[resistance]
-let r_ld = @r.xdut.xdrive.xld.r1[resistance]
-let vr_lf = v(xdut.xfeed.xlf.mid) - v(xdut.drain)
+let r_ld = @r.xdut.xhalf.xdrive.xld.r1[resistance]
+let vr_lf = v(xdut.xhalf.xfeed.xlf.mid) - v(xdut.drain)
 let vr_lo = v(xdut.xload.xlo.mid) - v(xdut.xload.load_mid)
-let vr_ld = v(xdut.xdrive.xld.mid) - v(xdut.drv_drain)
+let vr_ld = v(xdut.xhalf.xdrive.xld.mid) - v(xdut.xhalf.drv_drain)
 let plf_t = vr_lf^2
 let plo_t = vr_lo^2
 let pload_t = v(rf_out)^2
@@ -192,17 +192,17 @@ let t_end = 84.09836n
 let t_mid = t_end - 10/2.44e9
 meas tran vdg_c0 max vdg_t from=$&t_mid to=$&t_end
 meas tran vpeak_c0 max v(xdut.drain) from=$&t_mid to=$&t_end
-meas tran vb0_c0 max v(xdut.xcore.xbank_n0) from=$&t_mid to=$&t_end
-meas tran vb1_c0 max v(xdut.xcore.xbank_n1) from=$&t_mid to=$&t_end
-meas tran vb2_c0 max v(xdut.xcore.xbank_n2) from=$&t_mid to=$&t_end
-meas tran vb3_c0 max v(xdut.xcore.xbank_n3) from=$&t_mid to=$&t_end
-meas tran vg_min_c0 min v(xdut.sw_gate) from=$&t_mid to=$&t_end
+meas tran vb0_c0 max v(xdut.xhalf.xcore.xbank_n0) from=$&t_mid to=$&t_end
+meas tran vb1_c0 max v(xdut.xhalf.xcore.xbank_n1) from=$&t_mid to=$&t_end
+meas tran vb2_c0 max v(xdut.xhalf.xcore.xbank_n2) from=$&t_mid to=$&t_end
+meas tran vb3_c0 max v(xdut.xhalf.xcore.xbank_n3) from=$&t_mid to=$&t_end
+meas tran vg_min_c0 min v(xdut.xhalf.sw_gate) from=$&t_mid to=$&t_end
 
 let t_end = 116.29508n
 let t_mid = t_end - 10/2.44e9
 meas tran vdg_c15 max vdg_t from=$&t_mid to=$&t_end
 meas tran vpeak_c15 max v(xdut.drain) from=$&t_mid to=$&t_end
-meas tran vg_min_c15 min v(xdut.sw_gate) from=$&t_mid to=$&t_end
+meas tran vg_min_c15 min v(xdut.xhalf.sw_gate) from=$&t_mid to=$&t_end
 
 let vdg_all = max(vdg_sw, max(vdg_c0, vdg_c15))
 let vbank_c0 = max(max(vb0_c0, vb1_c0), max(vb2_c0, vb3_c0))

@@ -20,9 +20,9 @@ let t_switch = t_end_code0
 let t_end_best = 100.1967n
 let t_rise = t_switch + 0.1n
 
-save rf_out vdd_src vdrv vdd#branch xdut.drain xdut.sw_gate
-save xdut.drv_gate xdut.drv_drain xdut.xcore.xdriver_mid
-save xdut.xcore.xbank_n0 xdut.xcore.xbank_n1 xdut.xcore.xbank_n2 xdut.xcore.xbank_n3
+save rf_out vdd_src vdrv vdd#branch xdut.drain xdut.xhalf.sw_gate
+save xdut.xhalf.drv_gate xdut.xhalf.drv_drain xdut.xhalf.xcore.xdriver_mid
+save xdut.xhalf.xcore.xbank_n0 xdut.xhalf.xcore.xbank_n1 xdut.xhalf.xcore.xbank_n2 xdut.xhalf.xcore.xbank_n3
 
 * bits of the best code
 let code = @vcode[dc]
@@ -102,11 +102,11 @@ foreach ph 0 45 90 135 180 225 270 315
   let vcos = v(rf_out)*cos(wt)
   let vsin = v(rf_out)*sin(wt)
   let pvdd_t = -v(vdd_src)*i(Vdd)
-  let vdg_t = v(xdut.drain) - v(xdut.sw_gate)
-  let vmid_t = v(xdut.xcore.xdriver_mid)
-  let vgd_drv_t = vmid_t - v(xdut.drv_gate)
-  let vds_cas_t = v(xdut.drv_drain) - vmid_t
-  let vgd_cas_t = v(xdut.drv_drain) - v(vdrv)
+  let vdg_t = v(xdut.drain) - v(xdut.xhalf.sw_gate)
+  let vmid_t = v(xdut.xhalf.xcore.xdriver_mid)
+  let vgd_drv_t = vmid_t - v(xdut.xhalf.drv_gate)
+  let vds_cas_t = v(xdut.xhalf.drv_drain) - vmid_t
+  let vgd_cas_t = v(xdut.xhalf.drv_drain) - v(vdrv)
 
   foreach run 0 1
 
@@ -144,13 +144,13 @@ foreach ph 0 45 90 135 180 225 270 315
 
     * device voltages
     meas tran vdg max vdg_t from=$&t_mid to=$&t_end
-    meas tran vg_max max v(xdut.sw_gate) from=$&t_mid to=$&t_end
-    meas tran vg_min min v(xdut.sw_gate) from=$&t_mid to=$&t_end
+    meas tran vg_max max v(xdut.xhalf.sw_gate) from=$&t_mid to=$&t_end
+    meas tran vg_min min v(xdut.xhalf.sw_gate) from=$&t_mid to=$&t_end
     meas tran vd_max max v(xdut.drain) from=$&t_mid to=$&t_end
-    meas tran vb0 max v(xdut.xcore.xbank_n0) from=$&t_mid to=$&t_end
-    meas tran vb1 max v(xdut.xcore.xbank_n1) from=$&t_mid to=$&t_end
-    meas tran vb2 max v(xdut.xcore.xbank_n2) from=$&t_mid to=$&t_end
-    meas tran vb3 max v(xdut.xcore.xbank_n3) from=$&t_mid to=$&t_end
+    meas tran vb0 max v(xdut.xhalf.xcore.xbank_n0) from=$&t_mid to=$&t_end
+    meas tran vb1 max v(xdut.xhalf.xcore.xbank_n1) from=$&t_mid to=$&t_end
+    meas tran vb2 max v(xdut.xhalf.xcore.xbank_n2) from=$&t_mid to=$&t_end
+    meas tran vb3 max v(xdut.xhalf.xcore.xbank_n3) from=$&t_mid to=$&t_end
     meas tran vds_drv max vmid_t from=$&t_mid to=$&t_end
     meas tran vgd_drv max vgd_drv_t from=$&t_mid to=$&t_end
     meas tran vds_cas max vds_cas_t from=$&t_mid to=$&t_end

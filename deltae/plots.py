@@ -181,7 +181,7 @@ def waveform_run(code):
                f"tran {spice.MAX_STEP} {spice.number(end)} {spice.number(end - 1e-9)} {spice.MAX_STEP}",
                "set wr_singlescale",
                "set wr_vecnames",
-               f"wrdata {data.name} v(xdut.drain) v(xdut.sw_gate)",
+               f"wrdata {data.name} v(xdut.drain) v(xdut.xhalf.sw_gate)",
                f'echo "{spice.END_MARK}"',
                ".endc", ".end"]
     deck = spice.circuit_text(bench) + "\n".join(control) + "\n"
@@ -327,7 +327,7 @@ def plot_waveforms(waveforms):
     code = waveforms["code"]
     axis.plot(waveforms["time_ns"], waveforms["drain"], color="tab:blue", label="drain v(xdut.drain)")
     axis.plot(waveforms["time_ns"], waveforms["gate"], color="tab:orange",
-              label="switch gate v(xdut.sw_gate)")
+              label="switch gate v(xdut.xhalf.sw_gate)")
     axis.axhline(waveforms["threshold"], color="gray", linestyle="--", linewidth=1,
                  label=f"switch threshold {waveforms['threshold']:.3f} V (replica)")
     axis.axhline(0, color="black", linewidth=0.5)

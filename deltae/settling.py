@@ -124,9 +124,9 @@ def bias_run(corner):
     point = spice.Point(corner.vdd, corner.vdrv, corner.temp)
     body = [*spice.point_alters(point),
             *spice.stepped_alters([(BIAS_CODE, BIAS_STOP)], point.vdrv),
-            "save xdut.sw_gate xdut.drv_gate",
+            "save xdut.xhalf.sw_gate xdut.xhalf.drv_gate",
             spice.tran_line(BIAS_STOP),
-            "wrdata gates.txt v(xdut.sw_gate) v(xdut.drv_gate)"]
+            "wrdata gates.txt v(xdut.xhalf.sw_gate) v(xdut.xhalf.drv_gate)"]
     workdir = run_deck(corner, "bias", body, 1)
     time, switch, driver = read_columns(workdir / "gates.txt", 2)
     figures = {}

@@ -905,3 +905,39 @@ their fix, the row says so. The rows after it are from the second cut.
      - Five significant digits after the point, and ``tests/test_decks.py`` checks every window
        end and switching time of the decks against the schedule.
 
+
+Differential mode, first cut
+----------------------------
+
+``deltae_diff`` puts two copies of the single-ended half (``cells/half.spice``: drive network,
+core, gate bias and feed) in antiphase between an input balun and an output lattice with a
+harmonic filter. ``deltae`` now instantiates the same half with its single-ended values, and its
+chain at tt reads the same 4.59023 dBm as before the split. The differential mode is not finished
+and is not run by CI (``signoff/pending``, ``differential_mode``). What the first runs showed, all
+on the schematic networks with the extracted core, gate bias and detector at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - State
+   * - With the first-cut lattice balun on the input the switch gates swung 0.70 V at tt against
+       0.91 V single-ended.
+     - With Lin = 5.5 nH each half's input reads about 42 - j185 ohm at the drive level, so the
+       lattice sized for 50 ohm halves lost 7.8 dB. A matched balun overshoots (1.10 V and 14.4 mW
+       of vdrv at tt).
+     - Lin = 12 nH and a balun that takes in only part of the drive on purpose: 0.81 and 0.80 V at
+       slow_hot against 0.83 V single-ended, 5.7 dB of loss at tt by the bench's definition.
+   * - A plain lattice passed -15.2 dBm of 2nd and -14.2 dBm of 3rd harmonic at tt.
+     - The 2nd harmonic is common-mode and the lattice's arms pass it, and the MIM arm passes the
+       3rd harmonic.
+     - A trap at the drains' virtual ground, 2f0 and 3f0 shunt traps and two series tanks give 38.6
+       and 33.6 dB on the AC bench at tt for 82.2 % efficiency from the drains, but only 14 to 20
+       dB at the MIM corners. In the chain at code 8 the pair still gave -34.4 and -40.0 dBm.
+   * - The drain efficiency of the pair stayed at 31 to 36 % before the filter over feeds of 2.5 to
+       4 nH and differential loads of 128 to 300 ohm.
+     - The drains peak at only about twice the supply, so the efficiency moves by less than half a
+       point over codes 3 to 13, and a restored drive costs vdrv power that the 28 mW supply row
+       does not have.
+     - Open.
