@@ -153,11 +153,8 @@ let balance_db = 20*log10(drain1_a/drain1_b)
 * drains are exactly in antiphase; ngspice has no atan2, so ph() of the ratio gives the angle
 let drain_ratio = -(dc_a + j(-ds_a))/(dc_b + j(-ds_b))
 let balance_deg = 180 + 180/pi*ph(drain_ratio)
-let balance_dev_deg = abs(balance_deg - 180)
-let balance_dev_db = abs(balance_db)
 
 * the pair's figures: the worse half of each
-let von_signed = von_a
 let von = max(abs(von_a), abs(von_b))
 let vpeak = max(vpeak_a, vpeak_b)
 let vdg_switch = max(vdg_a, vdg_b)

@@ -57,6 +57,11 @@ def row_points(corner):
             ("_high", spice.Point(vdd=HIGH_VDD, vdrv=corner.vdrv, temp=corner.temp))]
 
 
+def point_deck(bench, point, codes, measure):
+    """A row run on the production die, read with the pair's own names."""
+    return spice.circuit_text(bench) + spice.control_text(point, codes, "point", POINT_NAMES, measure)
+
+
 def command_trimmed(arguments):
     corner = spice.corner_point(arguments)
     law = trim.load_law(arguments.law)
@@ -88,7 +93,7 @@ def command_trimmed(arguments):
         tag = "point"
         if setup:
             workdir, bench, init, measure = setup
-            text = spice.run_ngspice(trim.point_deck(bench, point, codes, measure), workdir,
+            text = spice.run_ngspice(point_deck(bench, point, codes, measure), workdir,
                                      f"row{suffix}", init,
                                      *spice.run_temps(point, spice.stepped_analyses(measure)))
             die += spice.die_thresholds(text, 1)
@@ -106,7 +111,7 @@ def parser():
                                      description="Production trim of deltae_diff, then its rows' points.")
     parser.add_argument("command", choices=("trimmed",),
                         help="trimmed: the production search at the corner's process, then the chosen "
-                             "code at 0.8 V and at the corner's own supply where it is higher")
+                             "code with codes 0 and 15 at 0.8 V and 0.9 V")
     spice.add_run_arguments(parser)
     parser.set_defaults(testbench=str(TESTBENCH_PATH), deck=str(DECK_PATH))
     parser.add_argument("--law", default=str(LAW_PATH), help="detector table of the differential mode")

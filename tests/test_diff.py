@@ -117,3 +117,15 @@ def test_command_without_a_law_fails(tmp_path):
     result = run_cli(CASES / "diff_good.txt", "--law", str(tmp_path / "none.csv"))
     assert result.returncode == 1
     assert "does not exist" in result.stderr
+
+
+def test_row_deck_echoes_the_pair_figures():
+    measure = spice.read_measure_block(diff.DECK_PATH)
+    bench = spice.Bench(header=Path("header.spice"), netlist=Path("cells.spice"),
+                        testbench=diff.TESTBENCH_PATH, chain_deck=diff.DECK_PATH)
+    deck = diff.point_deck(bench, spice.Point(vdd=0.9, vdrv=1.32, temp=0.0), [0, 7, 15], measure)
+    echoes = [line for line in deck.splitlines() if line.startswith('echo "point ')]
+    assert len(echoes) == 3
+    for line in echoes:
+        fields = [word.split("=")[0] for word in line.strip('"').split()[3:]]
+        assert fields == list(diff.POINT_NAMES)
