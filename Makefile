@@ -19,7 +19,7 @@ chain: extracted
 trim: extracted
 	signoff sim $(CONFIG) trim --corner tt --samples 0
 
-# the differential mode is not in CI yet (signoff/pending, differential_mode)
+# the differential chain at tt alone, while designing
 diff-chain: extracted
 	signoff sim $(DIFF_CONFIG) diff_chain --corner tt --samples 0
 
@@ -29,14 +29,21 @@ check: test pending signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The two macro configurations run side by side (design review, case 32); each log is
+# printed whole when both have ended, and either one's failure fails the target.
 signoff: extracted
 	set -o pipefail; for block in $(BLOCKS); do \
 	  signoff run signoff/$$block.toml 2>&1 | tee build/signoff_$$block.log || exit 1; done
-	set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.log
+	signoff run $(DIFF_CONFIG) > build/signoff_diff.log 2>&1 & diff_job=$$!; \
+	signoff run $(CONFIG) > build/signoff.log 2>&1; status=$$?; \
+	wait $$diff_job; diff_status=$$?; \
+	cat build/signoff.log build/signoff_diff.log; \
+	echo "signoff/deltae.toml exit $$status, signoff/deltae_diff.toml exit $$diff_status"; \
+	[ $$status -eq 0 ] && [ $$diff_status -eq 0 ]
 
 # the release bars on every configuration, outside CI; each verdict is kept in build/release_*.log
 release: extracted
-	status=0; for config in $(BLOCKS) deltae; do \
+	status=0; for config in $(BLOCKS) deltae deltae_diff; do \
 	  signoff run signoff/$$config.toml --release 2>&1 | tee build/release_$$config.log; \
 	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; done; \
 	grep -H '^SIGNOFF' build/release_*.log; exit $$status

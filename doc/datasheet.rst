@@ -612,8 +612,10 @@ larger of the two supplies' figures to -41.2 dBm.
      - -28.1 dBm
 
 The external filter must therefore reject the 2nd harmonic by at least 34.2 dB (fast_cold at
-0.9 V) and the 3rd by at least 15.9 dB (slow_cold at 0.8 V). The differential mode, which is not
-built yet, carries its own filter.
+0.9 V) and the 3rd by at least 15.9 dB (slow_cold at 0.8 V). The differential mode
+(``deltae_diff``) carries its own filter; it meets -41.2 dBm for both harmonics at tt so far, and
+its datasheet section follows once its rows are met at the other corners (README, "The
+differential mode").
 
 Load mismatch
 -------------

@@ -906,38 +906,146 @@ their fix, the row says so. The rows after it are from the second cut.
        end and switching time of the decks against the schedule.
 
 
-Differential mode, first cut
-----------------------------
+Differential mode
+-----------------
 
 ``deltae_diff`` puts two copies of the single-ended half (``cells/half.spice``: drive network,
 core, gate bias and feed) in antiphase between an input balun and an output lattice with a
-harmonic filter. ``deltae`` now instantiates the same half with its single-ended values, and its
-chain at tt reads the same 4.59023 dBm as before the split. The differential mode is not finished
-and is not run by CI (``signoff/pending``, ``differential_mode``). What the first runs showed, all
-on the schematic networks with the extracted core, gate bias and detector at tt:
+harmonic filter. ``deltae`` instantiates the same half with its single-ended values, and its
+chain at tt reads the same 4.59023 dBm as before the split. Every figure in this section is from
+the schematic networks with the extracted core, gate bias and detector at tt, unless it says
+otherwise.
+
+The sweeps behind the choices below ran the ``diff_chain`` testbench and measure block on codes
+stepped upward on one die, from a scratch script that swapped the output network and the feed
+coil (it is not kept in the repository). Their figures are therefore from the same circuit and
+measures as the benches, but not from a bench of ``signoff/deltae_diff.toml``; the final figures
+are.
+
+Filter without a trap at the drains
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first filter had a 2f0 trap at the drains' virtual ground (0.215 pF a drain and 2.447 nH),
+2f0 and 3f0 shunt traps and two series tanks, on a 128 ohm lattice. At codes 5, 8 and 11 the
+pair gave 28.6 to 29.3 % drain efficiency with it, 33.6 to 34.4 % with the drain trap taken out
+and the lattice retrimmed, and 34.6 to 35.1 % with the plain lattice. On the AC bench the three
+networks are 82.4, 83.2 and 85.6 % efficient from the drains, so the drain trap's loss at f0
+explains less than one point of the five it cost. The rest is the waveform: the trap shorts the
+drains' 2nd harmonic, which the class-E drain waveform needs. The drain trap was dropped, and the
+2nd harmonic is now taken at the lattice's 50 ohm side alone.
+
+The filter was then chosen on a small nodal model of the AC bench (Q = 10 coils, the kit's MIM
+density and periphery) for the most efficiency from the drains at given rejection, with every
+MIM at its value and 10 % high and low (the cap corners), the lattice's four arms retrimmed each
+time to a real load:
 
 .. list-table::
    :header-rows: 1
 
+   * - Rejection floor
+     - Efficiency from the drains
+     - 2f0 at tt / MIMs high / low
+     - 3f0 at tt / high / low
+   * - 33 and 32 dB at tt only
+     - 81.6 %
+     - 33.0 / 20.4 / 18.5 dB
+     - 32.0 / 14.5 / 11.2 dB
+   * - 38 and 36 dB at tt, 25 dB at the cap corners
+     - 79.5 %
+     - 38.0 / 25.1 / 25.0 dB
+     - 42.9 / 25.0 / 25.1 dB
+   * - 38 and 36 dB at tt, 28 dB at the cap corners
+     - 78.4 %
+     - 38.0 / 28.0 / 28.0 dB
+     - 46.4 / 28.0 / 28.0 dB
+
+The middle set is built: 2f0 and 3f0 shunt traps at the lattice output (3.904 nH with 0.27 pF,
+2.666 nH with 0.18 pF) and 3f0 and 2f0 tanks in series to rf_out (0.499 nH with 0.97 pF, 0.713 nH
+with 1.5 pF). ``diff_output_network`` reads 79.6 % efficiency, 37.7 dB at 2f0 and 42.6 dB at 3f0
+at tt. Its efficiency misses the plan's 82 % budget line, which stays printed and listed. The
+28 dB set cost 0.4 points of drain efficiency at tt in the chain (30.75 against 31.03 % at code
+8 on a 200 ohm lattice) for 3 dB more at the cap corners. Whether either is enough at the
+corners is the next step of the differential mode.
+
+Lattice ratio, supply power and centring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each half sees a real load from the lattice, so the class E takes its parallel-tuned form, where
+a shorter feed asks for more shunt capacitance. With the filter above, at code 8 and 2.7 nH:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rd
+     - Output power
+     - Drain efficiency
+     - Supply power (vdd and vdrv)
+   * - 170 ohm
+     - 7.52 dBm
+     - 31.8 %
+     - 27.7 mW
+   * - 185 ohm
+     - 7.33 dBm
+     - 31.4 %
+     - 27.1 mW
+   * - 200 ohm
+     - 7.15 dBm
+     - 31.0 %
+     - 26.5 mW
+
+and with the 28 dB filter on 240 ohm and 2.9 nH 30.3 %; the first cut's 128 ohm lattice and
+filter drew 30.4 mW. 185 ohm
+keeps about a point of efficiency and 0.9 mW of supply power at tt. The two drivers take about
+10 mW of vdrv, so the vdd side has about 18 mW.
+
+The feed coil then sets where the efficiency peaks over the codes. On 200 ohm with the 28 dB
+filter the peak was at code 4 or below with 3.0 and 2.8 nH (32.1 and 31.2 % at code 4), at code
+9 with 2.6 nH (30.2 %) and at code 11 with 2.4 nH (29.1 %). A shorter feed carries more of the drain's fundamental
+current through its Q = 10 coil, so centring costs about a point against the uncentred pair.
+2.7 nH puts the peak at code 7 or 8, and the pair's curve is flat there (31.3 to 31.4 % over
+codes 4 to 8 on 185 ohm, 31.2 % at code 10).
+
+Results at tt
+~~~~~~~~~~~~~
+
+``signoff sim signoff/deltae_diff.toml diff_trimmed --corner tt`` in the working tree: the
+production search picks code 7, which is the pair's code of best drain efficiency, and at code 7
+and 0.8 V the pair gives 7.37 dBm, 31.3 % drain efficiency, 27.4 mW from both supplies, a 2nd
+harmonic of -44.9 dBm and a 3rd of -51.8 dBm (-44.6 and -51.0 dBm at 0.9 V), and drains 0.05 dB
+and 1.5 degrees from antiphase. Every device of both halves stays inside its rating. The
+detector after the filter reads the fundamental alone, and its table
+(``deltae/detector_law_diff.csv``, ``make detector-law-diff``) has per-code factors of 0.9997 to
+1.0042. ``diff_h2_mismatch`` at code 7 reads -45.3 to -44.4 dBm over its five samples.
+
+Failures met
+~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
    * - Failure
      - Cause
-     - State
+     - Fix
    * - With the first-cut lattice balun on the input the switch gates swung 0.70 V at tt against
        0.91 V single-ended.
      - With Lin = 5.5 nH each half's input reads about 42 - j185 ohm at the drive level, so the
        lattice sized for 50 ohm halves lost 7.8 dB. A matched balun overshoots (1.10 V and 14.4 mW
        of vdrv at tt).
      - Lin = 12 nH and a balun that takes in only part of the drive on purpose: 0.81 and 0.80 V at
-       slow_hot against 0.83 V single-ended, 5.7 dB of loss at tt by the bench's definition.
+       slow_hot against 0.83 V single-ended, 5.7 dB of loss at tt by the bench's definition,
+       against the plan's 0.7 dB budget line, which stays listed.
    * - A plain lattice passed -15.2 dBm of 2nd and -14.2 dBm of 3rd harmonic at tt.
      - The 2nd harmonic is common-mode and the lattice's arms pass it, and the MIM arm passes the
        3rd harmonic.
-     - A trap at the drains' virtual ground, 2f0 and 3f0 shunt traps and two series tanks give 38.6
-       and 33.6 dB on the AC bench at tt for 82.2 % efficiency from the drains, but only 14 to 20
-       dB at the MIM corners. In the chain at code 8 the pair still gave -34.4 and -40.0 dBm.
-   * - The drain efficiency of the pair stayed at 31 to 36 % before the filter over feeds of 2.5 to
-       4 nH and differential loads of 128 to 300 ohm.
-     - The drains peak at only about twice the supply, so the efficiency moves by less than half a
-       point over codes 3 to 13, and a restored drive costs vdrv power that the 28 mW supply row
-       does not have.
-     - Open.
+     - The filter above.
+   * - The first filter left 28.8 % drain efficiency and a 3rd harmonic of -38.7 dBm at code 8.
+     - Its trap at the drains shorted their 2nd harmonic (above), and its 3f0 notch was narrow.
+     - The drain trap was dropped and the filter chosen again for rejection at the cap corners
+       too.
+   * - 30.4 mW from both supplies at tt on the 128 ohm lattice, against 28 mW.
+     - The output power was 7.6 dBm against a 3 dBm row, with the drivers taking about 10 mW.
+     - A 185 ohm lattice: 27.4 mW after trim.
+   * - The pair's efficiency peaked at code 4 or below with a 3 nH feed on the new lattice.
+     - The parallel-tuned class E wants less shunt capacitance for a longer feed.
+     - 2.7 nH: the peak and the procedure's code are at 7.

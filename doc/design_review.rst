@@ -9,19 +9,20 @@ review, 13 from the second reading of the plan, 14 to 17 from the review of the 
 to 22 from the reading of the revised plan. The built macro was reviewed in a third round (its
 netlists, the chain's waveforms at tt, slow_cold and fast_cold, the 16-code table, the pending
 list and a clean-clone CI run), and the plan's new parts were read again. Cases 23 to 27 are the
-review's findings on the built macro and 28 to 32 the reading of the new parts. Cases 23 to 27
-and 30 are covered below. Cases 28, 29, 31 and 32 (the differential mode) concern a part that is
-not built yet and are listed in ``signoff/pending``. A fourth round read the drawn macro's CI run
+review's findings on the built macro and 28 to 32 the reading of the new parts. A fourth round read the drawn macro's CI run
 and the plan for the stepped search and the differential mode. Case 33 is its own finding and 34
-to 38 the reading of the plan. Cases 33 to 35 are covered below, and 36 to 38 (the differential
-mode) are listed in ``signoff/pending``.
+to 38 the reading of the plan. Every case is covered below. Cases 28, 29 and 36 to 38 (the
+differential mode) are met at tt and still open at other corners or in part, and their open rows
+are listed in ``signoff/pending``.
 
 The table keeps each fault, what was done about it and the run or test that now covers it. Runs
 named here are benches of ``signoff/deltae.toml`` unless a file is given. Figures of cases 1 to
 22 are from the sign-off run made before the bank was centred (Lf = 7.5 nH), and those of cases
 23 to 25, 27 and 30 from the clean-clone run on 8065621, both with the core (driver, switch and
 bank) extracted from its layout and the bias and detector on the schematic, unless a case says
-schematic. Case 26 is covered by the run named in the README, with every block extracted.
+schematic. Case 26 is covered by the run named in the README, with every block extracted, and so are the
+differential cases 28, 29, 31, 32 and 36 to 38, whose figures are from ``signoff/deltae_diff.toml``
+with the core, gate bias and detector extracted and the differential networks on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -271,6 +272,29 @@ schematic. Case 26 is covered by the run named in the README, with every block e
        code 7 or 8), and the MIM spread alone moves the model's optimum by 0.36 code.
      - ``make table`` (``doc/code_table.rst``); ``model`` (``reach_*_ff``, ``held_loss_*_pp``,
        ``spread_codes``); ``trimmed`` (``trim_gain_pp``)
+   * - 28
+     - The differential efficiency row fails at slow_hot: 37.5 % single-ended times 0.708 for a
+       1.5 dB balun and filter is 26.5 %, and a coupled-coil balun with k = 0.8 and Q = 10 is at
+       best 78 % efficient.
+     - high
+     - Open. The output balun is a lumped lattice (85.6 % from the drains alone) and the filter
+       is shunt traps and series tanks, not a ladder, with no trap at the drains (it cost five
+       points, design notes "Differential mode"). After trim the pair gives 31.3 % at tt and
+       31.5 % at fast_cold, but 29.5 % at slow_cold, 27.3 % at fast_hot and 25.6 % at slow_hot,
+       listed in ``signoff/pending``.
+     - ``deltae_diff.toml``: ``diff_trimmed`` at every corner (row ``diff_drain_efficiency``),
+       ``diff_output_network`` (stretch row ``diff_network_efficiency``)
+   * - 29
+     - The harmonic budget misses its own row: the two halves' 2nd harmonics add in phase, and
+       the 3rd harmonic had no budget.
+     - high
+     - Partly fixed: the filter gives 37.7 dB at 2f0 and 42.6 dB at 3f0 at tt on the AC bench,
+       and the pair meets both rows at tt at 0.8 and 0.9 V (-44.9 and -51.8 dBm; -44.6 and
+       -51.0 dBm). The notches fall to about 25 dB with the MIMs 10 % off, and the 2nd harmonic
+       reaches -31.6 dBm at fast_cold (-31.3 dBm at 0.9 V), listed in ``signoff/pending``.
+     - ``deltae_diff.toml``: ``diff_trimmed`` (rows ``diff_h2``, ``diff_h3`` and their 0.9 V rows
+       at tt and fast_cold), ``diff_output_network``; the planted fault with the 2nd-harmonic
+       trap's coil at the 3rd-harmonic value
    * - 30
      - The trim had two codes of room below the optimum (best code 3, estimate peaking at 2)
        and twelve unused above.
@@ -281,6 +305,24 @@ schematic. Case 26 is covered by the run named in the README, with every block e
        factor for each code, and the procedure picks the best code at every corner.
      - ``trim`` at every corner (rows ``code_best_inside``, ``trim_code``); ``make table``; the
        planted fault with the feed at its old 7.5 nH
+   * - 31
+     - Three corners for the differential mode drop slow_cold, where the 3rd harmonic is largest
+       and the stack headroom least.
+     - medium
+     - Fixed: ``signoff/deltae_diff.toml`` has the five corners of the single-ended lock with
+       their res, cap, hbt and vdrv. slow_cold does give the largest 3rd harmonic (-32.9 dBm,
+       listed in ``signoff/pending``) and the least stack headroom of the pair.
+     - ``deltae_diff.toml`` corners; ``diff_trimmed`` at slow_cold
+   * - 32
+     - The differential CI estimate counted three searches where signoff makes at least eight,
+       and ran the two configurations in series.
+     - medium
+     - Fixed: one production search a corner in the command bench ``diff_trimmed``, which then
+       runs its rows' points (0.8 V, and 0.9 V for the harmonic and device rows); the
+       five-sample row is a deck (``diff_h2_mismatch``) at the code that tt's production search
+       picks (7); ``make check`` runs ``signoff/deltae.toml`` and ``signoff/deltae_diff.toml``
+       side by side.
+     - the CI log and the run times in ``doc/timing.rst``
    * - 33
      - A clean-clone ``.ci/run`` took 28 min (190 core-minutes), almost all of it in about 25
        trim searches of 16 transients restarted from power-up, with the differential mode still
@@ -315,3 +357,32 @@ schematic. Case 26 is covered by the run named in the README, with every block e
        ``make compare`` opens its windows at 80 ns like the search.
      - ``trim`` and ``trimmed`` (rows ``repeat_power``, ``repeat_detector`` and their
        production and mismatch rows)
+   * - 36
+     - The lattice passes the 3rd harmonic: its MIM arm has no coil in series, so the pair gives
+       8.6 to 13 dB more 3rd harmonic than the single-ended macro.
+     - high
+     - Partly fixed: a 3f0 shunt trap and a 3f0 series tank give 42.6 dB at 7.32 GHz at tt on
+       the AC bench, and the row is met at tt and the fast corners (-44.5 to -51.8 dBm). At
+       slow_cold and slow_hot it reads -32.9 and -35.3 dBm, listed in ``signoff/pending``.
+     - ``diff_output_network`` (``rej_3f0_db``, ``transfer_3f0_ohm``); ``diff_trimmed`` at
+       slow_cold (row ``diff_h3``)
+   * - 37
+     - The 2nd-harmonic trap at the drains' virtual ground does little, costs bank steps, and
+       leaves the output network near 82 to 84 % with no margin on the efficiency row at
+       slow_hot.
+     - medium
+     - Fixed as a choice, open as a figure: the drain trap was built and measured, and cost five
+       points of drain efficiency in the chain at tt for 0.8 of a point of network loss (it
+       shorts the drains' 2nd harmonic), so it was dropped. Each trap's loss and the network's
+       efficiency are read on the AC bench (79.6 % at tt, against the plan's 82 %, listed as a
+       budget in ``signoff/pending``); the efficiency row misses at slow_hot as the case
+       foresaw.
+     - ``diff_output_network`` (stretch row ``diff_network_efficiency``); ``diff_trimmed`` at
+       slow_hot
+   * - 38
+     - Differential device rows at 0.8 V hide the worst case, and the lattice inverts the load.
+     - medium
+     - Partly fixed: every device row of both halves is also read at 0.9 V and fast_cold (the
+       switch's drain to gate 1.88 V there into 50 ohm). The load-mismatch bench of the pair is
+       not built yet and is listed in ``signoff/pending`` (``diff_load_mismatch``).
+     - ``diff_trimmed`` at fast_cold (the ``_high_supply`` device rows)

@@ -158,6 +158,46 @@ transients and fifteen restarts per search are gone.
 ``make settling`` (five 200 ns chain runs and two 400 ns turn-on runs, three at a time) took
 2 min 17 s.
 
+Differential mode
+-----------------
+
+The differential benches, timed in the working tree before the CI run (the figures of the runs
+are those of the README's differential table):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - What it simulates
+     - Wall time
+   * - ``signoff sim signoff/deltae_diff.toml diff_trimmed --corner tt``, alone
+     - one production search (630 ns, two halves), then the chosen code with codes 0 and 15 at
+       0.8 V and at 0.9 V (116 ns each)
+     - 5 min 48 s: search 4 min 10 s, 0.8 V run 56 s, 0.9 V run 42 s
+   * - ``signoff sim signoff/deltae_diff.toml diff_chain --corner tt``, beside the detector-law run
+     - codes 0, 8 and 15 stepped in one 116 ns transient
+     - about 75 s
+   * - ``signoff sim signoff/deltae_diff.toml diff_h2_mismatch --corner tt``
+     - five mismatch samples of one 84 ns transient at code 7, at once
+     - 33.5 s
+   * - ``signoff sim signoff/deltae_diff.toml diff_stability --corner tt``
+     - the undriven pair kicked at both gates
+     - about 28 s
+   * - ``diff_output_network``, ``diff_input_balun``
+     - AC benches of the networks alone
+     - under 1 s each
+   * - ``make detector-law-diff``, beside two of the runs above
+     - eleven 84 ns chain transients over vdd at code 8, then 16 codes stepped at 0.8 V, in one
+       ngspice process
+     - 13 min 10 s
+   * - ``signoff run signoff/deltae_diff.toml``, whole, alone in the working tree
+     - the rows at five corners and the planted fault
+     - 8 min 34 s (spec check 395 s, faults 38 s)
+
+A differential transient costs about twice a single-ended one, as the plan estimated. The
+search and the two row runs of ``diff_trimmed`` are three ngspice processes in series, so each
+corner's command bench takes about six minutes while the five corners run side by side.
+
 Comparison with restarted searches
 ----------------------------------
 

@@ -215,11 +215,69 @@ with the load at 180 degrees (16.7 ohm). Three recorded attempts found no mend t
 locked output row at slow_hot (design notes, "Load mismatch"), and `mismatch_stack` is listed as
 out of reach.
 
+### The differential mode
+
+`deltae_diff` (`cells/deltae_diff.spice`) is a second top cell with its own harmonic filter, so
+that a radio needs no external filter for the restricted bands at 4.88 and 7.32 GHz. Two copies
+of the single-ended half (`cells/half.spice`: drive network, the drawn core and gate bias, and a
+2.7 nH feed) run in antiphase between an input balun and an output lattice balun (185 ohm
+differential to 50 ohm), followed by 2f0 and 3f0 shunt traps and two series tanks. One trim code
+drives both banks, and the detector sits on `rf_out` after the filter with a detector table of
+its own (`deltae/detector_law_diff.csv`). It is judged by `signoff/deltae_diff.toml` at the five
+corners of the single-ended lock; its rows are the project's own, from the plan's differential
+table. Every coil and MIM of the balun, the lattice and the filter is on the schematic.
+
+```
+                 +- half a: drive network, core, gate_bias, Lf -+- drain_a -+
+rf_in - input ---+                                              |  lattice  +- 2f0, 3f0 traps -+- 3f0, 2f0 tanks -+- rf_out
+        balun    +- half b: drive network, core, gate_bias, Lf -+- drain_b -+  (DC blocks)                        |
+                                                                                                                 detector
+```
+
+| Port | Direction | Level |
+|---|---|---|
+| `rf_in` | input | 50 ohm source, -9 dBm available, split inside into two antiphase drives |
+| `rf_out` | output | 50 ohm load, filtered |
+| `vdd` | supply | 0.7 to 0.9 V, both class-E stages |
+| `vdrv` | supply | 1.08 to 1.32 V, both drivers, biases and the detector |
+| `trim3` .. `trim0` | input | static, 0 or vdrv, both banks |
+| `det_p`, `det_n` | output | detector pair on `rf_out` |
+| `vss` | ground | |
+
+After the production trim at 0.8 V (`diff_trimmed`, one stepped search a corner at 0.8 V, 1.2 V
+and 27 C, then the rows' points on the same die), from the CI run named under Results:
+
+| Row | Limit | tt | Worst, where |
+|---|---|---|---|
+| output power | 3 dBm min | 7.37 dBm | 5.83 dBm, slow_hot |
+| drain efficiency, over both halves' vdd power | 30 % min | 31.3 % | 25.6 % at slow_hot, missed (also 27.3 % fast_hot, 29.5 % slow_cold) |
+| 2nd harmonic | -41.2 dBm max | -44.9 dBm | -31.6 dBm at fast_cold, missed at the four other corners |
+| 3rd harmonic | -41.2 dBm max | -51.8 dBm | -32.9 dBm at slow_cold, missed (also -35.3 dBm slow_hot) |
+| 2nd and 3rd harmonic at 0.9 V | -41.2 dBm max | -44.6, -51.0 dBm | -31.3 dBm (2nd) at fast_cold, missed; 3rd -43.2 dBm met |
+| 2nd harmonic, five mismatch samples at code 7 | -41.2 dBm max | -45.3 to -44.4 dBm | (tt only) |
+| drain balance | 1 dB, 10 degrees | 0.05 dB, 1.5 degrees | 0.59 dB, 6.1 degrees, slow_hot |
+| supply power, both supplies | 28 mW max | 27.4 mW | (tt only) |
+| procedure's code against the best code | 1 code | 0 (code 7) | 1, slow_hot and slow_cold |
+| best code within 4 to 11 | | 7 | 7 to 8 at every corner |
+| switch drain to gate | 3.3 V | 1.77 V | 1.92 V slow_cold; 1.88 V at 0.9 V fast_cold |
+| cascode drain to source | 1.65 V | 1.26 V | 1.37 V at 0.9 V fast_cold |
+| undriven kick, late over early ringing | 0.05 | 0.0004 | 0.0016, fast_hot |
+
+The differential mode therefore meets its rows at tt, and every device of both halves stays
+inside its rating at every corner, but the efficiency and harmonic rows are missed at other
+corners: the filter's notches are tuned at the MIMs' typical value, the filter takes six points
+of efficiency from the drains (79.6 % against 85.6 % for the lattice alone), and centring the
+best code with the shorter feed cost about a point of drain efficiency. These rows stand in
+`signoff/pending` with their figures. The design notes ("Differential mode") give the choices of
+the filter, the lattice ratio and the feed, with the failures met on the way.
+
 ### Open rows
 
 Open rows are listed with their reasons in `signoff/pending`, with the plan's schematic budgets
-that are not met (4.0 dBm at slow_hot, 12.5 mW at tt, 3 to 4.5 mW of drive) and the part not
-built yet (the differential mode). The turn-on voltage rows are the
+that are not met (4.0 dBm at slow_hot, 12.5 mW at tt, 3 to 4.5 mW of drive), the differential
+mode's rows missed at corners other than tt and its two budgets (79.6 % from the drains against
+82 %, 5.7 dB of input balun loss against 0.7 dB), and the part not built yet (the differential
+load-mismatch bench). The turn-on voltage rows are the
 ones the design cannot reach as drawn up: the efficiency peak of this sine-driven switch sits at
 1.1 to 1.8 V of turn-on voltage (see the design notes and `doc/code_table.rst`). These rows,
 `stack_headroom`, `bank_q` and `mismatch_stack` each carry three or more records of attempts in
@@ -242,18 +300,21 @@ gives the same six open rows and no other. The verdicts and every item named are
 `make` runs the chain and the trim procedure at tt and prints their figures. `make check` is the
 test command: it runs the Python tests, prints `signoff/pending`, draws and extracts the three
 blocks (`make extracted`), and runs `signoff run` whole on `signoff/core.toml`,
-`signoff/gate_bias.toml`, `signoff/detector.toml` and then `signoff/deltae.toml`. It fails on
-SIGNOFF FAIL or SIGNOFF ERROR from any of them. Other targets: `make layout` writes
+`signoff/gate_bias.toml`, `signoff/detector.toml` and then `signoff/deltae.toml` and
+`signoff/deltae_diff.toml` side by side (their logs are printed whole when both have ended). It
+fails on SIGNOFF FAIL or SIGNOFF ERROR from any of them. Other targets: `make layout` writes
 `build/gds/core.gds`, `gate_bias.gds` and `detector.gds`, `make extracted` also has signoff
 extract them with Magic and folds the core's fingers into `build/extracted/core_folded.spice`
 (the bias and the detector are simulated from Magic's own netlists in `build/extracted/`), and
 `make picture` renders `doc/core_layout.png`, `doc/gate_bias_layout.png` and
-`doc/detector_layout.png`. `make release` runs `signoff run --release` on the four
+`doc/detector_layout.png`. `make release` runs `signoff run --release` on the five
 configurations, outside CI, and keeps each verdict in `build/release_*.log`. `make table`
 writes the 16-code table at tt, with the model's efficiency and turn-on voltage beside the
 chain's, to `doc/code_table.rst`, `make plots` makes the datasheet's curves (`doc/plot_*.png`,
 which needs matplotlib) from fresh runs, `make detector-law` regenerates the detector table `deltae/detector_law.csv` (the law over
-supply at code 8 and a factor for each code) from the chain at tt, and `make crossings` runs every
+supply at code 8 and a factor for each code) from the chain at tt, `make detector-law-diff` the
+differential mode's `deltae/detector_law_diff.csv` from `diff_chain` at tt, `make diff-chain` runs
+`diff_chain` at tt, and `make crossings` runs every
 deck bench at the crossings of the ranges and writes `doc/crossings.rst`. `make compare` runs the
 stepped search against restarted searches at a 2 ps step at the five corners and prints the
 comparison table, and `make settling` fits the time constants of both gate biases at every
@@ -274,16 +335,16 @@ records of the attempts behind each row that is out of reach in `doc/attempts/`.
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit a block: `switch`, `driver`, `trim_bank`, `gate_bias`, `detector`, `core` (the drawn part, made of the first three), `coil`, `deltae` |
+| `cells/` | one SPICE subcircuit a block: `switch`, `driver`, `trim_bank`, `gate_bias`, `detector`, `core` (the drawn part, made of the first three), `coil`, `half` (drive network, core, gate bias and feed, shared by both modes), `deltae`, and for the differential mode `input_balun`, `output_network` and `deltae_diff` |
 | `layout/` | `core.py`, `gate_bias.py` and `detector.py`, which draw the blocks with the kit's PCells, the drawing primitives they share (`drawing.py`), and `picture.py` |
-| `benches/` | ngspice decks: `chain`, `load_mismatch`, `stability`, `switch`, `load_network`, `core_bank`, the block checks of `gate_bias` and `detector` in the macro (`*_check.sp`) and alone (`*_block.sp`), and the model's block runs (`model_tb.sp`) |
-| `deltae/` | trim procedure (`trim.py`), the ngspice runner and the stepped decks they share (`spice.py`), output-stage model (`model.py`), finger folding of the extracted core, detector-law generator, 16-code table generator, crossings runner, datasheet curves (`plots.py`), the comparison with restarted searches (`compare.py`), the gate biases' time constants and the turn-on time (`settling.py`) |
-| `signoff/` | configurations (`deltae.toml` for the macro, `core.toml`, `gate_bias.toml` and `detector.toml` for the drawn blocks), the locked limits, the pending list |
+| `benches/` | ngspice decks: `chain`, `load_mismatch`, `stability`, `switch`, `load_network`, `core_bank`, the block checks of `gate_bias` and `detector` in the macro (`*_check.sp`) and alone (`*_block.sp`), the model's block runs (`model_tb.sp`), and the differential mode's `diff_chain`, `diff_output_network`, `diff_input_balun`, `diff_h2_mismatch` and `diff_stability` |
+| `deltae/` | trim procedure (`trim.py`), the differential mode's production trim and row points (`diff.py`), the ngspice runner and the stepped decks they share (`spice.py`), output-stage model (`model.py`), finger folding of the extracted core, detector-law generator, 16-code table generator, crossings runner, datasheet curves (`plots.py`), the comparison with restarted searches (`compare.py`), the gate biases' time constants and the turn-on time (`settling.py`) |
+| `signoff/` | configurations (`deltae.toml` for the macro, `deltae_diff.toml` for the differential mode, `core.toml`, `gate_bias.toml` and `detector.toml` for the drawn blocks), the locked limits, the pending list |
 | `crossings/` | the configuration of the crossings, which includes `signoff/deltae.toml` |
 | `doc/` | datasheet, design notes, design review, the 16-code table, the crossings, run times, curves, and the attempt records in `doc/attempts/` |
 | `tests/` | pytest for the procedure, the model, the folding, the decks' slots, the comparison and the settling fits, with cases in `tests/cases/`, and the planted faults in `tests/faults/` |
 
-Four faults are planted by `signoff run`, each a patch applied to a copy of the project. The
+Five faults are planted by `signoff run`, each a patch applied to a copy of the project. The
 figures in the last column are the faulty copies' in the CI run named under Results:
 
 | Patch | Configuration | What it plants | Caught by |
@@ -292,3 +353,4 @@ figures in the last column are the faulty copies' in the CI run named under Resu
 | `replica_length.patch` | `gate_bias.toml` | the switch bias replica drawn and netlisted at twice the switch's length, so LVS passes | row `block_overdrive` (668 mV at fast_hot) |
 | `detector_dummy_on_ap.patch` | `detector.toml` | the dummy beside the rectifier diode strapped to the tap node instead of the substrate tie; LVS drops it as a shorted dummy | row `detector_reading` (17.8 mV at slow_hot) |
 | `feed_coil_stale.patch` | `deltae.toml` | the DC-feed coil at 7.5 nH, its value before the bank was centred, so the best code falls back to 2 or 3 | row `code_best_inside` |
+| `h2_trap_coil_at_3f0.patch` | `deltae_diff.toml` | the output filter's 2nd-harmonic trap coil at the 3rd-harmonic trap's 2.666 nH | row `diff_h2_mismatch` |
