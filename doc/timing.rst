@@ -193,8 +193,15 @@ are those of the README's differential table):
    * - ``signoff run signoff/deltae_diff.toml``, whole, alone in the working tree
      - the rows at five corners and the planted fault
      - 8 min 34 s (spec check 395 s, faults 38 s)
+   * - ``.ci/run`` on a clean clone of b85734a, with an empty HOME, ``signoff/deltae.toml`` and
+       ``signoff/deltae_diff.toml`` side by side (deltae's spec check 1107 s and faults 143 s,
+       deltae_diff's spec check 768 s and faults 72 s): SIGNOFF PASS for the three blocks,
+       SIGNOFF OPEN for both macro configurations
+     - 22 min 14 s (``make check`` 1318 s of it)
 
-A differential transient costs about twice a single-ended one, as the plan estimated. The
+A differential transient costs about twice a single-ended one, as the plan estimated. Side by
+side, the single-ended spec check took 1107 s against 581 s alone on f0a0b10, and the whole CI
+run 22 min 14 s against 12 min 52 s: within the 30 minutes, over the 20 aimed at. The
 search and the two row runs of ``diff_trimmed`` are three ngspice processes in series, so each
 corner's command bench takes about six minutes while the five corners run side by side.
 
