@@ -79,6 +79,7 @@ def command_trimmed(arguments):
 
     sweep = spice.parse_readings(production_text, "sweep", trim.SWEEP_NAMES)
     chosen = trim.procedure_code(sweep, law, spice.PRODUCTION.vdd)
+    trim.check_repeat(production_text)
     efficiencies = trim.true_efficiencies(sweep)
     best = trim.pick_code(efficiencies)
     figures = {"code_chosen": chosen, "code_best": best, "code_error": abs(chosen - best),

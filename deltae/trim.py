@@ -17,6 +17,11 @@ FIT_POINTS = 5
 # A working one moves 2.9 mV (slow_hot, 0.7 V) to 6.7 mV (fast_cold, 0.9 V) in the trim searches.
 DETECTOR_RESOLUTION_V = 1e-3
 
+# The tester's vdd current reading resolves this fraction of the reading. The first code read
+# again after the last one must agree with its first reading within this and the detector's
+# resolution, or the die moved during the search (design notes, "Refusing a die that moved").
+IVDD_RESOLUTION = 1e-3
+
 # room for the optimum inside the bank
 BEST_CODE_LOWEST = 4
 BEST_CODE_HIGHEST = 11
@@ -271,23 +276,43 @@ def trimmed_figures(chosen, point_readings):
     return figures
 
 
-def repeat_figures(text, names=SWEEP_NAMES):
-    """The sweep's first code read again after the last one, against its first reading.
-
-    A node still settling from the start-up or left behind by a code step shows here.
-    """
+def repeat_readings(text, names=SWEEP_NAMES):
+    """(code, (first det_v, again), (first ivdd_ma, again)) of the code read twice in a search."""
     sweep = spice.parse_readings(text, "sweep", names)
     repeat = spice.parse_readings(text, "repeat", names)
     if len(repeat) != 1:
         raise TrimError(f"the search holds {len(repeat)} repeat readings, expected one")
     code, = repeat
-    first_ma, again_ma = (spice.reading(readings, code, "ivdd_ma") for readings in (sweep, repeat))
-    first_v, again_v = (spice.reading(readings, code, "det_v") for readings in (sweep, repeat))
-    if not first_ma > 0:
-        raise TrimError(f"code {code}: vdd current {first_ma:g} mA is not positive")
+    det_v = tuple(spice.reading(readings, code, "det_v") for readings in (sweep, repeat))
+    ivdd_ma = tuple(spice.reading(readings, code, "ivdd_ma") for readings in (sweep, repeat))
+    if not ivdd_ma[0] > 0:
+        raise TrimError(f"code {code}: vdd current {ivdd_ma[0]:g} mA is not positive")
+    return code, det_v, ivdd_ma
+
+
+def repeat_figures(text, names=SWEEP_NAMES):
+    """The sweep's first code read again after the last one, against its first reading.
+
+    A node still settling from the start-up or left behind by a code step shows here.
+    """
+    _, (first_v, again_v), (first_ma, again_ma) = repeat_readings(text, names)
     # vdd is held through the search, so the current's change is the vdd power's
     return {"repeat_pvdd_pct": 100 * abs(again_ma - first_ma) / first_ma,
             "repeat_det_mv": 1000 * abs(again_v - first_v)}
+
+
+def check_repeat(text, names=SWEEP_NAMES):
+    """Refuses a search whose repeated code moved by more than the tester resolves."""
+    code, (first_v, again_v), (first_ma, again_ma) = repeat_readings(text, names)
+    detector_moved = abs(again_v - first_v) > DETECTOR_RESOLUTION_V
+    current_moved = abs(again_ma - first_ma) > IVDD_RESOLUTION * first_ma
+    if detector_moved or current_moved:
+        raise TrimError(f"code {code} read again at the end of the search gives det_v "
+                        f"{1000 * again_v:.4g} mV against {1000 * first_v:.4g} mV first and "
+                        f"ivdd_ma {again_ma:.5g} mA against {first_ma:.5g} mA first, beyond the "
+                        f"tester's resolution of {1000 * DETECTOR_RESOLUTION_V:g} mV and "
+                        f"{100 * IVDD_RESOLUTION:g} % of the current, so the die moved during the "
+                        f"search and its code is refused")
 
 
 # Decks
@@ -320,6 +345,7 @@ def command_trim(arguments):
     law = load_law(arguments.law)
     text, _ = search(arguments, point, SWEEP_NAMES, "trim")
     figures = trim_figures(spice.parse_readings(text, "sweep", SWEEP_NAMES), law, point.vdd)
+    check_repeat(text)
     return {**figures, **repeat_figures(text)}
 
 
@@ -351,6 +377,7 @@ def command_trimmed(arguments):
     else:
         production_die, row_die = spice.die_thresholds(row_text, 2)
     figures["die_shift_mv"] = 1000 * abs(row_die - production_die)
+    check_repeat(production_text)
     return {**figures, **repeat_figures(production_text)}
 
 

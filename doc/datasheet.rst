@@ -468,7 +468,9 @@ tester does, and reads code 0 again at the end of the sweep. It refuses a die wh
 peaks at code 0 or 15, whose optimum therefore lies outside the bank, a detector reading that
 moves by less than 1 mV over the 16 codes, and an estimate with a second peak that stands clear
 of the valley between the two by more than the detector resolves, which is what a stuck bank bit
-gives. Its
+gives. It also refuses a search whose repeat of code 0 differs from the first reading by more
+than 1 mV of detector or 0.1 % of the vdd current, since the die then moved during the search.
+The tester must read the detector to 1 mV and the vdd current to 0.1 % of its value. Its
 detector table carries a factor for each code, measured on the chain at tt, which removes the
 detector's tilt with the code; at tt the estimate follows the true efficiency by construction,
 and the other corners test it.

@@ -676,6 +676,27 @@ low on the detector and 0.15 point low on the efficiency. On a peak as flat as t
 moved the procedure's pick by a code at six of thirteen points, and it is what set the waits by
 the bit that turns off.
 
+Refusing a die that moved
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each search reads code 0 again after code 15. On a running die the two readings agree within
+0.011 mV of the detector and 0.011 % of the vdd current in every search of the CI run on b85734a, so a larger difference
+means that the die's supply, temperature or probe contact moved while the codes were stepped, and
+the code picked from that search cannot be trusted. The procedure therefore refuses a search
+whose repeat differs from the first reading by more than the tester can resolve, in both the
+single-ended and the differential mode, and names both readings in its message.
+
+The tolerance is one step of what the tester reads, not a multiple of the simulated repeats. The
+detector is read to 1 mV, the same resolution by which a stuck detector is judged. The vdd
+current must be read to 0.1 % of its value (about 22 uA of the differential pair's 22 mA at tt),
+which we state as a test condition of the trim. A finer current
+reading would not help the pick much, because adjacent codes near the peak differ by only 0.05 to
+0.2 point of efficiency, about 0.15 to 0.6 % of the estimate. A readings file whose repeat is
+1.1 mV or 0.12 % off, either way, is refused, and one 0.95 mV and 0.09 % off is accepted
+(``tests/test_trim.py``, ``tests/test_diff.py``). The rows ``repeat_power`` and
+``repeat_detector`` still judge the simulated repeats against their much tighter 0.02 % and
+0.05 mV.
+
 Design failures
 ---------------
 

@@ -386,3 +386,14 @@ with the core, gate bias and detector extracted and the differential networks on
        switch's drain to gate 1.88 V there into 50 ohm). The load-mismatch bench of the pair is
        not built yet and is listed in ``signoff/pending`` (``diff_load_mismatch``).
      - ``diff_trimmed`` at fast_cold (the ``_high_supply`` device rows)
+   * - 39
+     - A readings file whose repeat of code 0 is 20 % below its first supply current and 31 mV
+       below its first detector reading was accepted with its best code.
+     - high
+     - Fixed: the procedure refuses a search whose repeat moved by more than the tester
+       resolves (1 mV of detector, 0.1 % of the vdd current), in both modes, and names both
+       readings (design notes, "Refusing a die that moved").
+     - ``tests/test_trim.py`` (``test_a_die_that_moved_is_refused``, the review's case among
+       them, ``test_a_repeat_just_inside_the_tolerance_is_accepted``,
+       ``test_a_search_without_its_repeat_is_refused``) and ``tests/test_diff.py``
+       (``test_the_pair_refuses_a_die_that_moved``)

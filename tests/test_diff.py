@@ -129,3 +129,30 @@ def test_row_deck_echoes_the_pair_figures():
     for line in echoes:
         fields = [word.split("=")[0] for word in line.strip('"').split()[3:]]
         assert fields == list(diff.POINT_NAMES)
+
+
+# A die that moved during the production search
+
+@pytest.mark.parametrize("det_v, ivdd_ma, accepted", [
+    (0.081372, 4.0, False),
+    (0.113472, 5.0005, False),
+    (0.111272, 5.0005, False),
+    (0.112402, 5.006, False),
+    (0.112402, 4.994, False),
+    (0.113322, 5.0045, True),
+])
+def test_the_pair_refuses_a_die_that_moved(tmp_path, det_v, ivdd_ma, accepted):
+    text = (CASES / "diff_good.txt").read_text()
+    repeat = "repeat code=0 det_v=0.112402 ivdd_ma=5.0005"
+    assert repeat in text
+    case = tmp_path / "moved.txt"
+    case.write_text(text.replace(repeat, f"repeat code=0 det_v={det_v} ivdd_ma={ivdd_ma}"))
+    result = run_cli(case)
+    if accepted:
+        assert result.returncode == 0, result.stderr
+        return
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert re.search(r"^deltae.diff trimmed: error: code 0 read again at the end of the search "
+                     r"gives det_v .* so the die moved during the search and its code is refused",
+                     result.stderr), result.stderr

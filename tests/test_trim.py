@@ -1142,3 +1142,62 @@ def test_cli_refuses_a_stuck_bank_bit(tmp_path, monkeypatch, capsys, command):
     assert output.err.startswith(f"deltae.trim {command}: error: the efficiency estimate peaks at "
                                  f"code 7 and again at code 15, which stands 14.7 points above the "
                                  f"valley at code 8")
+
+
+# A die that moved during the search
+
+GOOD_REPEAT = "repeat code=0 det_v=0.112402 ivdd_ma=5.0005"
+
+
+def moved_case(tmp_path, det_v, ivdd_ma):
+    """sweep_good.txt with its repeat of code 0 (first read at 112.372 mV and 5 mA) replaced."""
+    text = case_text("sweep_good.txt")
+    assert GOOD_REPEAT in text
+    case = tmp_path / "moved.txt"
+    case.write_text(text.replace(GOOD_REPEAT, f"repeat code=0 det_v={det_v} ivdd_ma={ivdd_ma}"))
+    return case
+
+
+@pytest.mark.parametrize("command", ["trim", "trimmed"])
+@pytest.mark.parametrize("det_v, ivdd_ma, readings", [
+    # the review's case: 20 % below in current, 31 mV below in the detector
+    (0.081372, 4.0, "det_v 81.37 mV against 112.4 mV first and ivdd_ma 4 mA against 5 mA first"),
+    # the detector alone, 1.1 mV either way
+    (0.113472, 5.0005, "det_v 113.5 mV against 112.4 mV first"),
+    (0.111272, 5.0005, "det_v 111.3 mV against 112.4 mV first"),
+    # the current alone, 0.12 % either way
+    (0.112402, 5.006, "ivdd_ma 5.006 mA against 5 mA first"),
+    (0.112402, 4.994, "ivdd_ma 4.994 mA against 5 mA first"),
+])
+def test_a_die_that_moved_is_refused(tmp_path, command, det_v, ivdd_ma, readings):
+    result = run_cli("deltae.trim", command, "--readings", str(moved_case(tmp_path, det_v, ivdd_ma)),
+                     "--law", str(CASES / "law_linear.csv"), "--vdd", "0.8", "--vdrv", "1.2",
+                     "--temp", "27")
+    assert result.returncode == 1
+    assert result.stdout == ""
+    assert result.stderr.startswith(f"deltae.trim {command}: error: code 0 read again at the end of "
+                                    f"the search gives ")
+    assert readings in result.stderr
+    assert "beyond the tester's resolution of 1 mV and 0.1 % of the current, so the die moved " \
+           "during the search and its code is refused" in result.stderr
+
+
+@pytest.mark.parametrize("command", ["trim", "trimmed"])
+def test_a_repeat_just_inside_the_tolerance_is_accepted(tmp_path, command):
+    # 0.95 mV and 0.09 % above the first reading
+    case = moved_case(tmp_path, 0.113322, 5.0045)
+    result = run_cli("deltae.trim", command, "--readings", str(case), "--law",
+                     str(CASES / "law_linear.csv"), "--vdd", "0.8", "--vdrv", "1.2", "--temp", "27")
+    assert result.returncode == 0, result.stderr
+    assert "repeat_det_mv = 0.95" in result.stdout
+    assert "repeat_pvdd_pct = 0.09" in result.stdout
+
+
+@pytest.mark.parametrize("command", ["trim", "trimmed"])
+def test_a_search_without_its_repeat_is_refused(tmp_path, command):
+    case = tmp_path / "no_repeat.txt"
+    case.write_text(case_text("sweep_good.txt").replace(GOOD_REPEAT, "# repeat dropped"))
+    result = run_cli("deltae.trim", command, "--readings", str(case), "--law",
+                     str(CASES / "law_linear.csv"), "--vdd", "0.8", "--vdrv", "1.2", "--temp", "27")
+    assert result.returncode == 1
+    assert "the search holds 0 repeat readings, expected one" in result.stderr
