@@ -58,6 +58,8 @@ meas tran ds_b integ dsin_b from=$&t_mid to=$&t_end
 let drain_ratio = -(dc_a + j(-ds_a))/(dc_b + j(-ds_b))
 let balance_db = 20*log10(mag(drain_ratio))
 let balance_deg = 180 + 180/pi*ph(drain_ratio)
+let balance_db_off = abs(balance_db)
+let balance_deg_off = abs(balance_deg - 180)
 
 echo "code = $&code"
 echo "h2_dbm = $&h2_dbm"
@@ -66,5 +68,7 @@ echo "pout_dbm = $&pout_dbm"
 echo "de_pct = $&de_pct"
 echo "balance_db = $&balance_db"
 echo "balance_deg = $&balance_deg"
+echo "balance_db_off = $&balance_db_off"
+echo "balance_deg_off = $&balance_deg_off"
 .endc
 .end
