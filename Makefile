@@ -6,7 +6,7 @@ DIFF_CONFIG := signoff/deltae_diff.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all chain diff-chain trim check test signoff release pending table detector-law detector-law-diff crossings timing clean layout extracted picture plots compare settling
+.PHONY: all chain diff-chain trim check test signoff release pending table detector-law detector-law-diff crossings timing clean layout extracted picture plots compare settling zvs-gate
 
 # drawn blocks, each with its own analog configuration
 BLOCKS := core gate_bias detector
@@ -64,10 +64,17 @@ detector-law-diff: extracted
 # datasheet curves in doc/plot_*.png from fresh runs, outside CI
 plots: extracted
 	$(PYTHON) -m deltae.plots
+	$(PYTHON) -m deltae.plots_diff
 
-# every deck bench at the corner crossings, outside CI
+# every deck bench of deltae and the differential chain at the corner crossings, outside CI
 crossings: extracted
 	$(PYTHON) -m deltae.crossings
+	$(PYTHON) -m deltae.crossings --config crossings/deltae_diff.toml --benches diff_chain \
+	  --section "Differential mode" --workdir build/crossings_diff
+
+# the fifth turn-on voltage record: shaped gate waveforms on the extracted core at tt, outside CI
+zvs-gate: extracted
+	$(PYTHON) -m deltae.zvs_gate --workdir build/zvs_gate --replay 8 --restart 0,8,15
 
 # the stepped search against restarted 2 ps searches at the five corners, outside CI
 compare: extracted

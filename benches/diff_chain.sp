@@ -109,6 +109,7 @@ meas tran vgd_cas_a max vgd_cas_a_t from=$&t_mid to=$&t_end
 meas tran vstack_min_a min v(xdut.xa.drv_drain) from=$&t_mid to=$&t_end
 let vg_swing_a = (vg_max_a - vg_min_a)/2
 * an on bit's node sits at ground, so the largest node is an off switch
+* whenever a bit is off (at code 15 it is an on switch's few tens of mV)
 let vbank_a = max(max(vb0_a, vb1_a), max(vb2_a, vb3_a))
 
 * half b: drain fundamental, vdd power through its feed, turn-on voltage
@@ -145,6 +146,7 @@ meas tran vgd_cas_b max vgd_cas_b_t from=$&t_mid to=$&t_end
 meas tran vstack_min_b min v(xdut.xb.drv_drain) from=$&t_mid to=$&t_end
 let vg_swing_b = (vg_max_b - vg_min_b)/2
 * an on bit's node sits at ground, so the largest node is an off switch
+* whenever a bit is off (at code 15 it is an on switch's few tens of mV)
 let vbank_b = max(max(vb0_b, vb1_b), max(vb2_b, vb3_b))
 
 * balance of the drains' fundamentals, amplitude ratio and phase between them

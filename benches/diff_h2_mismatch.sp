@@ -3,7 +3,7 @@ deltae_diff 2nd harmonic at the production code, one mismatch sample a run
 
 * the code that tt's production search picks; mismatch does not move it, so every
 * sample holds it from power-up and is read in the search's first window
-.param code_trim = 7
+.param code_trim = 5
 Vcode code_level 0 {code_trim}
 
 .control

@@ -3,7 +3,7 @@ diff_output_network: drain load, f0 efficiency and harmonic rejection of the out
 .include cells/output_network.spice
 
 * stand-in for one half at its drain: the switch's shunt capacitance and the feed
-.param cdrain=0.7p lfeed=2.7n
+.param cdrain=0.7p lfeed=2.75n
 .subckt half_stand_in d
 Cd d 0 {cdrain}
 XLf d 0 coil l={lfeed}

@@ -5,13 +5,14 @@
 
 .subckt deltae_diff rf_in rf_out vdd vdrv trim3 trim2 trim1 trim0 det_p det_n vss
 Xbalun rf_in in_a in_b vss input_balun
-* Each half sees a real 92.5 ohm from the lattice, so the class E takes its
-* parallel-tuned form and wants a shorter feed than the single-ended 5.5 nH:
-* 2.7 nH puts the pair's best drain efficiency at code 7 or 8 at tt (3 nH left
-* it at code 4 or below, 2.6 nH at code 9; design notes). 12 nH of input coil
-* steps the balun's drive up into the driver gate.
-Xa in_a drain_a vdd vdrv trim3 trim2 trim1 trim0 vss half lf=2.7n lin=12n
-Xb in_b drain_b vdd vdrv trim3 trim2 trim1 trim0 vss half lf=2.7n lin=12n
+* Each half sees a real 87.5 ohm from the lattice, so the class E takes its
+* parallel-tuned form and wants a shorter feed than the single-ended 5.5 nH.
+* A shorter feed moves the efficiency peak to higher codes but loses more in
+* its own coil: 2.75 nH keeps 30 % at tt with the peak at code 4 to 8, where
+* 2.6 nH would centre it at 9 for a point less (design notes). 12 nH of input
+* coil steps the balun's drive up into the driver gate.
+Xa in_a drain_a vdd vdrv trim3 trim2 trim1 trim0 vss half lf=2.75n lin=12n
+Xb in_b drain_b vdd vdrv trim3 trim2 trim1 trim0 vss half lf=2.75n lin=12n
 Xout drain_a drain_b rf_out vss output_network
 Xdet rf_out vdrv det_p det_n vss detector
 

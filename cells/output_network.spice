@@ -2,57 +2,56 @@
 * a harmonic filter. 2f0 is common-mode at the drains and 3f0 differential;
 * the lattice passes both, so the filter sits on its 50 ohm side.
 *
-* Lattice (Rd = 185 ohm differential, 92.5 ohm a half): each arm starts at
-* X = sqrt(Rd x 50) = 96 ohm at 2.44 GHz. Rd was chosen on diff_chain runs at
-* tt: 128 ohm draws 30.4 mW from both supplies (row: 28 mW), 240 ohm gives
-* 30.4 % drain efficiency (row: 30 %), and 185 ohm gives 31.4 % and 27.1 mW
-* (design notes, "Differential mode: filter and centring"). The four arm
-* values are trimmed on benches/diff_output_network.sp to Z = Rd/2 + j0 at
-* each drain in antiphase drive; they absorb the filter's reactance at f0.
-* No trap sits at the drains' virtual ground: one of 0.215 pF a drain cost
-* 5 points of drain efficiency at tt, since it shorts the drains' 2nd
-* harmonic that the class-E waveform needs (design notes).
-* Filter, from the lattice output: 2f0 and 3f0 shunt traps, then 3f0 and 2f0
-* parallel tanks in series to rf_out. The tanks' inductive reactance at f0
-* offsets the traps' capacitive reactance. The set was chosen for the most
-* efficiency from the drains with 38 dB at 2f0 and 42 dB at 3f0 at tt and at
-* least 25 dB at both with every MIM 10 % high or low: 79.6 % on the AC bench,
-* against 85.6 % for the lattice alone.
+* Lattice (Rd = 175 ohm differential, 87.5 ohm a half): each arm starts at
+* X = sqrt(Rd x 50) = 94 ohm at 2.44 GHz. The four arm values are trimmed on
+* benches/diff_output_network.sp to Z = Rd/2 + j0 at each drain in antiphase
+* drive; they absorb the filter's reactance at f0. No trap sits at the drains'
+* virtual ground: one of 0.215 pF a drain cost 5 points of drain efficiency,
+* since it shorts the drains' 2nd harmonic that the class-E waveform needs.
+*
+* Filter: every notch moves by 5 % with the MIMs' 10 % spread, so the 2f0
+* rejection comes from two traps stagger-tuned at 1.91 and 2.01 x f0, one on
+* each side of a series 3f0 tank, and the 3f0 trap is tuned high where the
+* slow corners' larger MIMs pull it down. The set gives the most efficiency
+* from the drains (76.2 %, against 85.6 % for the lattice alone) with at
+* least 38 dB at 2f0 with the MIMs 10 % low (the fast corners, where the 2nd
+* harmonic is largest) and 37 dB at 3f0 with them 10 % high (the slow corners,
+* where the 3rd is). Design notes, "Differential mode".
 .subckt output_network drain_a drain_b rf_out vss
 
 * lattice: drain_a -> coil -> output, drain_b -> MIM -> output, drain_a -> MIM
 * -> ground, drain_b -> coil -> ground
-* 113 ohm, less the 6.5 ohm of its DC block: 107 ohm arm
-XLao drain_a ao_blk coil l=7.375n
+* 103.5 ohm, less the 6.5 ohm of its DC block
+XLao drain_a ao_blk coil l=6.748n
 * 10 pF DC block, since the drains sit at vdd
 XCao ao_blk lat_out cap_cmim w=82u l=82u
-* 0.61 pF, 106 ohm arm
-XCbo drain_b lat_out cap_cmim w=20.17u l=20.17u
-* 0.58 pF, 112 ohm arm
-XCag drain_a vss cap_cmim w=19.62u l=19.62u
-* 120 ohm, less its block: 113 ohm arm
-XLbg drain_b bg_blk coil l=7.816n
+* 0.67 pF, 98 ohm
+XCbo drain_b lat_out cap_cmim w=21.02u l=21.02u
+* 0.60 pF, 109 ohm
+XCag drain_a vss cap_cmim w=19.93u l=19.93u
+* 104 ohm, less its block
+XLbg drain_b bg_blk coil l=6.803n
 * 10 pF DC block
 XCbg bg_blk vss cap_cmim w=82u l=82u
 
-* 2f0 shunt trap at the lattice output, resonant at 2.02 x f0; -185 ohm at
-* f0. A smaller coil widens the notch against MIM spread and costs f0 loss.
-XL2 lat_out trap2 coil l=3.904n
-* 0.27 pF
-XC2 trap2 vss cap_cmim w=13.27u l=13.27u
-* 3f0 shunt trap at the lattice output, at 3.00 x f0; -328 ohm at f0
-XL3 lat_out trap3 coil l=2.666n
-* 0.18 pF
-XC3 trap3 vss cap_cmim w=10.8u l=10.8u
+* first 2f0 trap, at 1.91 x f0; -144 ohm at f0
+XL2 lat_out trap2 coil l=3.540n
+* 0.33 pF
+XC2 trap2 vss cap_cmim w=14.77u l=14.77u
+* 3f0 trap, at 3.10 x f0; a large coil keeps its f0 current small
+XL3 lat_out trap3 coil l=5.353n
+* 83 fF
+XC3 trap3 vss cap_cmim w=7.37u l=7.37u
 
-* 3f0 tank in series, at 2.96 x f0: +8.7 ohm at f0, open near 3f0
-XLt3 lat_out tank_mid coil l=0.499n
-* 0.97 pF
-XCt3 lat_out tank_mid cap_cmim w=25.42u l=25.42u
-* 2f0 tank in series, at 1.99 x f0: +14.6 ohm at f0, open near 2f0
-XLt2 tank_mid rf_out coil l=0.713n
-* 1.5 pF
-XCt2 tank_mid rf_out cap_cmim w=31.6u l=31.6u
+* 3f0 tank in series, at 2.97 x f0: +35 ohm at f0, which offsets the traps
+XLt3 lat_out rf_out coil l=2.006n
+* 0.24 pF
+XCt3 lat_out rf_out cap_cmim w=12.59u l=12.59u
+
+* second 2f0 trap at the output, at 2.01 x f0; -142 ohm at f0
+XL2o rf_out trap2o coil l=3.057n
+* 0.35 pF
+XC2o trap2o vss cap_cmim w=15.12u l=15.12u
 
 * rf_out wiring estimate
 XCout rf_out vss cparasitic c=15f

@@ -30,7 +30,6 @@ COLORS = {"tt": "tab:blue", "slow_hot": "tab:red", "fast_cold": "tab:green"}
 SUPPLIES = (0.7, 0.75, 0.8, 0.85, 0.9)
 SUPPLY_NAMES = ("pout_dbm", "de_pct", "pdc_mw")
 FREQUENCY = 2.44e9
-TRAN_END = 64e-9
 
 # Each run is one ngspice process on one thread, and the machine is shared.
 PARALLEL_RUNS = 3
@@ -200,7 +199,7 @@ def waveform_run(code):
     if table.shape[1] != 3 or not np.all(np.isfinite(table)):
         raise PlotError(f"{relative(data)}: unreadable rows")
 
-    start = TRAN_END - 2 / FREQUENCY
+    start = end - 2 / FREQUENCY
     kept = table[table[:, 0] >= start - 1e-13]
     if len(kept) < 100:
         raise PlotError(f"{relative(data)}: only {len(kept)} points in the last two periods")

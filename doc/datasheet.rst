@@ -614,10 +614,7 @@ larger of the two supplies' figures to -41.2 dBm.
      - -28.1 dBm
 
 The external filter must therefore reject the 2nd harmonic by at least 34.2 dB (fast_cold at
-0.9 V) and the 3rd by at least 15.9 dB (slow_cold at 0.8 V). The differential mode
-(``deltae_diff``) carries its own filter; it meets -41.2 dBm for both harmonics at tt so far, and
-its datasheet section follows once its rows are met at the other corners (README, "The
-differential mode").
+0.9 V) and the 3rd by at least 15.9 dB (slow_cold at 0.8 V). The differential mode (``deltae_diff``, section "Differential mode" below) carries its own filter and meets -41.2 dBm for both harmonics at every corner.
 
 Load mismatch
 -------------
@@ -744,3 +741,308 @@ blocks, and its title names the runs. The plots below were made in the working t
    The drawn detector, 55.1 by 67.6 um (3725 um\ :sup:`2`), from ``layout/detector.py``: the
    rectifier half on the left, the reference half as its copy on the right, and the diode row
    below them.
+
+Differential mode
+-----------------
+
+``deltae_diff`` is a second top cell for a radio that must meet the restricted-band figure with
+no filter of its own. Two copies of the single-ended half, each with the drawn core and gate bias,
+its own drive network and a 2.75 nH feed, run in antiphase. An input balun splits the -9 dBm
+drive, and a lattice balun (175 ohm differential to 50 ohm) combines the drains into the harmonic
+filter: two 2nd-harmonic traps stagger-tuned at 1.91 and 2.01 x f0, a 3rd-harmonic trap and a
+series 3rd-harmonic tank. One trim code drives both banks, and the detector sits on ``rf_out``
+after the filter with a detector table of its own. The coils and MIMs of the baluns and the
+filter are schematic parts.
+
+::
+
+                   +- half a: drive network, core, gate_bias, Lf -+- drain_a -+
+  rf_in - input ---+                                              |  lattice  +- traps, tank -+- rf_out
+          balun    +- half b: drive network, core, gate_bias, Lf -+- drain_b -+               |
+                                                                                            detector
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Pin
+     - Direction
+     - Level
+   * - ``rf_in``
+     - input
+     - 50 ohm source, -9 dBm available, split inside into two antiphase drives
+   * - ``rf_out``
+     - output
+     - 50 ohm load, filtered
+   * - ``vdd``
+     - supply
+     - 0.7 to 0.9 V, both class-E stages
+   * - ``vdrv``
+     - supply
+     - 1.08 to 1.32 V, both drivers and biases and the detector
+   * - ``trim3`` .. ``trim0``
+     - input
+     - static, 0 or vdrv, both banks; ``trim3`` is the MSB
+   * - ``det_p``, ``det_n``
+     - output
+     - detector pair on ``rf_out``, read as a difference
+   * - ``vss``
+     - ground
+     -
+
+The operating conditions and the corners are those of the single-ended macro. The trim code is
+chosen by one production search at 0.8 V, 1.2 V and 27 C on each corner's process, and the rows
+are read at 0.8 V and the corner's vdrv and temperature on the same die, the harmonic and device
+rows at 0.9 V as well.
+
+Characteristics
+~~~~~~~~~~~~~~~
+
+Every figure below comes from the sign-off run of ``signoff/deltae_diff.toml`` in the clean-clone
+CI run named in the README, with the core, the gate bias and the detector extracted and the
+differential networks on the schematic. The Run column names its bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 11 10 10 10 10 10 9
+
+   * - Row, after trim at 0.8 V
+     - Limit
+     - tt
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - fast_hot
+     - Run
+   * - code picked (best code)
+     - 4 to 11
+     - 5 (5)
+     - 7 (7)
+     - 7 (7)
+     - 7 (7)
+     - 7 (7)
+     - ``diff_trimmed``
+   * - output power
+     - 3 dBm min
+     - 7.33 dBm
+     - 5.76
+     - 6.87
+     - 7.80
+     - 6.96
+     - ``diff_trimmed``
+   * - drain efficiency, both halves' vdd power
+     - 30 % min
+     - 30.19 %
+     - 25.47, missed
+     - 29.50, missed
+     - 30.88
+     - 26.85, missed
+     - ``diff_trimmed``
+   * - supply power, both supplies
+     - 28 mW max (tt)
+     - 27.92 mW
+     - 22.82
+     - 24.61
+     - 31.90
+     - 31.24
+     - ``diff_trimmed``
+   * - drains, amplitude apart
+     - 1 dB max
+     - 0.19 dB
+     - 0.66
+     - 0.66
+     - 0.04
+     - 0.04
+     - ``diff_trimmed``
+   * - drains, phase off antiphase
+     - 10 degrees max
+     - 1.3 degrees
+     - 6.9
+     - 6.4
+     - 3.3
+     - 4.3
+     - ``diff_trimmed``
+   * - switch drain to gate, codes 0, picked and 15
+     - 3.3 V max
+     - 1.75 V
+     - 1.71
+     - 1.91
+     - 1.65 (1.85 at 0.9 V)
+     - 1.45
+     - ``diff_trimmed``
+   * - off bank switch
+     - 3.3 V max
+     - 1.86 V
+     - 1.64
+     - 1.74
+     - 2.03 (2.10 at 0.9 V)
+     - 1.94
+     - ``diff_trimmed``
+   * - cascode drain to source
+     - 1.65 V max
+     - 1.25 V
+     - 1.11
+     - 1.22
+     - 1.34 (1.35 at 0.9 V)
+     - 1.26
+     - ``diff_trimmed``
+   * - undriven kick, late over early ringing
+     - 0.05 max
+     - 0.0004
+     - 0.0002
+     - 0.0002
+     - 0.0012
+     - 0.0016
+     - ``diff_stability``
+
+The efficiency row is missed at slow_hot, fast_hot and slow_cold and recorded as out of reach
+(``doc/attempts/diff_efficiency_*.rst``): at slow_hot and fast_hot the lattice alone, with no
+filter, gives at most 29.5 and 28.4 %, and the filter that holds the harmonics at every corner
+takes nine points of efficiency from the drains. The supply row at tt is met by 0.08 mW. The
+output network alone is 76.2 % efficient from the drains at tt (74.8 % at the slow corners, the
+plan's 82 % missed), and the input balun takes in only part of the drive on purpose.
+
+Harmonics
+~~~~~~~~~
+
+Both harmonics stay at -41.2 dBm or below at every corner, so the differential mode needs no
+external filter for the restricted bands. After trim, in the 50 ohm load:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, supply
+     - 2nd harmonic
+     - Margin
+     - 3rd harmonic
+     - Margin
+   * - tt, 0.8 V
+     - -48.2 dBm
+     - 7.0 dB
+     - -53.5 dBm
+     - 12.3 dB
+   * - tt, 0.9 V
+     - -48.1 dBm
+     - 6.9 dB
+     - -52.7 dBm
+     - 11.5 dB
+   * - slow_hot, 0.8 V
+     - -46.1 dBm
+     - 4.9 dB
+     - -47.0 dBm
+     - 5.8 dB
+   * - slow_cold, 0.8 V
+     - -42.1 dBm
+     - 0.9 dB
+     - -44.6 dBm
+     - 3.4 dB
+   * - fast_cold, 0.8 V
+     - -44.3 dBm
+     - 3.1 dB
+     - -45.9 dBm
+     - 4.7 dB
+   * - fast_cold, 0.9 V
+     - -44.0 dBm
+     - 2.8 dB
+     - -44.8 dBm
+     - 3.6 dB
+   * - fast_hot, 0.8 V
+     - -46.0 dBm
+     - 4.8 dB
+     - -46.8 dBm
+     - 5.6 dB
+
+Over five mismatch samples at tt and code 5, the code that tt's production search picks, the 2nd
+harmonic reads -48.6 to -47.7 dBm and the drains stay within 0.35 dB and 3.6 degrees of antiphase
+(``diff_h2_mismatch``).
+
+Load mismatch
+~~~~~~~~~~~~~
+
+``diff_load_mismatch`` drives the pair at fast_cold and 0.9 V into a VSWR of 3:1 at eight phases
+of the reflection coefficient, at code 0 from power-up and then at code 7, the best code there.
+The antenna is 50 ohm x (1 + Gamma)/(1 - Gamma) with abs(Gamma) = 0.5, in parallel form outside
+the ``rf_out`` pad. At code 7, from the same CI run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Antenna
+     - Output power
+     - Drain efficiency
+     - 2nd harmonic
+     - 3rd harmonic
+   * - 0
+     - 150 ohm
+     - 7.75 dBm
+     - 21.5 %
+     - -46.2 dBm
+     - -53.4 dBm
+   * - 45
+     - 130.5 ohm with 9.03 nH
+     - 9.60 dBm
+     - 27.1 %
+     - -48.0 dBm
+     - -46.8 dBm
+   * - 90
+     - 83.3 ohm with 4.08 nH
+     - 9.95 dBm
+     - 31.5 %
+     - -50.5 dBm
+     - -42.2 dBm
+   * - 135
+     - 36.2 ohm with 2.50 nH
+     - 8.38 dBm
+     - 29.4 %
+     - -44.7 dBm
+     - -43.3 dBm
+   * - 180
+     - 16.7 ohm
+     - 6.60 dBm
+     - 23.8 %
+     - -41.5 dBm
+     - -46.5 dBm
+   * - 225
+     - 36.2 ohm with 1.70 pF
+     - 5.55 dBm
+     - 19.6 %
+     - -44.9 dBm
+     - -51.2 dBm
+   * - 270
+     - 83.3 ohm with 1.04 pF
+     - 5.39 dBm
+     - 17.8 %
+     - -46.0 dBm
+     - -51.4 dBm
+   * - 315
+     - 130.5 ohm with 0.47 pF
+     - 6.14 dBm
+     - 18.4 %
+     - -46.1 dBm
+     - -48.4 dBm
+
+Over the eight phases and both codes both halves stay inside their ratings: the switch reaches
+2.09 V from drain to gate (315 degrees, code 0) and 1.79 V from gate to source, an off bank
+switch 2.23 V (270 degrees, code 0), and from drain to source the driver 0.92 V (135 degrees, code 7) and the cascode 1.41 V (0 degrees, code 0), against 3.3 V and 1.65 V. The harmonics stay within -41.2 dBm at
+every phase, the 2nd at -41.5 dBm at 180 degrees the closest.
+
+Curves
+~~~~~~
+
+Each plot is made by ``make plots`` (``deltae/plots_diff.py``) from fresh runs of
+``signoff sim signoff/deltae_diff.toml diff_trimmed`` and one ngspice waveform run on the same
+die, in the working tree of the commit of the CI run, and its metadata names the runs.
+
+.. figure:: plot_diff_waveforms.png
+
+   Both drains and ``rf_out`` over the last two periods at tt and the procedure's code (5).
+
+.. figure:: plot_diff_spectrum.png
+
+   Fundamental, 2nd and 3rd harmonic in the load after trim at 0.8 V at the five corners, against
+   the -41.2 dBm restricted-band figure.
+
+.. figure:: plot_diff_code.png
+
+   Drain efficiency against the code in each corner's production search, the picked code circled.

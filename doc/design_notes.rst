@@ -180,18 +180,38 @@ fourth is the second cut's own table:
    +0.947 V at code 0, where the drain efficiency is 37.8 % against 41.5 % at codes 7 and 8 at
    the peak. At the best code, 8 (the vertex of the parabola over five codes), it is +1.381 V. The turn-on voltage rises with the code throughout, so a
    smaller fixed MIM would reach lower values only further from the peak. No wider search was
-   made.
+   made. These are the second cut's schematic figures with Lf = 7.5 nH. The drawn macro with
+   its 5.5 nH feed gives +0.877 V and 35.3 % at code 0 and +1.535 V at its 39.4 % peak at code 8
+   (``doc/code_table.rst``).
+5. Shaped waveforms on the switch gate of the extracted core, with the macro's drain network and
+   bank, over all 16 codes at tt: a sine at the chain's gate mean and swing, the same with a
+   third harmonic of one sixth in the phase that flattens the top, and both again at 1.3 times
+   the swing and a 0.1 V lower mean. The peaks stayed at codes 8 to 10 with turn-on voltages of
+   1.07 to 1.33 V, and the nearest approach to ZVS was 0.27 V at code 0, 8.5 points below that
+   waveform's own peak.
 
 The cause is the slow turn-off of the sine-driven switch. The channel current falls over about
 40 degrees of the cycle, and more shunt capacitance slows the drain's rise through that interval.
 The turn-off overlap loss therefore falls faster with capacitance than the turn-on loss
-0.5 C v\ :sub:`on`\ :sup:`2` f grows, and the efficiency keeps rising well past ZVS. The
-``zvs``, ``zvs_mismatch`` and ``zvs_untrimmed`` rows stay open with their figures. A design that
-reaches ZVS at the efficiency peak would need a much faster gate edge than a tuned sine gives,
-for example a gate network that adds the third harmonic.
+0.5 C v\ :sub:`on`\ :sup:`2` f grows, and the efficiency keeps rising well past ZVS. The ``zvs``, ``zvs_mismatch`` and ``zvs_untrimmed`` rows stay open with their figures.
 
-Each of the four attempts has its own record in ``doc/attempts/`` (``zvs_1`` to ``zvs_4``), and the
-locked turn-on voltage rows carry them as out of reach. The model's own record is
+A gate network that adds the third harmonic was named here as the way to a faster gate edge, and
+the fifth attempt tried the waveform it would give. The flat top lowered the turn-on voltage by
+0.06 to 0.25 V and added at most 1.1 points of drain efficiency, and a larger swing with a lower
+mean was worth more (1.9 to 4.0 points) without moving the peak toward ZVS either. ZVS would need
+less drain capacitance than code 0 leaves, so a flattened gate is no remedy in this design. The
+same record shows where the chain loses against an ideal sine at the same code (5.2 points at
+code 8). Half the chain's peak-to-peak gate swing is 10 % more than its fundamental, which
+accounts for 1.1 points. The rest, 4.5 points, is the chain's own gate shape: its second harmonic
+(0.17 of the fundamental) and a third harmonic that sharpens the top keep the switch on for 70.7 %
+of the period instead of 66.2 %, and the loss appears in the switch (its share of the vdd power
+rises from 27.1 to 32.5 %), not in the coils or the bank. An ideal source with the chain's gate
+copied to its third harmonic gives the chain's efficiency within 0.4 points at code 8, and loss
+in the drive network does not enter the drain efficiency at all.
+
+Each of the five attempts has its own record in ``doc/attempts/`` (``zvs_1`` to ``zvs_5``). The
+locked turn-on voltage rows carry the first four as out of reach, and the fifth is named in their
+``signoff/pending`` entries, since the lock's own lists change only with the lock. The model's own record is
 ``doc/attempts/trim_yield_model.rst``.
 
 Layout
@@ -955,8 +975,7 @@ explains less than one point of the five it cost. The rest is the waveform: the 
 drains' 2nd harmonic, which the class-E drain waveform needs. The drain trap was dropped, and the
 2nd harmonic is now taken at the lattice's 50 ohm side alone.
 
-The filter was then chosen on a small nodal model of the AC bench (Q = 10 coils, the kit's MIM
-density and periphery) for the most efficiency from the drains at given rejection, with every
+The filter was then chosen on a small nodal model of the AC bench (a scratch script that is not kept, with Q = 10 coils and the kit's MIM density and periphery) for the most efficiency from the drains at given rejection, with every
 MIM at its value and 10 % high and low (the cap corners), the lattice's four arms retrimmed each
 time to a real load:
 
@@ -980,63 +999,110 @@ time to a real load:
      - 38.0 / 28.0 / 28.0 dB
      - 46.4 / 28.0 / 28.0 dB
 
-The middle set is built: 2f0 and 3f0 shunt traps at the lattice output (3.904 nH with 0.27 pF,
-2.666 nH with 0.18 pF) and 3f0 and 2f0 tanks in series to rf_out (0.499 nH with 0.97 pF, 0.713 nH
-with 1.5 pF). ``diff_output_network`` reads 79.6 % efficiency, 37.7 dB at 2f0 and 42.6 dB at 3f0
-at tt. Its efficiency misses the plan's 82 % budget line, which stays printed and listed. The
-28 dB set cost 0.4 points of drain efficiency at tt in the chain (30.75 against 31.03 % at code
-8 on a 200 ohm lattice) for 3 dB more at the cap corners. Whether either is enough at the
-corners is the next step of the differential mode.
+The second differential cut built the middle set on a 185 ohm lattice, 79.6 % efficient with
+37.7 dB at 2f0 and 42.6 dB at 3f0 at tt. It met every row at tt (the clean-clone CI run on
+b85734a), but the notches move by 5 % with the MIMs' 10 % spread, and the harmonics reached the
+load at -31.6 dBm (2nd, fast_cold) and -32.9 dBm (3rd, slow_cold). The 2nd harmonic is largest at
+the fast corners, whose MIMs are 10 % low, and the 3rd at the slow corners, whose MIMs are 10 %
+high, so the present filter was chosen for the rejection at those two ends separately:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Set
+     - Efficiency from the drains
+     - 2f0 at tt / MIMs high / low
+     - 3f0 at tt / high / low
+     - In the chain
+   * - second cut
+     - 79.6 %
+     - 37.8 / 25.0 / 24.8 dB
+     - 42.6 / 24.8 / 24.9 dB
+     - 2nd -31.6 dBm at fast_cold, 3rd -32.9 dBm at slow_cold (CI run)
+   * - 35 dB floors
+     - 76.3 %
+     - 38.0 / 35.7 / 35.0 dB
+     - 44.1 / 35.0 / 35.8 dB
+     - 2nd -40.6 dBm at fast_cold, 3rd -42.9 dBm at slow_cold, 30.1 % at tt
+   * - present
+     - 76.2 %
+     - 42.2 / 32.9 / 38.4 dB
+     - 42.8 / 36.9 / 26.9 dB
+     - below
+
+The present set stagger-tunes two 2f0 traps (1.91 x f0 at the lattice output, 2.01 x f0 at
+rf_out) on either side of a series 3f0 tank, with the 3f0 trap tuned high to 3.10 x f0. The
+efficiency from the drains hardly moves between such sets once they hold 35 dB or so at the
+corners: seven optimisations with floors of 31 to 38 dB at the corners ended between 74 and
+76.7 %. The figures in the last column are from code sweeps at 0.8 V on a 185 ohm lattice with 2.7 nH feeds, and the present set's figures at the corners are those of the CI run (Results below).
 
 Lattice ratio, supply power and centring
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Each half sees a real load from the lattice, so the class E takes its parallel-tuned form, where
-a shorter feed asks for more shunt capacitance. With the filter above, at code 8 and 2.7 nH:
+a shorter feed asks for more shunt capacitance and moves the efficiency peak to higher codes. The
+two drivers take about 10 mW of vdrv, so the vdd side has about 18 mW of the 28 mW supply row,
+and a lower lattice ratio buys efficiency with vdd power. With the second cut's filter, at code 8
+and a 2.7 nH feed, 170, 185 and 200 ohm gave 31.8, 31.4 and 31.0 % for 27.7, 27.1 and 26.5 mW,
+and 2.7 nH put the peak at code 7 or 8 (3.0 and 2.8 nH left it at code 4 or below, 2.6 nH moved
+it to 9 at a point less).
+
+The present filter costs about 1.6 points of drain efficiency more than that one, and the three
+rows at tt then leave almost no room:
 
 .. list-table::
    :header-rows: 1
 
-   * - Rd
-     - Output power
+   * - Lattice, feed
      - Drain efficiency
-     - Supply power (vdd and vdrv)
-   * - 170 ohm
-     - 7.52 dBm
-     - 31.8 %
-     - 27.7 mW
-   * - 185 ohm
-     - 7.33 dBm
-     - 31.4 %
+     - Supply power
+     - Best code at tt
+     - Run
+   * - 185 ohm, 2.7 nH
+     - 29.84 % at code 8
      - 27.1 mW
-   * - 200 ohm
-     - 7.15 dBm
-     - 31.0 %
-     - 26.5 mW
+     - 7 or 8
+     - ``diff_chain``-type sweep
+   * - 185 ohm, 2.75 nH
+     - 29.95 % at code 7
+     - 27.3 mW
+     - 5 to 7
+     - sweep
+   * - 170 ohm, 2.75 nH
+     - 30.28 % at code 7
+     - 27.9 mW
+     - 5 to 7
+     - sweep
+   * - 175 ohm, 2.75 nH
+     - 30.14 % at code 7, the code picked
+     - 27.7 mW
+     - 5
+     - ``diff_trimmed`` at tt, first detector table
+   * - 175 ohm, 2.8 nH
+     - 30.41 % at code 5, the code picked
+     - 27.7 mW
+     - 4
+     - ``diff_trimmed`` at tt, first detector table
 
-and with the 28 dB filter on 240 ohm and 2.9 nH 30.3 %; the first cut's 128 ohm lattice and
-filter drew 30.4 mW. 185 ohm
-keeps about a point of efficiency and 0.9 mW of supply power at tt. The two drivers take about
-10 mW of vdrv, so the vdd side has about 18 mW.
+More drive raises the efficiency by about a point for each extra mW of vdrv, which the supply row
+does not have (``doc/attempts/diff_efficiency_2_more_drive.rst``). 175 ohm and 2.75 nH are built.
+The pair's efficiency curve is flat within 0.15 point over codes 3 to 9, so its best code moves
+between 4 and 8 with small changes, and the feed that would centre it at 7 or 8 (2.6 to 2.7 nH)
+costs the 30 % row at tt. We keep the row and let the best code sit near 5.
 
-The feed coil then sets where the efficiency peaks over the codes. On 200 ohm with the 28 dB
-filter the peak was at code 4 or below with 3.0 and 2.8 nH (32.1 and 31.2 % at code 4), at code
-9 with 2.6 nH (30.2 %) and at code 11 with 2.4 nH (29.1 %). A shorter feed carries more of the drain's fundamental
-current through its Q = 10 coil, so centring costs about a point against the uncentred pair.
-2.7 nH puts the peak at code 7 or 8, and the pair's curve is flat there (31.3 to 31.4 % over
-codes 4 to 8 on 185 ohm, 31.2 % at code 10).
+Results
+~~~~~~~
 
-Results at tt
-~~~~~~~~~~~~~
-
-``signoff sim signoff/deltae_diff.toml diff_trimmed --corner tt`` in the working tree: the
-production search picks code 7, which is the pair's code of best drain efficiency, and at code 7
-and 0.8 V the pair gives 7.37 dBm, 31.3 % drain efficiency, 27.4 mW from both supplies, a 2nd
-harmonic of -44.9 dBm and a 3rd of -51.8 dBm (-44.6 and -51.0 dBm at 0.9 V), and drains 0.05 dB
-and 1.5 degrees from antiphase. Every device of both halves stays inside its rating. The
-detector after the filter reads the fundamental alone, and its table
-(``deltae/detector_law_diff.csv``, ``make detector-law-diff``) has per-code factors of 0.9997 to
-1.0042. ``diff_h2_mismatch`` at code 7 reads -45.3 to -44.4 dBm over its five samples.
+In the clean-clone CI run named in the README the production search picks code 5 at tt, the
+pair's best, and 7 at the other four corners, each the best there. At tt and 0.8 V the pair gives
+7.33 dBm, 30.19 % drain efficiency and 27.92 mW from both supplies, with the 2nd harmonic at
+-48.2 dBm and the 3rd at -53.5 dBm, and the drains 0.19 dB and 1.3 degrees from antiphase. Both
+harmonics stay at -42.1 dBm or below at every corner and at 0.9 V, and every device of both
+halves stays inside its rating, into a VSWR of 3:1 as well. The efficiency row is missed at
+slow_hot (25.5 %), fast_hot (26.8 %) and slow_cold (29.5 %) and recorded as out of reach with
+three attempts (``doc/attempts/diff_efficiency_*.rst``). The detector after the filter reads the
+fundamental alone, and its table (``deltae/detector_law_diff.csv``, ``make detector-law-diff``)
+has per-code factors of 0.9997 to 1.0032.
 
 Failures met
 ~~~~~~~~~~~~
@@ -1070,3 +1136,14 @@ Failures met
    * - The pair's efficiency peaked at code 4 or below with a 3 nH feed on the new lattice.
      - The parallel-tuned class E wants less shunt capacitance for a longer feed.
      - 2.7 nH: the peak and the procedure's code are at 7.
+   * - The second cut's filter let the 2nd harmonic reach -31.6 dBm at fast_cold and the 3rd
+       -32.9 dBm at slow_cold (CI run on b85734a).
+     - Its notches were tuned at the MIMs' typical value and move by 5 % with their spread.
+     - Stagger-tuned 2f0 traps and a 3f0 trap tuned high, chosen for the rejection at the MIM
+       corners: -42.1 dBm or below everywhere.
+   * - With that filter the pair gave 29.84 % at tt on the 185 ohm lattice.
+     - The filter takes 1.6 points more than the second cut's.
+     - 175 ohm and a 2.75 nH feed: 30.19 % and 27.92 mW after trim, with the best code at 5.
+   * - The efficiency row missed at slow_hot, fast_hot and slow_cold.
+     - Each half gives about 34.6 % at its drain at slow_hot, and the lattice's Q = 10 coils and the filter take about a quarter of it.
+     - None found; three attempts recorded as out of reach.

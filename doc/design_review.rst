@@ -277,24 +277,26 @@ with the core, gate bias and detector extracted and the differential networks on
        1.5 dB balun and filter is 26.5 %, and a coupled-coil balun with k = 0.8 and Q = 10 is at
        best 78 % efficient.
      - high
-     - Open. The output balun is a lumped lattice (85.6 % from the drains alone) and the filter
-       is shunt traps and series tanks, not a ladder, with no trap at the drains (it cost five
-       points, design notes "Differential mode"). After trim the pair gives 31.3 % at tt and
-       31.5 % at fast_cold, but 29.5 % at slow_cold, 27.3 % at fast_hot and 25.6 % at slow_hot,
-       listed in ``signoff/pending``.
-     - ``deltae_diff.toml``: ``diff_trimmed`` at every corner (row ``diff_drain_efficiency``),
-       ``diff_output_network`` (stretch row ``diff_network_efficiency``)
+     - Recorded as out of reach. The output balun is a lumped lattice (85.3 % from the drains
+       alone) with no trap at the drains, which cost five points. After trim the pair gives
+       30.2 % at tt and 30.9 % at fast_cold, and 25.5, 26.8 and 29.5 % at slow_hot, fast_hot and
+       slow_cold. The lattice alone gives at most 29.5 % at slow_hot and 28.4 % at fast_hot, more
+       drive costs the supply row at tt, and a filter light enough for slow_cold lets its
+       harmonics through (``doc/attempts/diff_efficiency_1`` to ``3``).
+     - ``deltae_diff.toml``: ``diff_trimmed`` at every corner (row ``diff_drain_efficiency``, with
+       its ``out_of_reach`` records), ``diff_output_network`` (stretch row
+       ``diff_network_efficiency``)
    * - 29
      - The harmonic budget misses its own row: the two halves' 2nd harmonics add in phase, and
        the 3rd harmonic had no budget.
      - high
-     - Partly fixed: the filter gives 37.7 dB at 2f0 and 42.6 dB at 3f0 at tt on the AC bench,
-       and the pair meets both rows at tt at 0.8 and 0.9 V (-44.9 and -51.8 dBm; -44.6 and
-       -51.0 dBm). The notches fall to about 25 dB with the MIMs 10 % off, and the 2nd harmonic
-       reaches -31.6 dBm at fast_cold (-31.3 dBm at 0.9 V), listed in ``signoff/pending``.
+     - Fixed: the filter holds 33 to 42 dB at 2f0 and 27 to 43 dB at 3f0 over the MIM corners
+       on the AC bench, and both rows are met at every corner at 0.8 V and at 0.9 V at tt and
+       fast_cold, the 2nd harmonic at -42.1 dBm or below (slow_cold) and the 3rd at -44.6 dBm or
+       below.
      - ``deltae_diff.toml``: ``diff_trimmed`` (rows ``diff_h2``, ``diff_h3`` and their 0.9 V rows
-       at tt and fast_cold), ``diff_output_network``; the planted fault with the 2nd-harmonic
-       trap's coil at the 3rd-harmonic value
+       at tt and fast_cold), ``diff_output_network``; the planted fault with the output's
+       2nd-harmonic trap coil at the 3rd-harmonic value
    * - 30
      - The trim had two codes of room below the optimum (best code 3, estimate peaking at 2)
        and twelve unused above.
@@ -310,8 +312,8 @@ with the core, gate bias and detector extracted and the differential networks on
        and the stack headroom least.
      - medium
      - Fixed: ``signoff/deltae_diff.toml`` has the five corners of the single-ended lock with
-       their res, cap, hbt and vdrv. slow_cold does give the largest 3rd harmonic (-32.9 dBm,
-       listed in ``signoff/pending``) and the least stack headroom of the pair.
+       their res, cap, hbt and vdrv. slow_cold does give the largest 3rd harmonic (-44.6 dBm,
+       met) and the least stack headroom of the pair (0.22 V).
      - ``deltae_diff.toml`` corners; ``diff_trimmed`` at slow_cold
    * - 32
      - The differential CI estimate counted three searches where signoff makes at least eight,
@@ -361,9 +363,9 @@ with the core, gate bias and detector extracted and the differential networks on
      - The lattice passes the 3rd harmonic: its MIM arm has no coil in series, so the pair gives
        8.6 to 13 dB more 3rd harmonic than the single-ended macro.
      - high
-     - Partly fixed: a 3f0 shunt trap and a 3f0 series tank give 42.6 dB at 7.32 GHz at tt on
-       the AC bench, and the row is met at tt and the fast corners (-44.5 to -51.8 dBm). At
-       slow_cold and slow_hot it reads -32.9 and -35.3 dBm, listed in ``signoff/pending``.
+     - Fixed: a 3f0 trap tuned high (3.10 x f0, where the slow corners' larger MIMs pull it) and
+       a series 3f0 tank give 42.8 dB at 7.32 GHz at tt and 36.9 dB with the MIMs 10 % high on the
+       AC bench. The row is met at every corner, -44.6 dBm at slow_cold.
      - ``diff_output_network`` (``rej_3f0_db``, ``transfer_3f0_ohm``); ``diff_trimmed`` at
        slow_cold (row ``diff_h3``)
    * - 37
@@ -373,19 +375,25 @@ with the core, gate bias and detector extracted and the differential networks on
      - medium
      - Fixed as a choice, open as a figure: the drain trap was built and measured, and cost five
        points of drain efficiency in the chain at tt for 0.8 of a point of network loss (it
-       shorts the drains' 2nd harmonic), so it was dropped. Each trap's loss and the network's
-       efficiency are read on the AC bench (79.6 % at tt, against the plan's 82 %, listed as a
-       budget in ``signoff/pending``); the efficiency row misses at slow_hot as the case
-       foresaw.
+       shorts the drains' 2nd harmonic), so it was dropped. Each set of traps is judged on the AC
+       bench with the MIMs at their corners; the built one is 76.2 % efficient at tt, against the
+       plan's 82 % (a budget in ``signoff/pending``), and the efficiency row misses at slow_hot as
+       the case foresaw, recorded as out of reach.
      - ``diff_output_network`` (stretch row ``diff_network_efficiency``); ``diff_trimmed`` at
        slow_hot
    * - 38
      - Differential device rows at 0.8 V hide the worst case, and the lattice inverts the load.
      - medium
-     - Partly fixed: every device row of both halves is also read at 0.9 V and fast_cold (the
-       switch's drain to gate 1.88 V there into 50 ohm). The load-mismatch bench of the pair is
-       not built yet and is listed in ``signoff/pending`` (``diff_load_mismatch``).
-     - ``diff_trimmed`` at fast_cold (the ``_high_supply`` device rows)
+     - Fixed: every device row of both halves is also read at 0.9 V and fast_cold (the switch's
+       drain to gate 1.85 V there into 50 ohm), and ``diff_load_mismatch`` drives the pair at
+       fast_cold and 0.9 V into a VSWR of 3:1 at eight phases at its best code (7) and code 0.
+       The largest device voltages are 2.09 V from drain to gate of a switch, 2.23 V on an off bank
+       switch and 1.41 V on a cascode, all inside their ratings. The worst phases
+       are the capacitive ones at code 0, not the 150 ohm phase. An AC check of the second cut's
+       network alone, driven with antiphase drain voltages, gave the halves about 47 + j30 and
+       52 + j37 ohm at that phase rather than 21 ohm; 21 ohm holds only for half a with equal
+       antiphase currents.
+     - ``diff_load_mismatch`` (rows ``diff_mismatch_*``); ``diff_trimmed`` at fast_cold
    * - 39
      - A readings file whose repeat of code 0 is 20 % below its first supply current and 31 mV
        below its first detector reading was accepted with its best code.
@@ -397,3 +405,13 @@ with the core, gate bias and detector extracted and the differential networks on
        them, ``test_a_repeat_just_inside_the_tolerance_is_accepted``,
        ``test_a_search_without_its_repeat_is_refused``) and ``tests/test_diff.py``
        (``test_the_pair_refuses_a_die_that_moved``)
+   * - 40
+     - The turn-on voltage records stopped at a sine on the switch gate, while the design notes
+       named a gate network that adds the third harmonic as the way to ZVS.
+     - medium
+     - Done: a fifth record drives the extracted core's switch gate from an ideal source with a
+       sine, a flattened top, and both at a larger swing and lower mean, over the 16 codes at tt.
+       No waveform brings the peak within 0.1 V of ZVS (the peaks stay at 1.07 to 1.33 V), so the
+       design notes no longer offer that network as the remedy, and the record is named in the
+       ``signoff/pending`` entries of ``zvs``, ``zvs_mismatch`` and ``trim_yield``.
+     - ``doc/attempts/zvs_5_gate_waveform.rst`` (``make zvs-gate``)

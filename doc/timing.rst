@@ -199,6 +199,29 @@ are those of the README's differential table):
        SIGNOFF OPEN for both macro configurations
      - 22 min 14 s (``make check`` 1318 s of it)
 
+After the filter was chosen for the MIM corners and the load-mismatch bench added:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - What it simulates
+     - Wall time
+   * - ``signoff sim signoff/deltae_diff.toml diff_load_mismatch --corner fast_cold``, alone
+     - eight 100 ns transients, one a load phase, code 0 then the best code
+     - 313 s
+   * - ``signoff run signoff/deltae_diff.toml``, whole, in the working tree, with the crossings
+       and the datasheet curves not yet running
+     - the rows at five corners, the load-mismatch bench and the planted fault
+     - about 9 min (spec check 409 s, faults 34 s)
+   * - ``make zvs-gate`` (``deltae/zvs_gate.py``), the fifth turn-on voltage record
+     - eight ngspice runs, three at a time: four gate waveforms and the chain over 16 codes, two
+       replayed gates and three restarts
+     - about 3 min
+   * - ``python3 -m deltae.plots_diff --corners tt``
+     - ``diff_trimmed`` at tt and one waveform run on its die
+     - 5 min 59 s
+
 A differential transient costs about twice a single-ended one, as the plan estimated. Side by
 side, the single-ended spec check took 1107 s against 581 s alone on f0a0b10, and the whole CI
 run 22 min 14 s against 12 min 52 s: within the 30 minutes, over the 20 aimed at. The

@@ -146,3 +146,34 @@ def test_design_digest_sees_an_edited_cell(tmp_path):
     assert crossings.design_digest(tmp_path) == before
     (tmp_path / "cells" / "switch.spice").write_text(".subckt switch d g s b\n.ends\n")
     assert crossings.design_digest(tmp_path) != before
+
+
+def test_a_section_is_appended_and_then_replaced():
+    first = "Corner crossings\n================\n\nSingle-ended table.\n"
+    body = "Differential mode\n-----------------\n\nFirst run.\n"
+    once = crossings.with_section(first, "Differential mode", body)
+    assert once == first + "\n" + body
+    again = crossings.with_section(once, "Differential mode",
+                                   "Differential mode\n-----------------\n\nSecond run.\n")
+    assert again == first + "\nDifferential mode\n-----------------\n\nSecond run.\n"
+
+
+def test_a_section_before_another_keeps_the_one_after():
+    text = ("Corner crossings\n================\n\nTable.\n\nOld\n---\n\nold text\n\n"
+            "Later\n-----\n\nkept\n")
+    result = crossings.with_section(text, "Old", "Old\n---\n\nnew text\n")
+    assert result == ("Corner crossings\n================\n\nTable.\n\nOld\n---\n\nnew text\n"
+                      "\nLater\n-----\n\nkept\n")
+
+
+def test_a_run_with_no_value_is_a_listed_miss(tmp_path):
+    spec = tmp_path / "run" / "spec"
+    spec.mkdir(parents=True)
+    (spec / "values.csv").write_text("row,where,value,unit,netlist\n")
+    (spec / "table.md").write_text("\n".join(TABLE_HEADER) + "\n| fundamental output power | at least 0 |  | dBm |"
+                                   "  |  |  | not measured |\n")
+    readings = crossings.read_run(tmp_path / "run", COLD.name, {"fundamental output power": "function"})
+    assert [(reading.row, reading.status) for reading in readings] == [("function", "not measured")]
+    assert crossings.cell(readings[0]) == "not measured"
+    with pytest.raises(CrossingError, match="no known name"):
+        crossings.read_run(tmp_path / "run", COLD.name, {})

@@ -128,7 +128,7 @@ def deck_text(name):
 
 def best_code(text):
     match = re.search(r"^\.param\s+code_best\s*=\s*(\d+)\s*$", text, re.MULTILINE)
-    assert match, "load_mismatch.sp sets no code_best"
+    assert match, "the load-mismatch deck sets no code_best"
     return int(match.group(1))
 
 
@@ -194,7 +194,7 @@ def check_mismatch(text):
 
 # The decks
 
-@pytest.mark.parametrize("name", ["chain.sp", "load_mismatch.sp", "stability.sp"])
+@pytest.mark.parametrize("name", ["chain.sp", "load_mismatch.sp", "stability.sp", "diff_load_mismatch.sp"])
 def test_tran_uses_the_search_step(name):
     check_step(read_deck(deck_text(name)))
 
@@ -208,8 +208,9 @@ def test_chain_codes_switch_at_the_previous_window_end():
     check_switches(read_deck(deck_text("chain.sp")), chain_switches(steps))
 
 
-def test_mismatch_steps_code0_then_the_best_code():
-    check_mismatch(deck_text("load_mismatch.sp"))
+@pytest.mark.parametrize("name", ["load_mismatch.sp", "diff_load_mismatch.sp"])
+def test_mismatch_steps_code0_then_the_best_code(name):
+    check_mismatch(deck_text(name))
 
 
 # A wrong number fails

@@ -220,18 +220,19 @@ out of reach.
 `deltae_diff` (`cells/deltae_diff.spice`) is a second top cell with its own harmonic filter, so
 that a radio needs no external filter for the restricted bands at 4.88 and 7.32 GHz. Two copies
 of the single-ended half (`cells/half.spice`: drive network, the drawn core and gate bias, and a
-2.7 nH feed) run in antiphase between an input balun and an output lattice balun (185 ohm
-differential to 50 ohm), followed by 2f0 and 3f0 shunt traps and two series tanks. One trim code
-drives both banks, and the detector sits on `rf_out` after the filter with a detector table of
-its own (`deltae/detector_law_diff.csv`). It is judged by `signoff/deltae_diff.toml` at the five
-corners of the single-ended lock; its rows are the project's own, from the plan's differential
-table. Every coil and MIM of the balun, the lattice and the filter is on the schematic.
+2.75 nH feed) run in antiphase between an input balun and an output lattice balun (175 ohm
+differential to 50 ohm), followed by two 2nd-harmonic traps stagger-tuned at 1.91 and 2.01 x f0,
+a 3rd-harmonic trap and a series 3rd-harmonic tank. One trim code drives both banks, and the
+detector sits on `rf_out` after the filter with a detector table of its own
+(`deltae/detector_law_diff.csv`). It is judged by `signoff/deltae_diff.toml` at the five corners
+of the single-ended lock; its rows are the project's own, from the plan's differential table.
+Every coil and MIM of the baluns and the filter is on the schematic.
 
 ```
                  +- half a: drive network, core, gate_bias, Lf -+- drain_a -+
-rf_in - input ---+                                              |  lattice  +- 2f0, 3f0 traps -+- 3f0, 2f0 tanks -+- rf_out
-        balun    +- half b: drive network, core, gate_bias, Lf -+- drain_b -+  (DC blocks)                        |
-                                                                                                                 detector
+rf_in - input ---+                                              |  lattice  +- traps, tank -+- rf_out
+        balun    +- half b: drive network, core, gate_bias, Lf -+- drain_b -+               |
+                                                                                          detector
 ```
 
 | Port | Direction | Level |
@@ -245,37 +246,35 @@ rf_in - input ---+                                              |  lattice  +- 2
 | `vss` | ground | |
 
 After the production trim at 0.8 V (`diff_trimmed`, one stepped search a corner at 0.8 V, 1.2 V
-and 27 C, then the rows' points on the same die), from one whole run of `.ci/run` on a clean clone
-of b85734a with an empty HOME, which took 22 min 14 s with both macro configurations side by side
-(`signoff/deltae_diff.toml` SIGNOFF OPEN with the rows below listed in `signoff/pending`, its
-spec check 768 s and its fault 72 s; the three blocks SIGNOFF PASS; `signoff/deltae.toml`
-SIGNOFF OPEN with its six rows recorded out of reach). In that run the single-ended rows `pout`,
-`supply_power`, `zvs`, `trim_code`, `mismatch_stack`, `stack_headroom` and `bank_q` read the same
-as in the run named under Results; the other single-ended figures were not compared.
+and 27 C, then the rows' points on the same die), from CIRUN_SENTENCE
 
 | Row | Limit | tt | Worst, where |
 |---|---|---|---|
-| output power | 3 dBm min | 7.37 dBm | 5.83 dBm, slow_hot |
-| drain efficiency, over both halves' vdd power | 30 % min | 31.3 % | 25.6 % at slow_hot, missed (also 27.3 % fast_hot, 29.5 % slow_cold) |
-| 2nd harmonic | -41.2 dBm max | -44.9 dBm | -31.6 dBm at fast_cold, missed at the four other corners |
-| 3rd harmonic | -41.2 dBm max | -51.8 dBm | -32.9 dBm at slow_cold, missed (also -35.3 dBm slow_hot) |
-| 2nd and 3rd harmonic at 0.9 V | -41.2 dBm max | -44.6, -51.0 dBm | -31.3 dBm (2nd) at fast_cold, missed; 3rd -43.2 dBm met |
-| 2nd harmonic, five mismatch samples at code 7 | -41.2 dBm max | -45.3 to -44.4 dBm | (tt only) |
-| drain balance | 1 dB, 10 degrees | 0.05 dB, 1.5 degrees | 0.59 dB, 6.1 degrees, slow_hot |
-| supply power, both supplies | 28 mW max | 27.4 mW | (tt only) |
-| procedure's code against the best code | 1 code | 0 (code 7) | 1, slow_hot and slow_cold |
-| best code within 4 to 11 | | 7 | 7 to 8 at every corner |
-| switch drain to gate | 3.3 V | 1.77 V | 1.92 V slow_cold; 1.88 V at 0.9 V fast_cold |
-| cascode drain to source | 1.65 V | 1.26 V | 1.37 V at 0.9 V fast_cold |
+| output power | 3 dBm min | 7.33 dBm | 5.76 dBm, slow_hot |
+| drain efficiency, over both halves' vdd power | 30 % min | 30.19 % | 25.47 % at slow_hot, missed and recorded out of reach (also 26.85 % fast_hot, 29.50 % slow_cold) |
+| 2nd harmonic | -41.2 dBm max | -48.2 dBm | -42.1 dBm, slow_cold |
+| 3rd harmonic | -41.2 dBm max | -53.5 dBm | -44.6 dBm, slow_cold |
+| 2nd and 3rd harmonic at 0.9 V | -41.2 dBm max | -48.1, -52.7 dBm | -44.0, -44.8 dBm, fast_cold |
+| 2nd harmonic, five mismatch samples at code 5 | -41.2 dBm max | -48.6 to -47.7 dBm | (tt only) |
+| drain balance | 1 dB, 10 degrees | 0.19 dB, 1.3 degrees | 0.66 dB, 6.9 degrees, slow_hot |
+| supply power, both supplies | 28 mW max | 27.92 mW | (tt only) |
+| procedure's code against the best code | 1 code | 0 (code 5) | 0 at every corner |
+| best code within 4 to 11 | | 5 | 7 at the other corners |
+| switch drain to gate | 3.3 V | 1.75 V | 1.91 V slow_cold; 1.85 V at 0.9 V fast_cold |
+| cascode drain to source | 1.65 V | 1.25 V | 1.35 V at 0.9 V fast_cold |
+| into a VSWR of 3:1, fast_cold, 0.9 V, codes 7 and 0 | 3.3 V, 1.65 V | | switch drain to gate 2.09 V, off bank switch 2.23 V, cascode 1.41 V |
 | undriven kick, late over early ringing | 0.05 | 0.0004 | 0.0016, fast_hot |
 
-The differential mode therefore meets its rows at tt, and every device of both halves stays
-inside its rating at every corner, but the efficiency and harmonic rows are missed at other
-corners: the filter's notches are tuned at the MIMs' typical value, the filter takes six points
-of efficiency from the drains (79.6 % against 85.6 % for the lattice alone), and centring the
-best code with the shorter feed cost about a point of drain efficiency. These rows stand in
-`signoff/pending` with their figures. The design notes ("Differential mode") give the choices of
-the filter, the lattice ratio and the feed, with the failures met on the way.
+Both harmonics therefore meet the restricted-band figure at every corner with no external
+filter, and every device of both halves stays inside its rating. The price is efficiency: the
+filter that holds its notches over the MIM spread takes nine points from the drains (76.2 %
+against 85.3 % for the lattice alone), the supply row at tt is met by 0.08 mW, and the drain
+efficiency row is missed at slow_hot, fast_hot and slow_cold. Three recorded attempts show it out
+of reach with these halves and Q = 10 coils: the lattice with no filter gives at most 29.5 % at
+slow_hot, more drive costs the supply row at tt, and a lighter filter lets the harmonics through
+(`doc/attempts/diff_efficiency_*.rst`). The datasheet's "Differential mode" section has every
+corner, the load-mismatch table and the curves, and the design notes ("Differential mode") give
+the choices of the filter, the lattice ratio and the feed, with the failures met on the way.
 
 ### Open rows
 
@@ -316,12 +315,11 @@ extract them with Magic and folds the core's fingers into `build/extracted/core_
 `doc/detector_layout.png`. `make release` runs `signoff run --release` on the five
 configurations, outside CI, and keeps each verdict in `build/release_*.log`. `make table`
 writes the 16-code table at tt, with the model's efficiency and turn-on voltage beside the
-chain's, to `doc/code_table.rst`, `make plots` makes the datasheet's curves (`doc/plot_*.png`,
-which needs matplotlib) from fresh runs, `make detector-law` regenerates the detector table `deltae/detector_law.csv` (the law over
+chain's, to `doc/code_table.rst`, `make plots` makes the datasheet's curves (`doc/plot_*.png`, the differential mode's `doc/plot_diff_*.png` among them, which needs matplotlib) from fresh runs, `make detector-law` regenerates the detector table `deltae/detector_law.csv` (the law over
 supply at code 8 and a factor for each code) from the chain at tt, `make detector-law-diff` the
 differential mode's `deltae/detector_law_diff.csv` from `diff_chain` at tt, `make diff-chain` runs
 `diff_chain` at tt, and `make crossings` runs every
-deck bench at the crossings of the ranges and writes `doc/crossings.rst`. `make compare` runs the
+deck bench of `deltae` and the differential `diff_chain` at the crossings of the ranges and writes `doc/crossings.rst` (the differential mode in a section of its own, from `crossings/deltae_diff.toml`). `make zvs-gate` runs the fifth turn-on voltage record (`doc/attempts/zvs_5_gate_waveform.rst`). `make compare` runs the
 stepped search against restarted searches at a 2 ps step at the five corners and prints the
 comparison table, and `make settling` fits the time constants of both gate biases at every
 corner and gives the turn-on time at tt and slow_hot. Both are outside CI, and their tables are
@@ -343,10 +341,10 @@ records of the attempts behind each row that is out of reach in `doc/attempts/`.
 |---|---|
 | `cells/` | one SPICE subcircuit a block: `switch`, `driver`, `trim_bank`, `gate_bias`, `detector`, `core` (the drawn part, made of the first three), `coil`, `half` (drive network, core, gate bias and feed, shared by both modes), `deltae`, and for the differential mode `input_balun`, `output_network` and `deltae_diff` |
 | `layout/` | `core.py`, `gate_bias.py` and `detector.py`, which draw the blocks with the kit's PCells, the drawing primitives they share (`drawing.py`), and `picture.py` |
-| `benches/` | ngspice decks: `chain`, `load_mismatch`, `stability`, `switch`, `load_network`, `core_bank`, the block checks of `gate_bias` and `detector` in the macro (`*_check.sp`) and alone (`*_block.sp`), the model's block runs (`model_tb.sp`), and the differential mode's `diff_chain`, `diff_output_network`, `diff_input_balun`, `diff_h2_mismatch` and `diff_stability` |
-| `deltae/` | trim procedure (`trim.py`), the differential mode's production trim and row points (`diff.py`), the ngspice runner and the stepped decks they share (`spice.py`), output-stage model (`model.py`), finger folding of the extracted core, detector-law generator, 16-code table generator, crossings runner, datasheet curves (`plots.py`), the comparison with restarted searches (`compare.py`), the gate biases' time constants and the turn-on time (`settling.py`) |
+| `benches/` | ngspice decks: `chain`, `load_mismatch`, `stability`, `switch`, `load_network`, `core_bank`, the block checks of `gate_bias` and `detector` in the macro (`*_check.sp`) and alone (`*_block.sp`), the model's block runs (`model_tb.sp`), the differential mode's `diff_chain`, `diff_output_network`, `diff_input_balun`, `diff_h2_mismatch`, `diff_stability` and `diff_load_mismatch`, and the fifth turn-on voltage record's `zvs_gate_waveform` |
+| `deltae/` | trim procedure (`trim.py`), the differential mode's production trim and row points (`diff.py`), the ngspice runner and the stepped decks they share (`spice.py`), output-stage model (`model.py`), finger folding of the extracted core, detector-law generator, 16-code table generator, crossings runner, datasheet curves (`plots.py`), the comparison with restarted searches (`compare.py`), the gate biases' time constants and the turn-on time (`settling.py`), the differential mode's curves (`plots_diff.py`), the fifth turn-on voltage record's runner (`zvs_gate.py`) |
 | `signoff/` | configurations (`deltae.toml` for the macro, `deltae_diff.toml` for the differential mode, `core.toml`, `gate_bias.toml` and `detector.toml` for the drawn blocks), the locked limits, the pending list |
-| `crossings/` | the configuration of the crossings, which includes `signoff/deltae.toml` |
+| `crossings/` | the configurations of the crossings, which include `signoff/deltae.toml` and `signoff/deltae_diff.toml` |
 | `doc/` | datasheet, design notes, design review, the 16-code table, the crossings, run times, curves, and the attempt records in `doc/attempts/` |
 | `tests/` | pytest for the procedure, the model, the folding, the decks' slots, the comparison and the settling fits, with cases in `tests/cases/`, and the planted faults in `tests/faults/` |
 
@@ -359,4 +357,4 @@ figures in the last column are the faulty copies' in the CI run named under Resu
 | `replica_length.patch` | `gate_bias.toml` | the switch bias replica drawn and netlisted at twice the switch's length, so LVS passes | row `block_overdrive` (668 mV at fast_hot) |
 | `detector_dummy_on_ap.patch` | `detector.toml` | the dummy beside the rectifier diode strapped to the tap node instead of the substrate tie; LVS drops it as a shorted dummy | row `detector_reading` (17.8 mV at slow_hot) |
 | `feed_coil_stale.patch` | `deltae.toml` | the DC-feed coil at 7.5 nH, its value before the bank was centred, so the best code falls back to 2 or 3 | row `code_best_inside` |
-| `h2_trap_coil_at_3f0.patch` | `deltae_diff.toml` | the output filter's 2nd-harmonic trap coil at the 3rd-harmonic trap's 2.666 nH | row `diff_h2_mismatch` (-32.6 dBm at tt, in the b85734a run) |
+| `h2_trap_coil_at_3f0.patch` | `deltae_diff.toml` | the output's 2nd-harmonic trap coil at the 3rd-harmonic trap's 5.353 nH | row `diff_h2_mismatch` |
