@@ -1045,4 +1045,4 @@ die, in the working tree of the commit of the CI run, and its metadata names the
 
 .. figure:: plot_diff_code.png
 
-   Drain efficiency against the code in each corner's production search, the picked code circled.
+   Drain efficiency against the code in each corner's production search, the picked code circled. The search runs at 0.8 V, 1.2 V and 27 C on the corner's process and passives, so slow_hot and slow_cold draw one line, and so do fast_cold and fast_hot.

@@ -11,9 +11,10 @@ netlists, the chain's waveforms at tt, slow_cold and fast_cold, the 16-code tabl
 list and a clean-clone CI run), and the plan's new parts were read again. Cases 23 to 27 are the
 review's findings on the built macro and 28 to 32 the reading of the new parts. A fourth round read the drawn macro's CI run
 and the plan for the stepped search and the differential mode. Case 33 is its own finding and 34
-to 38 the reading of the plan. Every case is covered below. Cases 28, 29 and 36 to 38 (the
-differential mode) are met at tt and still open at other corners or in part, and their open rows
-are listed in ``signoff/pending``.
+to 38 the reading of the plan. A fifth round read the landing that settled the
+bias and stepped the search, and found cases 39 and 40. Every case is covered below. Case 28,
+the differential efficiency at slow_hot, is recorded as out of reach, and its open row is listed
+in ``signoff/pending``.
 
 The table keeps each fault, what was done about it and the run or test that now covers it. Runs
 named here are benches of ``signoff/deltae.toml`` unless a file is given. Figures of cases 1 to

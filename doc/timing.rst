@@ -324,3 +324,31 @@ rows stay in ``signoff/pending`` with their records in ``doc/attempts/``. ``zvs`
 ``zvs_mismatch`` and ``trim_yield`` are the locked rows that the lock itself records as out of
 reach. ``mismatch_stack``, ``stack_headroom`` and ``bank_q`` are rows of our own with three
 recorded attempts each. The release names nothing else.
+
+Release on 59dea4e
+------------------
+
+``make release`` in the working tree of 59dea4e (redraw and extraction, then ``signoff run
+--release`` on the five configurations one after another) took 21 min 4 s. Its verdicts and every
+item that each named:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Verdict
+     - Items named
+   * - ``signoff/core.toml``, ``gate_bias.toml``, ``detector.toml``
+     - SIGNOFF PASS
+     - none
+   * - ``signoff/deltae.toml`` (spec check 655 s, faults 163 s)
+     - SIGNOFF OPEN
+     - ``zvs``, ``zvs_mismatch``, ``trim_yield``, ``mismatch_stack``, ``stack_headroom`` and
+       ``bank_q``, each recorded as out of reach with its attempts in ``doc/attempts/``
+   * - ``signoff/deltae_diff.toml`` (spec check 364 s, faults 32 s)
+     - SIGNOFF OPEN
+     - ``diff_drain_efficiency`` (25.47 % at slow_hot, 26.85 % at fast_hot, 29.50 % at
+       slow_cold), recorded as out of reach with ``doc/attempts/diff_efficiency_1`` to ``3``
+
+Every item is explained in ``signoff/pending`` and closed as far as this design goes: the seven
+rows are out of reach with three or more recorded attempts each, and no other item was named.

@@ -280,9 +280,9 @@ the choices of the filter, the lattice ratio and the feed, with the failures met
 
 Open rows are listed with their reasons in `signoff/pending`, with the plan's schematic budgets
 that are not met (4.0 dBm at slow_hot, 12.5 mW at tt, 3 to 4.5 mW of drive), the differential
-mode's rows missed at corners other than tt and its two budgets (79.6 % from the drains against
-82 %, 5.7 dB of input balun loss against 0.7 dB), and the part not built yet (the differential
-load-mismatch bench). The turn-on voltage rows are the
+mode's efficiency row at slow_hot, fast_hot and slow_cold (recorded as out of reach), its two
+budgets (76.2 % from the drains against 82 %, 5.7 dB of input balun loss against 0.7 dB) and its
+one miss at the crossings (ff_wcs_hot, where half a's switch gate never falls below threshold). The turn-on voltage rows are the
 ones the design cannot reach as drawn up: the efficiency peak of this sine-driven switch sits at
 1.1 to 1.8 V of turn-on voltage (see the design notes and `doc/code_table.rst`). These rows,
 `stack_headroom`, `bank_q` and `mismatch_stack` each carry three or more records of attempts in
@@ -293,11 +293,11 @@ the crossings of the ranges, run once outside CI with `make crossings`; `functio
 row, reads 2.50 and 2.85 dBm at two crossings with a 0.7 V supply, where `function` is met.
 `bank_q` is met at one crossing (33.2 at ff_wcs_cold).
 
-`make release` was last run on 9dbaa29, before the bias was settled and the search stepped, and
-was not run again for this change. It gave SIGNOFF PASS for the three drawn blocks and SIGNOFF
-OPEN for `signoff/deltae.toml`, whose six open rows (`zvs`, `zvs_mismatch`, `trim_yield`,
-`mismatch_stack`, `stack_headroom`, `bank_q`) are all recorded as out of reach; the CI run above
-gives the same six open rows and no other. The verdicts and every item named are in
+`make release` was run in the working tree of 59dea4e, on all five configurations. It gave SIGNOFF
+PASS for the three drawn blocks, SIGNOFF OPEN for `signoff/deltae.toml`, whose six open rows
+(`zvs`, `zvs_mismatch`, `trim_yield`, `mismatch_stack`, `stack_headroom`, `bank_q`) are all
+recorded as out of reach, and SIGNOFF OPEN for `signoff/deltae_diff.toml`, whose one open row
+(`diff_drain_efficiency`) is recorded as out of reach. The verdicts and every item named are in
 `doc/timing.rst`.
 
 ## Using it
