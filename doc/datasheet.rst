@@ -1032,7 +1032,7 @@ Curves
 
 Each plot is made by ``make plots`` (``deltae/plots_diff.py``) from fresh runs of
 ``signoff sim signoff/deltae_diff.toml diff_trimmed`` and one ngspice waveform run on the same
-die, in the working tree of the commit of the CI run, and its metadata names the runs.
+die, in the working tree of a3e6cb4, whose cells and benches are those of the CI run, and its metadata names the runs.
 
 .. figure:: plot_diff_waveforms.png
 

@@ -198,6 +198,11 @@ are those of the README's differential table):
        deltae_diff's spec check 768 s and faults 72 s): SIGNOFF PASS for the three blocks,
        SIGNOFF OPEN for both macro configurations
      - 22 min 14 s (``make check`` 1318 s of it)
+   * - ``.ci/run`` on a clean clone of ec80381, with an empty HOME, the filter held over the MIM
+       corners and the load-mismatch bench of the pair (deltae's spec check 1099 s and faults
+       146 s, deltae_diff's spec check 794 s and faults 67 s): SIGNOFF PASS for the three blocks,
+       SIGNOFF OPEN for both macro configurations on rows recorded out of reach only
+     - 22 min 23 s (``make check`` 1326 s of it)
 
 After the filter was chosen for the MIM corners and the load-mismatch bench added:
 

@@ -246,7 +246,14 @@ rf_in - input ---+                                              |  lattice  +- t
 | `vss` | ground | |
 
 After the production trim at 0.8 V (`diff_trimmed`, one stepped search a corner at 0.8 V, 1.2 V
-and 27 C, then the rows' points on the same die), from CIRUN_SENTENCE
+and 27 C, then the rows' points on the same die), from one whole run of `.ci/run` on a clean clone
+of ec80381 with an empty HOME, which took 22 min 23 s with both macro configurations side by side
+(`signoff/deltae_diff.toml` SIGNOFF OPEN with its one open row recorded out of reach, its spec
+check 794 s and its fault 67 s; the three blocks SIGNOFF PASS; `signoff/deltae.toml` SIGNOFF OPEN
+with its six rows recorded out of reach). Every one of the 187 single-ended values of that run
+equals the run on b85734a; that run was compared with the run named under Results in the rows
+`pout`, `supply_power`, `zvs`, `trim_code`, `mismatch_stack`, `stack_headroom` and `bank_q`
+only, which read the same.
 
 | Row | Limit | tt | Worst, where |
 |---|---|---|---|
@@ -357,4 +364,5 @@ figures in the last column are the faulty copies' in the CI run named under Resu
 | `replica_length.patch` | `gate_bias.toml` | the switch bias replica drawn and netlisted at twice the switch's length, so LVS passes | row `block_overdrive` (668 mV at fast_hot) |
 | `detector_dummy_on_ap.patch` | `detector.toml` | the dummy beside the rectifier diode strapped to the tap node instead of the substrate tie; LVS drops it as a shorted dummy | row `detector_reading` (17.8 mV at slow_hot) |
 | `feed_coil_stale.patch` | `deltae.toml` | the DC-feed coil at 7.5 nH, its value before the bank was centred, so the best code falls back to 2 or 3 | row `code_best_inside` |
-| `h2_trap_coil_at_3f0.patch` | `deltae_diff.toml` | the output's 2nd-harmonic trap coil at the 3rd-harmonic trap's 5.353 nH | row `diff_h2_mismatch` |
+| `h2_trap_coil_at_3f0.patch` | `deltae_diff.toml` | the output's 2nd-harmonic trap coil at the 3rd-harmonic trap's 5.353 nH | row `diff_h2_mismatch` (-29.8 dBm at tt, in the ec80381 run) |
+
