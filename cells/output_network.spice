@@ -13,7 +13,7 @@
 * rejection comes from two traps stagger-tuned at 1.91 and 2.01 x f0, one on
 * each side of a series 3f0 tank, and the 3f0 trap is tuned high where the
 * slow corners' larger MIMs pull it down. The set gives the most efficiency
-* from the drains (76.2 %, against 85.6 % for the lattice alone) with at
+* from the drains (76.2 %, against 85.3 % for the lattice alone) with at
 * least 38 dB at 2f0 with the MIMs 10 % low (the fast corners, where the 2nd
 * harmonic is largest) and 37 dB at 3f0 with them 10 % high (the slow corners,
 * where the 3rd is). Design notes, "Differential mode".

@@ -1132,10 +1132,10 @@ Failures met
        too.
    * - 30.4 mW from both supplies at tt on the 128 ohm lattice, against 28 mW.
      - The output power was 7.6 dBm against a 3 dBm row, with the drivers taking about 10 mW.
-     - A 185 ohm lattice: 27.4 mW after trim.
+     - A 185 ohm lattice in the second cut: 27.4 mW after trim.
    * - The pair's efficiency peaked at code 4 or below with a 3 nH feed on the new lattice.
      - The parallel-tuned class E wants less shunt capacitance for a longer feed.
-     - 2.7 nH: the peak and the procedure's code are at 7.
+     - 2.7 nH in the second cut: the peak and the procedure's code at 7.
    * - The second cut's filter let the 2nd harmonic reach -31.6 dBm at fast_cold and the 3rd
        -32.9 dBm at slow_cold (CI run on b85734a).
      - Its notches were tuned at the MIMs' typical value and move by 5 % with their spread.

@@ -323,7 +323,7 @@ with the core, gate bias and detector extracted and the differential networks on
      - Fixed: one production search a corner in the command bench ``diff_trimmed``, which then
        runs its rows' points (0.8 V, and 0.9 V for the harmonic and device rows); the
        five-sample row is a deck (``diff_h2_mismatch``) at the code that tt's production search
-       picks (7); ``make check`` runs ``signoff/deltae.toml`` and ``signoff/deltae_diff.toml``
+       picks (5); ``make check`` runs ``signoff/deltae.toml`` and ``signoff/deltae_diff.toml``
        side by side.
      - the CI log and the run times in ``doc/timing.rst``
    * - 33
