@@ -203,6 +203,11 @@ are those of the README's differential table):
        146 s, deltae_diff's spec check 794 s and faults 67 s): SIGNOFF PASS for the three blocks,
        SIGNOFF OPEN for both macro configurations on rows recorded out of reach only
      - 22 min 23 s (``make check`` 1326 s of it)
+   * - ``.ci/run`` on a clean clone of a0a1759 (a comment of the output network and documents
+       changed since ec80381), with an empty HOME (deltae's spec check 1086 s and faults 166 s,
+       deltae_diff's spec check 763 s and faults 74 s): the same verdicts, and every value of
+       both ``values.csv`` equal to the run on ec80381
+     - 22 min 14 s (``make check`` 1320 s of it)
 
 After the filter was chosen for the MIM corners and the load-mismatch bench added:
 
