@@ -17,6 +17,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from deltae import spice, trim
+from deltae.spice import logged_value, run_file
 
 PlotError = spice.SpiceError
 
@@ -84,23 +85,6 @@ def signoff_sim(bench, corner):
     if result.returncode not in (0, 1) or not clean:
         raise PlotError(f"'{shown}' failed with exit {result.returncode} (see {relative(stdout)})")
     return out / "spec" / bench / corner, shown
-
-
-def run_file(folder, name):
-    path = folder / name
-    if not path.is_file():
-        raise PlotError(f"{relative(path)} does not exist")
-    return path.read_text(errors="replace")
-
-
-def logged_value(text, name, source):
-    values = re.findall(rf"^{name} = (\S+)\s*$", text, re.MULTILINE)
-    if len(values) != 1:
-        raise PlotError(f"{source}: expected one '{name} = ' line, found {len(values)}")
-    try:
-        return float(values[0])
-    except ValueError:
-        raise PlotError(f"{source}: {name} reads '{values[0]}', not a number") from None
 
 
 def trim_search(corner, supplies):

@@ -14,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from deltae import diff, spice, trim
+from deltae.spice import logged_value, run_file, shown
 
 PlotError = spice.SpiceError
 
@@ -40,13 +41,6 @@ PARALLEL_RUNS = 2
 
 FIGURE_SIZE = (6.4, 4.2)
 DPI = 100
-
-
-def shown(path):
-    path = Path(path).resolve()
-    if path.is_relative_to(spice.ROOT):
-        return path.relative_to(spice.ROOT).as_posix()
-    return str(path)
 
 
 # Configuration
@@ -86,26 +80,6 @@ def corner_list(text):
 
 
 # Logs of a diff_trimmed run
-
-def run_file(folder, name):
-    path = Path(folder) / name
-    if not path.is_file():
-        raise PlotError(f"{shown(path)} does not exist")
-    return path.read_text(errors="replace")
-
-
-def logged_value(text, name, source):
-    values = re.findall(rf"^{name} = (\S*)\s*$", text, re.MULTILINE)
-    if len(values) != 1:
-        raise PlotError(f"{source}: expected one '{name} = ' line, found {len(values)}")
-    try:
-        value = float(values[0])
-    except ValueError:
-        raise PlotError(f"{source}: {name} reads '{values[0]}', not a number") from None
-    if not math.isfinite(value):
-        raise PlotError(f"{source}: {name} reads '{values[0]}'")
-    return value
-
 
 def chosen_code(text, source):
     code = logged_value(text, "code_chosen", source)

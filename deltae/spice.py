@@ -75,6 +75,35 @@ def number(value):
 
 # Readings
 
+# Logs of finished runs
+
+def shown(path):
+    """The path from the project's root where it lies inside it, else as given."""
+    path = Path(path).resolve()
+    return path.relative_to(ROOT).as_posix() if path.is_relative_to(ROOT) else str(path)
+
+
+def run_file(folder, name):
+    path = Path(folder) / name
+    if not path.is_file():
+        raise SpiceError(f"{shown(path)} does not exist")
+    return path.read_text(errors="replace")
+
+
+def logged_value(text, name, source):
+    """The one 'name = value' line of a log, as a finite number."""
+    values = re.findall(rf"^{name} = (\S*)\s*$", text, re.MULTILINE)
+    if len(values) != 1:
+        raise SpiceError(f"{source}: expected one '{name} = ' line, found {len(values)}")
+    try:
+        value = float(values[0])
+    except ValueError:
+        raise SpiceError(f"{source}: {name} reads '{values[0]}', not a number") from None
+    if not math.isfinite(value):
+        raise SpiceError(f"{source}: {name} reads '{values[0]}'")
+    return value
+
+
 def parse_line(line, where, names):
     """(code, {name: value}) from 'TAG code=N name=value ...'.
 
