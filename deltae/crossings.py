@@ -438,8 +438,8 @@ def main(argv=None):
         print(f"deltae.crossings: error: {error}", file=sys.stderr)
         return 1
     print(f"wrote {output}")
-    unmeasured = sorted({name for readings in results.values() for reading in readings
-                         if reading.status.startswith("not measured") for name in [reading.row]})
+    unmeasured = sorted({reading.row for readings in results.values() for reading in readings
+                         if reading.status.startswith("not measured")})
     if unmeasured:
         print(f"deltae.crossings: error: not measured at some crossing, listed in {output}: "
               f"{', '.join(unmeasured)}", file=sys.stderr)
