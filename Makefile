@@ -87,7 +87,9 @@ settling: extracted
 clean:
 	rm -rf build
 
-# the drawn blocks and their Magic extraction; the core's fingers are folded back for speed,
+# the drawn blocks and their Magic extraction; the core's fingers are folded back into its
+# multi-finger devices, since the kit's model does not treat Magic's one-finger devices as
+# fingers of one device and they simulate 20 times slower,
 # while the bias replicas stay separate devices with their own mismatch draws
 layout:
 	for block in $(BLOCKS); do $(PYTHON_EXE) layout/$$block.py build/gds/$$block.gds || exit 1; done

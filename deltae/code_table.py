@@ -46,7 +46,10 @@ def reach_paragraph(efficiency, capacitance, best):
         "run of the bank at each code, because the chain does not measure it.",
         f"From the best code, {best}, the bank takes up {femto * high:.1f} fF more drain capacitance than "
         f"extracted (code {best} less code 0) and {femto * low:.1f} fF less (code 15 less code {best}).",
-        f"A die moved by either amount and trimmed to the end code runs as code {best} does here."]
+        "These count bank capacitance. A die's own excess capacitance moves the optimum further than "
+        "the same bank capacitance, because each bank unit carries its switch's loss, so a die reaches "
+        "less far toward more capacitance than the first figure, and the procedure refuses a die whose "
+        "optimum falls at an end code."]
     for side, shift, own in (("more", high, 0), ("less", -low, 15)):
         moved = capacitance[best] + shift
         loss = held_loss(efficiency, capacitance, best, shift)

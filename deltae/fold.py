@@ -15,9 +15,10 @@ def value(text):
 
 
 def fold(lines):
-    # Magic lists each finger as a device, and 630 of them made a chain transient 20 times
-    # slower. Fingers that share gate, bulk, model and length and join the same two nets
-    # become one device with the summed width, areas and perimeters; other lines stay.
+    # Magic lists each finger as a device, which the kit's model does not treat as a finger of
+    # one multi-finger device, and 630 of them made a chain transient 20 times slower.
+    # Fingers that share gate, bulk, model and length and join the same two nets become one
+    # device with the summed width, areas and perimeters; other lines stay.
     out, groups = [], {}
     for line in lines:
         fields = line.split()

@@ -223,6 +223,8 @@ def procedure_code(readings, law, vdd):
                         f"(stuck or saturated detector)")
 
     # A bank bit stuck on or off repeats part of the sweep, and the parabola would straddle the seam.
+    # On the chain's flat peak only bit 2 or 3 gives a second peak that the detector resolves; the
+    # codes that a stuck bit 0 or 1 repeats lie closer together, and such a die is not refused.
     second = second_peak(estimates, estimate_resolutions(readings, law, vdd))
     if second:
         code, valley, standing, resolution = second

@@ -106,16 +106,19 @@ the corner's own supply and temperature.
 Characteristics
 ---------------
 
-Every figure below comes from the sign-off run of ``signoff/deltae.toml`` and
-the three block configurations that ``.ci/run`` made on a clean clone of commit 7dd2e5f (its
-``spec/values.csv`` and the benches' logs). The Run column names the bench of that run.
-"Extracted" means that every transistor is simulated from its layout: the core from Magic's
-capacitance extraction with its fingers folded back into the schematic's devices, and the gate
-bias and the detector from Magic's own netlists. The coils and the top-level passives are on the
-schematic, and signoff marks no row of the run "on the schematic". "Schematic" is a block bench on
-schematic parts, and "model" is ``deltae/model.py`` with its parameters from block runs on the
-extracted blocks. Typical is tt; the worst value is over the five corners, and rows marked tt
-are judged there only. Rows after trim are at 0.8 V unless a supply is given.
+Every figure below comes from the sign-off run of ``signoff/deltae.toml`` and the three block
+configurations that ``.ci/run`` made on a clean clone of commit 7dd2e5f (its ``spec/values.csv``
+and the benches' logs). The Run column names the bench of that run. "Extracted" means that every
+transistor is simulated from its layout: the core from Magic's capacitance extraction with its
+fingers folded back into the schematic's devices, and the gate bias and the detector from Magic's
+own netlists. Every figure, the device ratings among them, holds for the folded netlist. Magic
+lists each finger of a drawn multi-finger device as a one-finger device, which the kit's model does
+not treat as part of that device, so Magic's netlist as it stands is not a model of the drawn core.
+The coils and the top-level passives are on the schematic, and signoff marks no row of the run "on
+the schematic". "Schematic" is a block bench on schematic parts, and "model" is ``deltae/model.py``
+with its parameters from block runs on the extracted blocks. Typical is tt; the worst value is over
+the five corners, and rows marked tt are judged there only. Rows after trim are at 0.8 V unless a
+supply is given.
 
 .. list-table::
    :header-rows: 1
@@ -463,17 +466,17 @@ trim at 0.8 V, 1.2 V and 27 C picks 7 on the tt and slow dies and 8 on the fast 
 (``trimmed``), and the code is held over supply and temperature. ``doc/code_table.rst`` holds the
 16 codes at tt.
 
-The procedure steps the code upward on a die that stays powered and driven, as a production
-tester does, and reads code 0 again at the end of the sweep. It refuses a die whose estimate
-peaks at code 0 or 15, whose optimum therefore lies outside the bank, a detector reading that
-moves by less than 1 mV over the 16 codes, and an estimate with a second peak that stands clear
-of the valley between the two by more than the detector resolves, which is what a stuck bank bit
-gives. It also refuses a search whose repeat of code 0 differs from the first reading by more
-than 1 mV of detector or 0.1 % of the vdd current, since the die then moved during the search.
-The tester must read the detector to 1 mV and the vdd current to 0.1 % of its value. Its
-detector table carries a factor for each code, measured on the chain at tt, which removes the
-detector's tilt with the code; at tt the estimate follows the true efficiency by construction,
-and the other corners test it.
+The procedure steps the code upward on a die that stays powered and driven, as a production tester
+does, and reads code 0 again at the end of the sweep. It refuses a die whose estimate peaks at code
+0 or 15, whose optimum therefore lies outside the bank, a detector reading that moves by less than
+1 mV over the 16 codes, and an estimate with a second peak that stands clear of the valley between
+the two by more than the detector resolves, which is what bit 2 or 3 stuck on or off gives. A stuck
+bit 0 or 1 gives no such peak and is not refused. It also refuses a search whose repeat of code 0
+differs from the first reading by more than 1 mV of detector or 0.1 % of the vdd current, since the
+die then moved during the search. The tester must read the detector to 1 mV and the vdd current to
+0.1 % of its value. Its detector table carries a factor for each code, measured on the chain at tt,
+which removes the detector's tilt with the code; at tt the estimate follows the true efficiency by
+construction, and the other corners test it.
 
 The trim earns little on a die that is as extracted, because the peak is flat: against code 8
 the trimmed code gains -0.29 to 0 points (``trim_gain_pp``). It is there for a die whose drain
@@ -500,6 +503,10 @@ capacitance is not as extracted, and the reach of the bank says how large an err
      - 2.8 points
      - 310 fF
      - 6.5 points
+
+The table counts bank capacitance. A die's own excess capacitance moves the optimum further than
+the same bank capacitance, because each bank unit carries its switch's loss, so a die with 253 fF
+more than extracted has its optimum at code 0 and is refused.
 
 The first drawing of the core moved the drain by 174 fF, which is the size of error the bank is
 for. The kit's MIM spread alone (3.3 % one sigma, on the units that are on) moves the model's
@@ -799,8 +806,9 @@ Characteristics
 ~~~~~~~~~~~~~~~
 
 Every figure below comes from the sign-off run of ``signoff/deltae_diff.toml`` in the clean-clone
-CI run named in the README, with the core, the gate bias and the detector extracted and the
-differential networks on the schematic. The Run column names its bench.
+CI run named in the README, with the core, the gate bias and the detector extracted (the core as
+the folded netlist, as in the single-ended "Characteristics") and the differential networks on
+the schematic. The Run column names its bench.
 
 .. list-table::
    :header-rows: 1

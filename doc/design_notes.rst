@@ -257,14 +257,15 @@ Extraction and the folded netlist
 
 Magic lists every finger as a transistor of its own, 630 in the core. One chain transient at tt
 with the core's devices split that way (the schematic written finger by finger) took 13 min 20 s
-against 39 s with the multi-finger devices, and gave 5.05 dBm against 4.83 dBm, because each
-one-finger device is given the junction areas of an unshared finger. A whole sign-off run would
-not fit in CI. ``deltae/fold.py`` therefore merges the fingers that share gate, bulk, model and
-length and join the same two nets into one device with the summed width, ng equal to the count,
-and the summed junction areas and perimeters that Magic gave. Every capacitor is kept. The
-configurations name the folded netlist with ``extracted``, and signoff checks that it matches the
-schematic and holds Magic's capacitance. The bank's parallel switches of one bit become one
-device, so a mismatch sample draws one threshold a bit rather than one a unit switch.
+against 39 s with the multi-finger devices, and gave 5.05 dBm against 4.83 dBm, because the kit's
+model does not treat one-finger devices as the fingers of one multi-finger device. A whole sign-off
+run would not fit in CI, and the split netlist is not a model of the drawn core. ``deltae/fold.py``
+therefore merges the fingers that share gate, bulk, model and length and join the same two nets
+into one device with the summed width, ng equal to the count, and the summed junction areas and
+perimeters that Magic gave. Every capacitor is kept. The configurations name the folded netlist
+with ``extracted``, and signoff checks that it matches the schematic and holds Magic's capacitance.
+The bank's parallel switches of one bit become one device, so a mismatch sample draws one threshold
+a bit rather than one a unit switch.
 
 What extraction moved
 ~~~~~~~~~~~~~~~~~~~~~

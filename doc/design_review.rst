@@ -12,7 +12,8 @@ list and a clean-clone CI run), and the plan's new parts were read again. Cases 
 review's findings on the built macro and 28 to 32 the reading of the new parts. A fourth round read the drawn macro's CI run
 and the plan for the stepped search and the differential mode. Case 33 is its own finding and 34
 to 38 the reading of the plan. A fifth round read the landing that settled the
-bias and stepped the search, and found cases 39 and 40. Every case is covered below. Case 28,
+bias and stepped the search, and found cases 39 and 40. Case 41 is a fault of the documents.
+Every case is covered below. Case 28,
 the differential efficiency at slow_hot, is recorded as out of reach, and its open row is listed
 in ``signoff/pending``.
 
@@ -416,3 +417,9 @@ with the core, gate bias and detector extracted and the differential networks on
        design notes no longer offer that network as the remedy, and the record is named in the
        ``signoff/pending`` entries of ``zvs``, ``zvs_mismatch`` and ``trim_yield``.
      - ``doc/attempts/zvs_5_gate_waveform.rst`` (``make zvs-gate``)
+   * - 41
+     - The documents overstated the reach toward more capacitance and the stuck-bit refusal,
+       and did not confine the figures to the folded core.
+     - medium
+     - Corrected.
+     - ``trim`` at tt with up to 250 fF more or less drain capacitance

@@ -410,6 +410,8 @@ def test_code_table_reads_the_reach_off_the_table(peak, more, less, loss_more, l
     prose = " ".join(text.split())
     assert f"takes up {more:.1f} fF more drain capacitance than extracted" in prose
     assert f"and {less:.1f} fF less (code 15 less code {peak})" in prose
+    assert "These count bank capacitance." in prose
+    assert "trimmed to the end code" not in prose
     held_more = prose.split("fF more keeps")[1].split("fF less keeps")[0]
     assert held_more.startswith(f" code {peak}, ") and loss_more in held_more
     assert loss_less in prose.split("fF less keeps")[1]

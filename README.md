@@ -7,8 +7,9 @@ bank on the drain is trimmed once per die. The trim procedure (`deltae/trim.py`)
 a die that stays powered and driven, as a production tester does, reads the on-chip detector and
 the supply current, and keeps the code of best estimated drain efficiency. The efficiency peak
 sits at code 7 or 8, in the middle of the bank, so a die whose drain capacitance is about 250 fF
-off either way can still be trimmed to its peak, and a die that cannot be trimmed, or whose bank
-has a stuck bit, is refused.
+below the extracted value, or somewhat above it, can still be trimmed to its peak, and a die
+that cannot be trimmed, or whose bank has bit 2 or 3 stuck, is refused (a stuck bit 0 or 1 is
+not seen).
 
 The output stage is a class-E stage: a series coil and DC block leave the drain an inductive
 load, so the drain waveform peaks at twice the supply and the efficiency moves with the shunt
@@ -46,17 +47,20 @@ rf_in -Cin-Lin-+- driver gate   cascode drain -Cc-Ls-+- switch gate    switch dr
 
 ## Results
 
-The figures below are from one whole run of `.ci/run` on a clean clone of commit 7dd2e5f, with
-an empty HOME, which took 13 min 57 s (its `build/signoff/deltae/spec/values.csv`, the block
+The figures below are from one whole run of `.ci/run` on a clean clone of commit 7dd2e5f, with an
+empty HOME, which took 13 min 57 s (its `build/signoff/deltae/spec/values.csv`, the block
 configurations' reports and the benches' logs beside it). Every transistor is simulated from its
 layout: the core from Magic's capacitance extraction with the fingers folded back into the
 schematic's devices (`deltae/fold.py`), and the gate bias and the detector from Magic's own
-netlists. The coils and the top-level passives of `deltae` are on the schematic, and signoff
-marks no row "on the schematic" (its netlist column reads "configured" for every figure). The
-worst value is over the five corners (tt, slow_hot, slow_cold, fast_cold, fast_hot); rows marked
-tt are judged there only. The rows after trim are at 0.8 V at every corner. The commits after it
-change the comparison script, shared helpers whose decks were checked byte for byte against
-7dd2e5f's, comments of the bias cell and the documents.
+netlists. Every figure, the device ratings among them, holds for the folded netlist. Magic lists
+each finger of a drawn multi-finger device as a one-finger device, which the kit's model does not
+treat as part of that device, so Magic's netlist as it stands is not a model of the drawn core. The
+coils and the top-level passives of `deltae` are on the schematic, and signoff marks no row "on the
+schematic" (its netlist column reads "configured" for every figure). The worst value is over the
+five corners (tt, slow_hot, slow_cold, fast_cold, fast_hot); rows marked tt are judged there only.
+The rows after trim are at 0.8 V at every corner. The commits after it change the comparison
+script, shared helpers whose decks were checked byte for byte against 7dd2e5f's, comments of the
+bias cell and the documents.
 
 Every search now steps the code on one powered die, and both gate biases settle before the first
 window (design notes, "Settled bias and stepped search"). Against the last run before that
@@ -180,25 +184,27 @@ is as extracted (`trim_gain_pp` of the `trimmed` bench, -0.29 to 0 points agains
 
 The trim is there for the dies that are not as extracted. From the 16-code table at tt
 (`doc/code_table.rst`, chain with the blocks extracted) the bank takes up 253 fF more drain
-capacitance than extracted and 282 fF less from the best code, 7. A die with 253 fF more that
-kept code 7 would lose 2.4 points of drain efficiency, and one with 253 fF less (the edge of the
-table) 4.0 points. The model at tt (`model` bench) puts its own optimum at code 6 and gives a
-reach of 225 fF more and 310 fF less, and losses of 2.8 and 6.5 points for a die held at code 6.
-The first drawing of the core moved the drain by 174 fF, so errors of this size are what the
-bank must absorb. The kit's MIM spread alone (3.3 % one sigma, moving only the units that are
-on) moves the model's optimum by 0.38 code (11 fF) at tt, so on its own it would hardly need a
-trim.
+capacitance than extracted and 282 fF less from the best code, 7. A die with 253 fF more that kept
+code 7 would lose 2.4 points of drain efficiency, and one with 253 fF less (the edge of the table)
+4.0 points. The model at tt (`model` bench) puts its own optimum at code 6 and gives a reach of 225
+fF more and 310 fF less, and losses of 2.8 and 6.5 points for a die held at code 6. Both count bank
+capacitance. A die's own excess capacitance moves the optimum further, so a die can carry less of
+it than the figures for more capacitance say (datasheet, "Trim"). The first drawing of the core
+moved the drain by 174 fF, so errors of this size are what the bank must absorb. The kit's MIM
+spread alone (3.3 % one sigma, moving only the units that are on) moves the model's optimum by 0.38
+code (11 fF) at tt, so on its own it would hardly need a trim.
 
-The procedure refuses a die that it cannot trim: an estimate that peaks at code 0 or 15, a
-detector reading that moves by less than 1 mV over the 16 codes (a working one moves 3.0 to
-6.5 mV in the `trim` searches of the sign-off run), and an estimate with a second peak that
-stands clear of the valley between the two by more than the detector resolves. That is what a
-bank bit stuck on or off does: it repeats part of the sweep, and the parabola fitted across the
-seam would pick a code far from the best one that the die can still reach (with bit 3 stuck off
-and the optimum at code 7, code 4). Its detector table carries a factor for each code, taken from the chain at tt, because the
-detector reads the 2nd harmonic that moves with the code (design notes, "Detector correction
-across the codes"). At tt the estimate therefore follows the true efficiency by construction,
-and the corners test it.
+The procedure refuses a die that it cannot trim: an estimate that peaks at code 0 or 15, a detector
+reading that moves by less than 1 mV over the 16 codes (a working one moves 3.0 to 6.5 mV in the
+`trim` searches of the sign-off run), and an estimate with a second peak that stands clear of the
+valley between the two by more than the detector resolves. That is what bit 2 or 3 stuck on or off
+does: it repeats part of the sweep, and the parabola fitted across the seam would pick a code far
+from the best one that the die can still reach (with bit 3 stuck off and the optimum at code 7,
+code 4). A stuck bit 0 or 1 repeats codes whose estimates differ by less than the detector
+resolves, so it gives no such peak and is not refused. Its detector table carries a factor for each
+code, taken from the chain at tt, because the detector reads the 2nd harmonic that moves with the
+code (design notes, "Detector correction across the codes"). At tt the estimate therefore follows
+the true efficiency by construction, and the corners test it.
 
 ### Harmonics and a mismatched antenna
 
