@@ -188,11 +188,10 @@ capacitance than extracted and 282 fF less from the best code, 7. A die with 253
 code 7 would lose 2.4 points of drain efficiency, and one with 253 fF less (the edge of the table)
 4.0 points. The model at tt (`model` bench) puts its own optimum at code 6 and gives a reach of 225
 fF more and 310 fF less, and losses of 2.8 and 6.5 points for a die held at code 6. Both count bank
-capacitance. A die's own excess capacitance moves the optimum further, so a die can carry less of
-it than the figures for more capacitance say (datasheet, "Trim"). The first drawing of the core
-moved the drain by 174 fF, so errors of this size are what the bank must absorb. The kit's MIM
-spread alone (3.3 % one sigma, moving only the units that are on) moves the model's optimum by 0.38
-code (11 fF) at tt, so on its own it would hardly need a trim.
+capacitance, which is not what a die can carry of its own (datasheet, "Trim"). The first drawing of
+the core moved the drain by 174 fF, so errors of this size are what the bank must absorb. The kit's
+MIM spread alone (3.3 % one sigma, moving only the units that are on) moves the model's optimum by
+0.38 code (11 fF) at tt, so on its own it would hardly need a trim.
 
 The procedure refuses a die that it cannot trim: an estimate that peaks at code 0 or 15, a detector
 reading that moves by less than 1 mV over the 16 codes (a working one moves 3.0 to 6.5 mV in the
