@@ -6,7 +6,7 @@ DIFF_CONFIG := signoff/deltae_diff.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all chain diff-chain trim check test signoff release pending table detector-law detector-law-diff crossings timing clean layout extracted picture plots compare settling zvs-gate
+.PHONY: all chain diff-chain trim check test rules signoff release pending table detector-law detector-law-diff crossings timing clean layout extracted picture plots compare settling zvs-gate
 
 # drawn blocks, each with its own analog configuration
 BLOCKS := core gate_bias detector
@@ -24,7 +24,7 @@ diff-chain: extracted
 	signoff sim $(DIFF_CONFIG) diff_chain --corner tt --samples 0
 
 # the project's tests and the whole sign-off run; only SIGNOFF PASS is signed off
-check: test pending signoff
+check: test pending rules signoff
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -99,6 +99,11 @@ extracted: layout
 	$(PYTHON) -m deltae.fold build/magic/core.spice build/extracted/core_folded.spice
 	signoff extract signoff/gate_bias.toml gate_bias
 	signoff extract signoff/detector.toml detector
+
+# two kit rules that the sign-off's DRC run does not flag (TM2.bR, and LU.b for every part of
+# N+ active), measured on every drawn block; any item fails
+rules: layout
+	$(PYTHON_EXE) layout/rules.py $(foreach block,$(BLOCKS),build/gds/$(block).gds)
 
 # pictures of the drawn blocks for the documents
 picture: layout

@@ -231,6 +231,11 @@ and only the drain strips rise to Metal2, over the gate bar, to a drain bar abov
 drawing had both source and drain strips on Metal2 as well, and the extracted coupling between
 them was 27 fF more on the drain and 67 fF more between the cascode's drain and the middle node.
 
+The cascode row sits on the common-source row's drain bar and has no tie of its own, and it is
+25 um longer than the common-source row. A second substrate tie beside the common-source row's,
+under the cascode's overhang, keeps every part of the cascode's N+ active within 20 um of a tie
+(LU.b); without it the far 8 um of the row would lie up to 24.5 um from one.
+
 The bank's 15 units sit in a 3 by 5 array inside a ring of 20 dummies, whose plates are shorted
 and tied to vss. Bit 0 is the centre unit, bit 1 the two beside it, bit 2 the four at the ends of
 the middle row and the middle column, and bit 3 the other eight, in the outer rows, so each bit's
@@ -247,7 +252,11 @@ ideal class-E stage the switch current peaks near 2.9 times the supply current a
 is about 1.5 times, so about 24 mA peak and 12.5 mA rms run between the pin and the switch. With
 the kit's sheet resistance of 11 mohm per square (the kit's Magic extraction rules), the 52 um of
 3 um strap from the array to the switch are 0.19 ohm and the stripes over the array to the pin
-about 0.04 ohm. The strap drops about 6 mV at the current peak and burns about 0.04 mW, 0.5 % of
+about 0.04 ohm. The three stripes are 5.64 um wide and 2.36 um apart over 62 um, so a 2 um
+TopMetal2 bridge crosses them between the active columns and the dummy column and splits that
+run into 32 and 28 um, under the 50 um past which the kit asks 5 um of space beside a line wider
+than 5 um (TM2.bR). It adds 0.7 fF from the drain to vss in the netlist that ``make extracted``
+writes. The strap drops about 6 mV at the current peak and burns about 0.04 mW, 0.5 % of
 the vdd power. A narrower strap burns more in proportion, and a wider one adds capacitance to the
 drain. Extraction is capacitance only, so this loss is an estimate and is not in the simulated
 figures.

@@ -1,7 +1,7 @@
 """Draws the deltae core (driver, class-E switch, trim bank) into build/gds/core.gds."""
 import sys
 
-from drawing import Drawing, write
+from drawing import Drawing, snap, write
 
 UNIT = 6.2          # bank unit MIM side, um
 PITCH = 8.0         # bank array pitch: TopMetal1 plates 2.36 um apart
@@ -28,6 +28,12 @@ def draw():
     cas = core.mos_row('nmos', 300, 0.13, 150, 1, 0, y_cas, drain_bar=2.0, tap=False)
     mid = (max(cs['left'], cas['left']), cs['drain'][1], min(cs['right'], cas['right']), cs['drain'][3])
     core.cuts('Via1', mid[0] + 0.3, mid[1], mid[2] - 0.3, mid[3], 0.19, 0.29, 0.05)
+    # the cascode row reaches 25 um past the common-source row and its tie: a second tie
+    # under that reach keeps every part of the cascode's N+ active within 20 um of one (LU.b)
+    cs_tap = cs['tap']
+    core.place('ptap1', {'w': f'{snap(cas["right"] - cs_tap[2] - 0.5):.3f}u', 'l': '0.78u'},
+               cs_tap[2] + 0.5, cs_tap[1] - 0.09)
+    R('Metal1', cs_tap[2] - 0.5, cs_tap[1], cas['right'], cs_tap[3])
     drv_gate = core.gate_exit(cs, -3.5, 'Metal3')
     core.pin('Metal3', 'drv_gate', *drv_gate)
     vdrv_gate = core.gate_exit(cas, -3.5, 'Metal4')
@@ -89,6 +95,10 @@ def draw():
     for r, c in active:
         t = units[r, c][1]
         core.cuts('TopVia2', *t, 0.9, 1.06, 0.5)
+    # a bridge across the rows between the active columns and the dummies splits their 62 um
+    # side by side run in two, as rows over 5 um wide may not run 2.36 um apart for over 50 um (TM2.bR)
+    bridge_x = (units[1, 5][1][2] + units[1, 6][1][0]) / 2
+    R('TopMetal2', bridge_x - 1.0, rows_y[0][0], bridge_x + 1.0, rows_y[2][1])
     R('TopMetal2', strap[0], strap[1], spine_x[0] + 1, strap[3])
     out = units[2, 5][1][2] + 24.0
     core.pin('TopMetal2', 'drain', out, rows_y[1][0], out + 6.0, rows_y[1][1])

@@ -1,11 +1,20 @@
 """Layers, cuts and PCell placement shared by the block scripts."""
 import os
+import shutil
 import sys
+import tempfile
 
 pdk = os.environ['PDK_ROOT'] + '/ihp-sg13g2/libs.tech/klayout/python'
 sys.path[:0] = [pdk, pdk + '/pycell4klayout-api/source/python']
 import klayout.db as db  # noqa: E402
+
+# The kit's PCell library writes a preprocessed module into the temporary folder under a fixed
+# name and removes it when loaded, so two layouts drawn at once race for it: each process loads
+# the library from a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix='deltae_pcells_')
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers the SG13_dev library)
+shutil.rmtree(tempfile.tempdir)
+tempfile.tempdir = None
 
 LAYERS = {
     'GatPoly': (5, 0), 'Cont': (6, 0), 'ThickGateOx': (44, 0),

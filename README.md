@@ -133,7 +133,13 @@ below 0.001 %.
 
 Each drawn block has a configuration of its own, of kind analog, that runs DRC, LVS and
 extraction and one row on the extracted block alone. All three end in SIGNOFF PASS in the same
-CI run. The core's row runs at tt, slow_hot and fast_cold, and the other two at the five corners:
+CI run. Two rules of the kit are measured apart from it, by `make rules` (`layout/rules.py`) in
+`make check`, because the kit's deck as the sign-off runs it does not flag them on these layouts:
+TM2.bR (TopMetal2 lines of which one is wider than 5 um, side by side for more than 50 um, at
+least 5 um apart; the deck's own form of it reports nothing on the core drawn without its bridge)
+and LU.b for every part of N+ active outside NWell (within 20 um of a substrate tie; the deck
+passes a device of which any part is that near). The check finds no item on any of the three
+blocks. The core's row runs at tt, slow_hot and fast_cold, and the other two at the five corners:
 
 | Block | Row | Limit | tt | Worst, where | Status |
 |---|---|---|---|---|---|
@@ -315,8 +321,8 @@ recorded as out of reach, and SIGNOFF OPEN for `signoff/deltae_diff.toml`, whose
 ## Using it
 
 `make` runs the chain and the trim procedure at tt and prints their figures. `make check` is the
-test command: it runs the Python tests, prints `signoff/pending`, draws and extracts the three
-blocks (`make extracted`), and runs `signoff run` whole on `signoff/core.toml`,
+test command: it runs the Python tests, prints `signoff/pending`, draws the three blocks and
+checks them against TM2.bR and LU.b (`make rules`), extracts them (`make extracted`), and runs `signoff run` whole on `signoff/core.toml`,
 `signoff/gate_bias.toml`, `signoff/detector.toml` and then `signoff/deltae.toml` and
 `signoff/deltae_diff.toml` side by side (their logs are printed whole when both have ended). It
 fails on SIGNOFF FAIL or SIGNOFF ERROR from any of them. Other targets: `make layout` writes
@@ -352,7 +358,7 @@ records of the attempts behind each row that is out of reach in `doc/attempts/`.
 | Folder | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit a block: `switch`, `driver`, `trim_bank`, `gate_bias`, `detector`, `core` (the drawn part, made of the first three), `coil`, `half` (drive network, core, gate bias and feed, shared by both modes), `deltae`, and for the differential mode `input_balun`, `output_network` and `deltae_diff` |
-| `layout/` | `core.py`, `gate_bias.py` and `detector.py`, which draw the blocks with the kit's PCells, the drawing primitives they share (`drawing.py`), and `picture.py` |
+| `layout/` | `core.py`, `gate_bias.py` and `detector.py`, which draw the blocks with the kit's PCells, the drawing primitives they share (`drawing.py`), the check of two kit rules (`rules.py`) and `picture.py` |
 | `benches/` | ngspice decks: `chain`, `load_mismatch`, `stability`, `switch`, `load_network`, `core_bank`, the block checks of `gate_bias` and `detector` in the macro (`*_check.sp`) and alone (`*_block.sp`), the model's block runs (`model_tb.sp`), the differential mode's `diff_chain`, `diff_output_network`, `diff_input_balun`, `diff_h2_mismatch`, `diff_stability` and `diff_load_mismatch`, and the fifth turn-on voltage record's `zvs_gate_waveform` |
 | `deltae/` | trim procedure (`trim.py`), the differential mode's production trim and row points (`diff.py`), the ngspice runner and the stepped decks they share (`spice.py`), output-stage model (`model.py`), finger folding of the extracted core, detector-law generator, 16-code table generator, crossings runner, datasheet curves (`plots.py`), the comparison with restarted searches (`compare.py`), the gate biases' time constants and the turn-on time (`settling.py`), the differential mode's curves (`plots_diff.py`), the fifth turn-on voltage record's runner (`zvs_gate.py`) |
 | `signoff/` | configurations (`deltae.toml` for the macro, `deltae_diff.toml` for the differential mode, `core.toml`, `gate_bias.toml` and `detector.toml` for the drawn blocks), the locked limits, the pending list |
@@ -360,12 +366,15 @@ records of the attempts behind each row that is out of reach in `doc/attempts/`.
 | `doc/` | datasheet, design notes, design review, the 16-code table, the crossings, run times, curves, and the attempt records in `doc/attempts/` |
 | `tests/` | pytest for the procedure, the model, the folding, the decks' slots, the comparison and the settling fits, with cases in `tests/cases/`, and the planted faults in `tests/faults/` |
 
-Five faults are planted by `signoff run`, each a patch applied to a copy of the project. The
-figures in the last column are the faulty copies' in the CI run named under Results:
+Seven faults are planted by `signoff run`, each a patch applied to a copy of the project. The
+figures in the last column are the faulty copies' in the CI run named under Results, and those
+of the two caught by `make rules` are what that check prints on them:
 
 | Patch | Configuration | What it plants | Caught by |
 |---|---|---|---|
 | `msb_unit_on_lsb_line.patch` | `core.toml` | a bit-3 unit of the array wired to the bit-0 line in the layout script | LVS |
+| `cascode_tie_dropped.patch` | `core.toml` | the core without the second substrate tie under the cascode row | `make rules` (LU.b, one part of the cascode's N+ active) |
+| `drain_rows_unbridged.patch` | `core.toml` | the core without the TopMetal2 bridge across the bank's drain rows | `make rules` (TM2.bR, two places) |
 | `replica_length.patch` | `gate_bias.toml` | the switch bias replica drawn and netlisted at twice the switch's length, so LVS passes | row `block_overdrive` (668 mV at fast_hot) |
 | `detector_dummy_on_ap.patch` | `detector.toml` | the dummy beside the rectifier diode strapped to the tap node instead of the substrate tie; LVS drops it as a shorted dummy | row `detector_reading` (17.8 mV at slow_hot) |
 | `feed_coil_stale.patch` | `deltae.toml` | the DC-feed coil at 7.5 nH, its value before the bank was centred, so the best code falls back to 2 or 3 | row `code_best_inside` |
