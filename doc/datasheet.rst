@@ -120,6 +120,13 @@ with its parameters from block runs on the extracted blocks. Typical is tt; the 
 the five corners, and rows marked tt are judged there only. Rows after trim are at 0.8 V unless a
 supply is given.
 
+The core drawn since commit 9550a3b has a second substrate tie under the cascode row and a
+TopMetal2 bridge across the bank's drain rows, 0.7 fF more from the drain to vss. A clean-clone
+CI run on it gives every row the same verdict and every code the same value, with the output
+power within 0.0006 dB and the drain efficiency within 0.008 points of the run before it; the
+README's "Results" gives how far the other figures moved and lists the README's figures that read
+differently. The figures in this datasheet are those of the runs it names.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 12 12 18 12 16
@@ -808,7 +815,8 @@ Characteristics
 Every figure below comes from the sign-off run of ``signoff/deltae_diff.toml`` in the clean-clone
 CI run named in the README, with the core, the gate bias and the detector extracted (the core as
 the folded netlist, as in the single-ended "Characteristics") and the differential networks on
-the schematic. The Run column names its bench.
+the schematic. The Run column names its bench. The core drawn since 9550a3b moves these figures
+as the single-ended "Characteristics" says.
 
 .. list-table::
    :header-rows: 1

@@ -208,6 +208,12 @@ are those of the README's differential table):
        deltae_diff's spec check 763 s and faults 74 s): the same verdicts, and every value of
        both ``values.csv`` equal to the run on ec80381
      - 22 min 14 s (``make check`` 1320 s of it)
+   * - ``.ci/run`` on a clean clone of 9550a3b (the core with its second substrate tie and
+       TopMetal2 bridge, ``make rules`` and two planted layout faults), with an empty HOME
+       (deltae's spec check 879 s and faults 136 s, deltae_diff's spec check 620 s and faults
+       55 s): SIGNOFF PASS for the three blocks, SIGNOFF OPEN for both macro configurations on
+       rows recorded out of reach only
+     - 18 min 19 s (``make check`` 1085 s of it)
 
 After the filter was chosen for the MIM corners and the load-mismatch bench added:
 

@@ -8,7 +8,7 @@ TM2.bR  TopMetal2 lines of which one is wider than 5.0 um, running side by side 
 LU.b    Every part of N+ active outside NWell lies within 20.0 um of a substrate tie (P+ active
         outside NWell). The kit's deck passes a device of which any part is that near; here the
         ties are grown by a 64-sided polygon inside the 20 um circle, so a part reported is
-        farther than 19.98 um from every tie.
+        farther than 19.97 um from every tie.
 """
 import math
 import sys

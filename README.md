@@ -58,9 +58,36 @@ treat as part of that device, so Magic's netlist as it stands is not a model of 
 coils and the top-level passives of `deltae` are on the schematic, and signoff marks no row "on the
 schematic" (its netlist column reads "configured" for every figure). The worst value is over the
 five corners (tt, slow_hot, slow_cold, fast_cold, fast_hot); rows marked tt are judged there only.
-The rows after trim are at 0.8 V at every corner. The commits after it change the comparison
-script, shared helpers whose decks were checked byte for byte against 7dd2e5f's, comments of the
-bias cell and the documents.
+The rows after trim are at 0.8 V at every corner. The differential mode's figures come from its
+own run, named under "The differential mode".
+
+The core drawn since 9550a3b has a second substrate tie under the cascode row and a TopMetal2
+bridge across the bank's drain rows (design notes, "Layout"), which put 0.7 fF more from the drain
+to vss in Magic's netlist. A clean-clone run of `.ci/run` on 9550a3b, with an empty HOME, took
+18 min 19 s. It was compared with a sign-off run of b99a7c5, the commit before it, in its working
+tree (`make signoff`), value by value in both macro configurations' `values.csv`. Every row has
+the same verdict and every code the same value. The output powers moved by at most 0.0006 dB and
+the drain efficiencies by at most 0.008 points. The other figures moved by at most 0.7 %, except
+`model_agreement` (a difference of two figures, by at most 0.007 points) and the repeat rows (by
+at most 0.001 % and 0.0002 mV, near the tester's resolution). Of the figures in this README's
+tables, the ones below read differently in that run; the tables, the rest of the README and the
+datasheet keep the figures of the runs they name. The last two already read 1.90 V and 0.0015 in
+the run of b99a7c5.
+
+| Figure | Printed here | Clean-clone run on 9550a3b |
+|---|---|---|
+| the core's wiring capacitance (Magic) | 874 fF | 875 fF |
+| `zvs_untrimmed` at tt | 1.53 V | 1.54 V |
+| `model_agreement`, worst | 2.11, slow_hot | 2.10, slow_hot |
+| `mismatch_bank_off` | 2.64 V | 2.63 V |
+| `de_span` at tt | 4.07 | 4.04 |
+| `repeat_detector` and `production_repeat_detector` at tt | 0.0028 mV | 0.0027 mV |
+| `production_repeat_detector`, worst | 0.0088 mV, slow_hot and slow_cold | 0.0089 mV, slow_hot and slow_cold |
+| differential 3rd harmonic at 0.9 V, fast_cold | -44.8 dBm | -45.0 dBm |
+| differential supply power at tt, and its margin | 27.92 mW, met by 0.08 mW | 27.91 mW, met by 0.09 mW |
+| differential switch drain to gate into a VSWR of 3:1 | 2.09 V | 2.08 V |
+| differential switch drain to gate, worst at 0.8 V | 1.91 V, slow_cold | 1.90 V, slow_cold |
+| differential undriven kick, worst | 0.0016, fast_hot | 0.0015, fast_hot |
 
 Every search now steps the code on one powered die, and both gate biases settle before the first
 window (design notes, "Settled bias and stepped search"). Against the last run before that
