@@ -1,7 +1,7 @@
 """Draws the deltae core (driver, class-E switch, trim bank) into build/gds/core.gds."""
 import sys
 
-from drawing import Drawing, snap, write
+from drawing import Drawing, write
 
 UNIT = 6.2          # bank unit MIM side, um
 PITCH = 8.0         # bank array pitch: TopMetal1 plates 2.36 um apart
@@ -31,8 +31,7 @@ def draw():
     # the cascode row reaches 25 um past the common-source row and its tie: a second tie
     # under that reach keeps every part of the cascode's N+ active within 20 um of one (LU.b)
     cs_tap = cs['tap']
-    core.place('ptap1', {'w': f'{snap(cas["right"] - cs_tap[2] - 0.5):.3f}u', 'l': '0.78u'},
-               cs_tap[2] + 0.5, cs_tap[1] - 0.09)
+    core.tie(cs_tap[2] + 0.5, cas['right'], cs_tap[1] - 0.09)
     R('Metal1', cs_tap[2] - 0.5, cs_tap[1], cas['right'], cs_tap[3])
     drv_gate = core.gate_exit(cs, -3.5, 'Metal3')
     core.pin('Metal3', 'drv_gate', *drv_gate)

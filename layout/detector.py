@@ -102,7 +102,7 @@ def diodes(d, p_drop, n_drop):
     source = (p_drop[0] + n_drop[2]) / 2 - DIODE_PITCH
     x_first = source - 0.15 - DIODE_PITCH
     tap = (x_first - 0.25, y - 3.3, x_first + 4 * DIODE_PITCH + 1.43, y - 2.52)
-    d.place('ptap1', {'w': f'{tap[2] - tap[0]:.2f}u', 'l': '0.78u'}, tap[0], tap[1])
+    d.tie(tap[0], tap[2], tap[1])
     R('Metal1', tap[0] + 0.07, tap[1] + 0.09, tap[2] - 0.07, tap[1] + 0.69)
     R('Metal2', tap[0] + 0.07, tap[1] + 0.09, tap[2] - 0.07, tap[1] + 0.69)
     d.cuts('Via1', tap[0] + 0.07, tap[1] + 0.09, tap[2] - 0.07, tap[1] + 0.69, 0.19, 0.29, 0.05)

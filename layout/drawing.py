@@ -127,13 +127,17 @@ class Drawing:
             return row
 
         # substrate tie under the source bar, on Metal1 to it and on Metal2 for the spines
-        tap_y = source[1] - 2.0
-        self.place('ptap1', {'w': f'{snap(right - left):.3f}u', 'l': '0.78u'}, left, tap_y)
-        self.rect('Metal1', left, tap_y + 0.09, right, source[1])
-        self.rect('Metal2', left, tap_y + 0.09, right, tap_y + 0.69)
-        self.cuts('Via1', left + 0.3, tap_y + 0.09, right - 0.3, tap_y + 0.69, 0.19, 0.29, 0.05)
-        row['tap'] = (left, tap_y + 0.09, right, tap_y + 0.69)
+        tap = self.tie(left, right, source[1] - 2.0)
+        self.rect('Metal1', left, tap[1], right, source[1])
+        self.rect('Metal2', *tap)
+        self.cuts('Via1', left + 0.3, tap[1], right - 0.3, tap[3], 0.19, 0.29, 0.05)
+        row['tap'] = tap
         return row
+
+    def tie(self, x1, x2, y):
+        """A substrate tie (ptap1) from x1 to x2 with its bottom edge at y; returns its Metal1 strip."""
+        self.place('ptap1', {'w': f'{snap(x2 - x1):.3f}u', 'l': '0.78u'}, x1, y)
+        return (x1, y + 0.09, x2, y + 0.69)
 
     def gate_exit(self, row, x, top_metal):
         """Metal1 gate bar out to x, with a stack up to top_metal there; returns the stack."""

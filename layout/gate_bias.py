@@ -75,10 +75,9 @@ def draw():
     diode(bias, row)
 
     # replica row's substrate tie, the bottom vss strap
-    tap_y = bar - 2.0
-    bias.place('ptap1', {'w': f'{snap(right - left):.3f}u', 'l': '0.78u'}, left, tap_y)
-    R('Metal1', left, tap_y + 0.09, right, bar)
-    strap = (-2.6, tap_y + 0.09, right, tap_y + 0.69)
+    tap = bias.tie(left, right, bar - 2.0)
+    R('Metal1', left, tap[1], right, bar)
+    strap = (-2.6, tap[1], right, tap[3])
     R('Metal2', *strap)
     bias.cuts('Via1', left + 0.3, strap[1], right - 0.3, strap[3], 0.19, 0.29, 0.05)
 
@@ -133,10 +132,9 @@ def draw():
 
     # its substrate tie, fed from XCL's bottom plate on Metal5
     source = drv['source']
-    tap_y = source[1] - 2.0
-    bias.place('ptap1', {'w': '1.6u', 'l': '0.78u'}, xm - 0.4, tap_y)
-    R('Metal1', source[0], tap_y + 0.09, source[2], source[1])
-    tap = (xm - 0.2, tap_y + 0.09, xm + 1.0, tap_y + 0.69)
+    strip = bias.tie(xm - 0.4, xm + 1.2, source[1] - 2.0)
+    R('Metal1', source[0], strip[1], source[2], source[1])
+    tap = (xm - 0.2, strip[1], xm + 1.0, strip[3])
     S(*tap, 'Metal1', 'Metal5')
     R('Metal5', cl_m5[2] - 1.0, tap[1], tap[2], tap[3])
 

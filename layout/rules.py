@@ -53,8 +53,7 @@ def lu_b(layout, cell):
     reach = LU_B_REACH / dbu
     circle = db.Polygon([db.Point(round(reach * math.cos(2 * math.pi * k / 64)),
                                   round(reach * math.sin(2 * math.pi * k / 64))) for k in range(64)])
-    near = ties.minkowski_sum(circle).merged() if not ties.is_empty() else db.Region()
-    return [part.bbox().center().to_dtype(dbu) for part in (n_active - near).each()]
+    return [part.bbox().center().to_dtype(dbu) for part in (n_active - ties.minkowski_sum(circle)).each()]
 
 
 def main(paths):
