@@ -349,10 +349,10 @@ recorded as out of reach, and SIGNOFF OPEN for `signoff/deltae_diff.toml`, whose
 
 `make` runs the chain and the trim procedure at tt and prints their figures. `make check` is the
 test command: it runs the Python tests, prints `signoff/pending`, draws the three blocks and
-checks them against TM2.bR and LU.b (`make rules`), extracts them (`make extracted`), and runs `signoff run` whole on `signoff/core.toml`,
-`signoff/gate_bias.toml`, `signoff/detector.toml` and then `signoff/deltae.toml` and
-`signoff/deltae_diff.toml` side by side (their logs are printed whole when both have ended). It
-fails on SIGNOFF FAIL or SIGNOFF ERROR from any of them. Other targets: `make layout` writes
+checks them against TM2.bR and LU.b (`make rules`), extracts them (`make extracted`), and runs
+`signoff run` whole on `signoff/core.toml`, `signoff/gate_bias.toml`, `signoff/detector.toml`
+and then `signoff/deltae.toml` and `signoff/deltae_diff.toml` side by side (their logs are
+printed whole when both have ended). It fails on SIGNOFF FAIL or SIGNOFF ERROR from any of them. Other targets: `make layout` writes
 `build/gds/core.gds`, `gate_bias.gds` and `detector.gds`, `make extracted` also has signoff
 extract them with Magic and folds the core's fingers into `build/extracted/core_folded.spice`
 (the bias and the detector are simulated from Magic's own netlists in `build/extracted/`), and
